@@ -1,0 +1,51 @@
+pushing: frequency over the supply range at fixed codes
+.include ../circuit/fbar_osc.spice
+.include resonator.inc
+.include drive.inc
+.include code.inc
+.csparam lxc={lx} cxc={cx}
+
+xdut vdd 0 en c6 c5 c4 c3 c2 c1 c0 irefp xg xd lo fbar_osc
+xres xg xd ma mb 0 fbar_load
+iac mb ma dc 0 ac 1
+ven enr 0 dc {vdd}
+ren enr en 200
+
+.control
+set num_threads=1
+let worst = 0
+foreach code 0 64 127
+  foreach supply 1.08 1.32
+    alter vdd dc = $supply
+    alter vload dc = $supply
+    alter ven dc = $supply
+    let vbit = $supply*(floor($code/64) - 2*floor($code/128))
+    alter vc6 dc = vbit
+    let vbit = $supply*(floor($code/32) - 2*floor($code/64))
+    alter vc5 dc = vbit
+    let vbit = $supply*(floor($code/16) - 2*floor($code/32))
+    alter vc4 dc = vbit
+    let vbit = $supply*(floor($code/8) - 2*floor($code/16))
+    alter vc3 dc = vbit
+    let vbit = $supply*(floor($code/4) - 2*floor($code/8))
+    alter vc2 dc = vbit
+    let vbit = $supply*(floor($code/2) - 2*floor($code/4))
+    alter vc1 dc = vbit
+    let vbit = $supply*($code - 2*floor($code/2))
+    alter vc0 dc = vbit
+    ac lin 1101 1.89g 2.0g
+    let zc = v(ma) - v(mb)
+    let w = 2*pi*frequency
+    let xm = imag(zc) + w*lxc - 1/(w*cxc)
+    meas ac fosc when xm=0
+    set f_$supply = $&fosc
+  end
+  let shift = abs($f_1.32/$f_1.08 - 1)*1e6
+  echo "code $code: $f_1.08 Hz at 1.08 V, $f_1.32 Hz at 1.32 V, $&shift ppm"
+  if shift > worst
+    let worst = shift
+  end
+end
+echo "ppm = $&worst"
+.endc
+.end

@@ -1,0 +1,226 @@
+trim_bank
+=========
+
+trim_bank is the 7-bit binary-weighted capacitor bank that pulls the oscillator onto its target frequency. Every bit is split equally between the gate node XG and the drain node XD, so C1 and C2 stay equal at every code and the loop stays at the minimum of its critical transconductance. A fixed cap_cmim on each side makes up the rest of C1 and C2. Code 0 switches no unit in and gives the least capacitance and the highest frequency.
+
+The netlist circuit/trim_bank.spice is written by ``python3 tools/gen_trim_bank.py`` and must not be edited by hand. Every unit capacitor is its own instance. The unit switches of a bit are one instance of the kit's device with m = 2^k.
+
+Structure
+---------
+
+Bit k holds 2^k units on each side. A unit is a 1.4 x 1.4 um cap_cmim with its top plate on XG or XD and its bottom plate on the bit's plate node, and a unit NMOS switch from the plate to VSS. With the bit on, the switches ground the plate and the unit adds its full capacitance. With the bit off, the plate floats behind the switch's drain capacitance and the unit adds only that series residue.
+
+An off plate is held at VBB (about 0.7 V from bias_mirror, independent of VDD) by a weak PMOS, one minimum finger per unit. The finger runs in weak inversion, where its resistance is 3.3 to 5.5 Mohm over the corners and its drain capacitance 0.1 fF. This is at least 50 times the 61 kohm reactance of the unit plate at 1.94 GHz, so the hold adds next to no loss and little capacitance. Its gate GW is set one weak-inversion source-gate voltage below VBB by a diode-connected replica of 32 fingers, fed by a long NMOS sink whose gate is on VBB. The sink draws 0.3 to 0.4 uA from VBB over the corners, and each finger can source about 10 nA. With the bit on, a select pair takes the weak gate to VDD, so the finger is off and VBB carries no current into the grounded plate.
+
+Each bit has one driver for both sides. The first inverter is minimum size. The second drives the switch gates and grows with the bit, so that every switch gate is held at AC ground equally well.
+
+Every part of a bit scales with its number of units, which keeps the bits binary. The switch is one instance per unit rather than one device of 2^k fingers, because the kit's model gives a device less drain capacitance per finger as ng grows (0.90 fF per 1.4 um finger at ng = 2 against 0.76 fF at ng = 64, almost all of the difference in the gate-drain overlap term). A first cut with one switch device and one driver size for every bit gave the small bits more residue per unit than the large ones, and the 63 to 64 step came out 1.4 LSB too large (54 ppm at tt against 23 ppm for its neighbours). Scaling the second driver stage alone brought this to 0.5 LSB, because the large switch gates had been grounded less well than the small ones. Separate unit switches removed the rest. The unit switches of a bit are now given as the kit device's m = 2^k on one 1.7 um, two-finger instance. The trim bench at tt gives the same frequencies with m as with one instance per unit (to within 1e-8 ppm), and the osc transient runs about three times faster with 72 transistors in the bank instead of 354. The copies of a bit share one mismatch draw, which moves mainly their resistance.
+
+.. list-table:: Ports
+   :header-rows: 1
+   :widths: 16 12 60
+
+   * - Port
+     - Direction
+     - Description
+   * - XG, XD
+     - analog
+     - top plates of the gate-side and drain-side halves
+   * - CODE6 to CODE0
+     - input
+     - trim code, CMOS level, high switches the bit in
+   * - VBB
+     - bias
+     - off-state plate bias from bias_mirror, about 0.7 V
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+
+Sizes
+-----
+
+All transistors are sg13_lv with l = 0.13 um unless stated, and all capacitors cap_cmim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 26 50
+
+   * - Device
+     - Size
+     - Reason
+   * - unit capacitor
+     - 1.4 x 1.4 um, 3.16 fF at tt
+     - 2.2 fF switched after the off-state residue, which keeps the code 0 step below 30 ppm at every corner
+   * - unit switch
+     - NMOS 1.7 um on 2 fingers, m = 2^k per bit and side
+     - the switched unit has a Q of at least 35 at ss_hot. A wider switch raises Q but adds residue and costs range.
+   * - weak hold
+     - PMOS 0.15 um, one finger per unit
+     - minimum drain capacitance, weak inversion for megohms at about 10 nA
+   * - replica, sink
+     - PMOS 4.8 um on 32 fingers, NMOS 0.15 um with l = 20 um
+     - about 10 nA per weak finger from 0.32 uA at tt
+   * - GW capacitor
+     - 5 x 5 um between GW and VBB
+     - keeps the weak fingers' source-gate voltage while weak gates switch
+   * - driver
+     - first stage 0.6 / 0.3 um, second stage 0.8 / 0.4 um per unit switch driven
+     - one driver per bit serves both sides, and the second stage scales with the bit
+   * - fixed capacitors
+     - 12.9 x 12.9 um on XG, 10.1 x 10.1 um on XD
+     - C1 = C2 within 6 fF at every corner, because the rest of the macro (amplifier load, buffer input) puts about 100 fF more on XD than on XG
+   * - wire estimates
+     - 6 fF on each top-plate bus, 0.15 fF per unit on each plate
+     - cparasitic, so they follow the cap corner
+
+The fixed capacitors depend on pierce_amp. When its load or damping network changes, C1 and C2 must be measured again and the two sizes in the generator set for equal values.
+
+Capacitance
+-----------
+
+C1 and C2 below are for the whole macro with 50 fF of pad on each node, taken at 1.94 GHz from the two-port admittance between XG and XD at the operating point. The capacitance between XG and XD (Cgd, about 17 fF) is not included. These figures come from a characterization run, not from a bench of the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 20 20 20
+
+   * - Corner
+     - C1 at code 0
+     - C2 at code 0
+     - C1 at code 127
+     - C2 at code 127
+   * - tt
+     - 606 fF
+     - 602 fF
+     - 889 fF
+     - 885 fF
+   * - ss_cold
+     - 652 fF
+     - 646 fF
+     - 967 fF
+     - 961 fF
+   * - ss_hot
+     - 651 fF
+     - 650 fF
+     - 967 fF
+     - 966 fF
+   * - ff_cold
+     - 561 fF
+     - 558 fF
+     - 811 fF
+     - 808 fF
+
+Each side switches 283 fF at tt, 2.23 fF per unit. The off-state residue of 127 units adds 119 fF to each side at code 0.
+
+Off-state residue
+-----------------
+
+The residue of one unit is its capacitor in series with everything on the off plate. The plate capacitance was worked out by hand from the kit's PSP parameters at tt with the plate at VBB = 0.715 V. The model computes the drain area and perimeter of the switch from w and ng (ad = 0.323 um², pd = 2.46 um, of which 1.7 um is gate edge). The junction then gives 0.253 fF of bottom, 0.016 fF of isolation edge and 0.043 fF of gate edge. The gate-drain overlap (lov = 29.4 nm over toxovo = 2.24 nm) adds 0.771 fF, the weak finger 0.102 fF (0.035 fF of it junction) and the wire estimate 0.15 fF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Per unit at tt
+     - Hand figure
+     - Simulation
+   * - switch drain capacitance, off
+     - 1.084 fF
+     - 1.097 fF
+   * - residue seen at XG, bit off
+     - 0.939 fF
+     - 0.938 fF
+   * - capacitance switched by the bit
+     - 2.225 fF
+     - 2.224 fF
+
+The simulated switch figure is the AC capacitance of one switch alone. The simulated residue is the capacitance at XG of the bank alone at code 0, less the fixed capacitor and the bus estimate, over 127 units.
+
+Bank figures
+------------
+
+These figures come from characterization runs of the bank alone, not from a bench of the project. The bank is driven at XG with VBB at the value that the macro's operating point gives at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 22 20
+
+   * - Figure
+     - Value
+     - Corner
+   * - Q of the switched unit (added susceptance over added conductance)
+     - 35.4 to 37.5
+     - ss_hot
+   * - the same
+     - 42 to 46, 63 to 71, 122 to 144
+     - ss_cold, tt, ff_cold
+   * - switched capacitance per unit, bits 1 to 6
+     - 2.220 to 2.226 fF
+     - tt
+   * - switched capacitance per unit, bit 0
+     - 2.200 fF
+     - tt
+   * - systematic carry error at 63 to 64, bank alone
+     - +0.08 LSB
+     - tt
+   * - plate within 10 mV of VBB after code 127 to 0
+     - 0.60 us, 0.81 us
+     - tt, ss_cold
+   * - largest voltage across any lv terminal pair, 0.45 V swing on XG and XD at code 85
+     - 1.33 V
+     - ff_cold
+
+At full swing the weak fingers rectify on the positive peaks, so an off plate settles about 0.15 V below VBB (0.18 to 0.84 V at ff_cold). The largest voltage in the table includes this. The weak fingers conduct briefly near the positive peaks and carry no net current, and an off switch stays off over the whole cycle.
+
+Trim bench
+----------
+
+The trim bench runs the whole macro with the motional arm removed and 1 A of AC current between its two nodes, so v(ma) - v(mb) is the loop impedance Zc with pads and bondwires. EN is held high through 200 ohm and each code bit comes from a DC source through 1 kohm. For each of the 128 codes one ngspice run takes the operating point and an AC sweep of 1.93 to 1.96 GHz, and finds the frequency where Im Zc + w Lx - 1/(w Cx) crosses zero. The crossing is refined by one secant step on its residual, because meas returns only seven digits (0.5 ppm).
+
+The figures below are from the schematic, run with ``signoff sim signoff/fbar_osc.toml trim --corner CORNER --samples 0``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 16 12 14 14 14
+
+   * - Corner
+     - range_ppm
+     - step_max_ppm
+     - reversals
+     - f at code 0
+     - f at code 64
+     - f at code 127
+   * - tt
+     - 2766
+     - 25.4
+     - 0
+     - 1949.3 MHz
+     - 1946.4 MHz
+     - 1944.0 MHz
+   * - ss_cold
+     - 2901
+     - 27.0
+     - 0
+     - 1948.4 MHz
+     - 1945.3 MHz
+     - 1942.8 MHz
+   * - ss_hot
+     - 2836
+     - 26.4
+     - 0
+     - 1948.1 MHz
+     - 1945.1 MHz
+     - 1942.6 MHz
+   * - ff_cold
+     - 2655
+     - 23.9
+     - 0
+     - 1950.6 MHz
+     - 1947.8 MHz
+     - 1945.5 MHz
+
+The largest steps lie at the lowest codes, where the pulling is strongest (1 to 2 at tt). At tt the carry steps exceed their neighbours by 0.02 to 0.05 LSB, and by 0.11 LSB at 63 to 64. The 16 mismatch samples of the trim_monotonic row at ss_hot (``--corner ss_hot --samples 16``) gave no reversal, a range of 2834 to 2857 ppm and a largest step of 26.2 to 28.9 ppm. The samples at the other three corners have not been run yet.
+
+One run takes about 27 s of CPU at tt and 20 to 40 s at the other corners and in mismatch samples. The bench sets noopiter because Newton from scratch fails at most codes and falls back on gmin stepping, and going there directly saves a third of the run. The figures are the same with and without it.
+
+The planted fault tests/faults/msb_extra_unit.patch gives the MSB a 65th unit on the XD side. The 63 to 64 step then reaches 36.0 ppm at tt (schematic, trim bench in a patched copy), above the 30 ppm limit of trim_step.

@@ -1,0 +1,58 @@
+"""Synthetic osc bench waveforms, written in ngspice's binary raw format."""
+import numpy as np
+
+VDD = 1.2
+EDGE = 100e-12
+
+
+def write_raw(path, columns, title="synthetic oscillator"):
+    names = list(columns)
+    data = np.column_stack([np.asarray(columns[name], dtype="<f8") for name in names])
+    kinds = ["time"] + ["voltage"] * (len(names) - 1)
+    header = [f"Title: {title}", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(data)}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(zip(names, kinds))]
+    header.append("Binary:")
+    with open(path, "wb") as stream:
+        stream.write(("\n".join(header) + "\n").encode("ascii"))
+        stream.write(np.ascontiguousarray(data).tobytes())
+    return path
+
+
+def enable_half(en_time):
+    return en_time + EDGE / 2
+
+
+def exponential(tau, begin):
+    return lambda time: np.where(time > begin, 1 - np.exp(-np.clip(time - begin, 0, None) / tau), 0.0)
+
+
+def logistic(centre, scale):
+    return lambda time: 1 / (1 + np.exp(-(time - centre) / scale))
+
+
+def squegging(depth, period, begin):
+    return lambda time: np.where(time > begin, 1 + depth * np.sin(2 * np.pi * (time - begin) / period), 0.0)
+
+
+def piecewise(times, levels):
+    return lambda time: np.interp(time, times, levels, left=0.0)
+
+
+def oscillator(envelope, stop=3e-6, step=0.1e-9, carrier=250e6, en_time=10e-9, xg_amp=0.25, xd_amp=0.35,
+               lo_pp=0.9, lo_ripple=0.0, phase=0.3):
+    """XG and XD swing in antiphase about drifting bias points, and LO is a clipped copy."""
+    time = np.arange(0, stop + step / 2, step)
+    en = VDD * np.clip((time - en_time) / EDGE, 0, 1)
+    shape = envelope(time)
+    carrier_phase = 2 * np.pi * carrier * time + phase
+
+    # bias points settle after enable
+    settle = np.where(time > en_time, 1 - np.exp(-np.clip(time - en_time, 0, None) / 80e-9), 0.0)
+    xg = 0.45 + 0.10 * settle + xg_amp * shape * np.sin(carrier_phase)
+    xd = 0.50 + 0.15 * settle - xd_amp * shape * np.sin(carrier_phase)
+
+    # lo swing slowly modulated by lo_ripple
+    swing = lo_pp * (1 + lo_ripple * np.sin(2 * np.pi * time / 80e-9))
+    lo = VDD / 2 + 0.5 * swing * shape * np.tanh(3 * np.sin(carrier_phase - 1.0)) / np.tanh(3)
+    return {"time": time, "v(en)": en, "v(xg)": xg, "v(xd)": xd, "v(lo)": lo}
