@@ -14,7 +14,7 @@ An off plate is held at VBB (about 0.7 V from bias_mirror, independent of VDD) b
 
 Each bit has one driver for both sides. The first inverter is minimum size. The second drives the switch gates and grows with the bit, so that every switch gate is held at AC ground equally well.
 
-Every part of a bit scales with its number of units, which keeps the bits binary. The switch is one instance per unit rather than one device of 2^k fingers, because the kit's model gives a device less drain capacitance per finger as ng grows (0.90 fF per 1.4 um finger at ng = 2 against 0.76 fF at ng = 64, almost all of the difference in the gate-drain overlap term). A first cut with one switch device and one driver size for every bit gave the small bits more residue per unit than the large ones, and the 63 to 64 step came out 1.4 LSB too large (54 ppm at tt against 23 ppm for its neighbours). Scaling the second driver stage alone brought this to 0.5 LSB, because the large switch gates had been grounded less well than the small ones. Separate unit switches removed the rest. The unit switches of a bit are now given as the kit device's m = 2^k on one 1.7 um, two-finger instance. The trim bench at tt gives the same frequencies with m as with one instance per unit (to within 1e-8 ppm), and the osc transient runs about three times faster with 72 transistors in the bank instead of 354. The copies of a bit share one mismatch draw, which moves mainly their resistance.
+Every part of a bit scales with its number of units, which keeps the bits binary. A bit's switch is made of unit switches rather than one device of 2^k fingers, because the kit's model gives a device less drain capacitance per finger as ng grows (0.90 fF per 1.4 um finger at ng = 2 against 0.76 fF at ng = 64, almost all of the difference in the gate-drain overlap term). A first cut with one switch device and one driver size for every bit gave the small bits more residue per unit than the large ones, and the 63 to 64 step came out 1.4 LSB too large (54 ppm at tt against 23 ppm for its neighbours). Scaling the second driver stage alone brought this to 0.5 LSB, because the large switch gates had been grounded less well than the small ones. Separate unit switches removed the rest. The unit switches of a bit are now given as the kit device's m = 2^k on one 1.7 um, two-finger instance. The trim bench at tt gives the same frequencies with m as with one instance per unit (to within 1e-8 ppm), and the osc transient runs about three times faster with 72 transistors in the bank instead of 354. The copies of a bit share one mismatch draw, which moves mainly their resistance.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -219,7 +219,7 @@ The figures below are from the schematic, run with ``signoff sim signoff/fbar_os
      - 1947.8 MHz
      - 1945.5 MHz
 
-The largest steps lie at the lowest codes, where the pulling is strongest (1 to 2 at tt). At tt the carry steps exceed their neighbours by 0.02 to 0.05 LSB, and by 0.11 LSB at 63 to 64. The 16 mismatch samples of the trim_monotonic row at ss_hot (``--corner ss_hot --samples 16``) gave no reversal, a range of 2834 to 2857 ppm and a largest step of 26.2 to 28.9 ppm. The samples at the other three corners have not been run yet.
+The largest steps lie at the lowest codes, where the pulling is strongest (1 to 2 at tt). At tt the carry steps exceed their neighbours by 0.02 to 0.05 LSB, and by 0.11 LSB at 63 to 64. In the sign-off run (``signoff run signoff/fbar_osc.toml``), the 16 mismatch samples of the trim_monotonic row at each of the four corners gave no reversal. An earlier run of 16 samples at ss_hot, with one switch instance per unit, gave a range of 2834 to 2857 ppm and a largest step of 26.2 to 28.9 ppm.
 
 One run takes about 27 s of CPU at tt and 20 to 40 s at the other corners and in mismatch samples. The bench sets noopiter because Newton from scratch fails at most codes and falls back on gmin stepping, and going there directly saves a third of the run. The figures are the same with and without it.
 

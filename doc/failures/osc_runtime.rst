@@ -12,3 +12,5 @@ The step is held at 5 ps, so the run takes 600,000 points, and the time per poin
 Fix
 ---
 The unit switches of a bit are one instance with the kit device's m, and one driver per bit serves both sides, so the bank has 72 transistors. The same slice then takes 4.5 s.
+
+The whole transient still takes about 14 minutes of one thread in the CI run, where eight benches run at once, against the plan's 10 minutes. This stays open in signoff/pending.

@@ -43,15 +43,15 @@ LO cannot be probed on the tester. A 1 pF pad and probe is about 82 ohm at 1.94 
 
 ## Results
 
-All figures are from the schematic with estimated wire loads (no layout is drawn yet), from `signoff run signoff/fbar_osc.toml -j 7` unless the row names another run. Corners are tt (1.2 V, 25 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, cap and res wcs) and ff_cold (1.32 V, -40 C, cap and res bcs).
+All figures are from the schematic with estimated wire loads (no layout is drawn yet), from the `signoff run signoff/fbar_osc.toml -j 8` of `.ci/run` on a clean clone of this version. Corners are tt (1.2 V, 25 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, cap and res wcs) and ff_cold (1.32 V, -40 C, cap and res bcs).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_typical | at least 0.4 V | 1.16 V | tt (osc) | met |
-| startup_time | at most 2 us | 1.33 us | ss_hot (osc) | met |
-| amplitude_resonator | at least 0.1 V | 0.384 V | ss_hot (osc) | met |
-| amplitude_output | at least 0.4 V | 0.997 V | ss_hot (osc) | met |
-| supply_current | at most 2.4 mA | 1.47 mA | tt (osc) | met |
+| function_typical | at least 0.4 V | 1.16 V | tt | met |
+| startup_time | at most 2 us | 1.33 us | ss_hot | met |
+| amplitude_resonator | at least 0.1 V | 0.384 V | ss_hot | met |
+| amplitude_output | at least 0.4 V | 0.997 V | ss_hot | met |
+| supply_current | at most 2.4 mA | 1.47 mA | tt | met |
 | negative_resistance | at least 3.0 | 3.44 | ss_hot, sample 11 of 16 | met |
 | spurious_mode_margin | at least 0 ohm | 0.96 ohm | ff_cold | met |
 | trim_range | at least 2400 ppm | 2655 ppm | ff_cold | met |
@@ -66,7 +66,7 @@ All figures are from the schematic with estimated wire loads (no layout is drawn
 
 Frequencies come from the small-signal loop impedance Zc at the operating point, with the motional arm removed and the pads and bondwires in place, never from a transient period. The trim bench gives 1949.3, 1946.4 and 1944.0 MHz at codes 0, 64 and 127 at tt.
 
-The rows marked (osc) come from `signoff sim signoff/fbar_osc.toml osc --corner tt,ss_cold,ss_hot,ff_cold -j 4`, run after the whole sign-off run because that run's osc deck stopped at an error in its device-voltage measure, since mended. At tt the macro starts in 0.98 us, swings 0.415 V zero-to-peak at the resonator and 1.16 V peak-to-peak at LO, draws 1.47 mA and counts 194 LO cycles in the last 100 ns, the FBAR mode. The largest voltage across a watched sg13_lv terminal pair is 1.37 V at ff_cold. One osc transient takes 13.7 minutes of one thread with four running at once, over the plan's 10 minutes (listed in signoff/pending).
+At tt the macro starts in 0.98 us from EN at code 127, swings 0.415 V zero-to-peak at the resonator and 1.16 V peak-to-peak at LO, draws 1.47 mA and counts 194 LO cycles in the last 100 ns, the FBAR mode (osc bench, with tools/oscmeas.py). The largest voltage across a watched sg13_lv terminal pair is 1.37 V at ff_cold. One osc transient takes about 14 minutes of one thread with the benches running eight at once, over the plan's 10 minutes (listed in signoff/pending).
 
 ## Running
 
@@ -81,4 +81,4 @@ Two commands do everything on a fresh machine of this kind, from the project's r
 
 `signoff` is the project's sign-off, and only its last line SIGNOFF PASS is signed off. Today the verdict is SIGNOFF OPEN: every item that fails stands in signoff/pending with its reason, together with the parts of the specification that are not built yet (the model, the trim controller, its flow, the layouts and three of the four planted faults). The planted fault tests/faults/msb_extra_unit.patch gives the MSB one unit too many on the XD side and is caught by trim_step.
 
-CI wall time: to be recorded from the first CI run of this version.
+CI wall time: 14.5 minutes on 8 cores for the whole of `.ci/run` on a clean clone, with an empty HOME (measured on the version that introduced these figures).
