@@ -139,7 +139,7 @@ Operating point with EN high and no input swing, from the buffer_loop testbench 
      - 0.48
      - 0.57
 
-At tt the follower has a gm of 2.3 mS, and the inverter devices 3.0 mS (NMOS) and 2.7 mS (PMOS). The small-signal gain from FS to LO at 1.94 GHz is 3.7 at tt, and the follower passes about half of the FG swing to FS.
+At tt the follower has a gm of 2.3 mS, and the inverter devices 3.0 mS (NMOS) and 2.7 mS (PMOS). With the earlier 52 fF load the small-signal gain from FS to LO at 1.94 GHz was 3.7 at tt, and the follower passes about half of the FG swing to FS.
 
 Testbenches
 -----------
@@ -169,48 +169,48 @@ Schematic figures, from ``signoff sim signoff/fbar_osc.toml buffer_loop --corner
      - ff_cold
    * - phase_margin_deg
      - at least 45
-     - 79.6
-     - 94.3
-     - 91.8
-     - 90.5
+     - 67.6
+     - 91.3
+     - 88.4
+     - 84.7
    * - loop_ugf_mhz
      -
-     - 161
-     - 159
-     - 147
-     - 222
+     - 137
+     - 157
+     - 144
+     - 212
    * - cin_buffer_ff
      -
-     - 9.66
-     - 10.05
-     - 10.28
-     - 9.76
+     - 9.47
+     - 9.81
+     - 10.15
+     - 9.44
    * - cin_supply_ff
      -
-     - -0.27
-     - -0.99
-     - -0.54
-     - 0.08
+     - -0.41
+     - -0.98
+     - -0.61
+     - -0.06
    * - t_settle_ns
      - at most 200
-     - 56.6
-     - 64.5
-     - 68.1
-     - 47.3
+     - 61.2
+     - 68.7
+     - 72.3
+     - 50.9
    * - out_pp_buffer_v
      - 0.6 at ss_hot (plan)
-     - 1.00
-     - 0.91
-     - 0.81
-     - 1.12
+     - 0.75
+     - 0.74
+     - 0.60
+     - 0.88
    * - idd_buffer_ma
      -
-     - 0.55
-     - 0.45
+     - 0.57
+     - 0.51
      - 0.49
-     - 0.61
+     - 0.63
 
-The same testbenches were run once at the crossings of the supply range. At ff_cold moved to 85 C and 1.08 V, LO swings 0.80 V, t_settle_ns is 53.0 and the phase margin 88.6 deg. At 1.32 V, ss_cold gives 1.20 V, 60.2 ns and 71.9 deg, and ss_hot 1.00 V, 68.9 ns and 88.8 deg.
+The table is for the mixer-gate load of 100 fF over the swing (120 fC from 0 to 1.2 V at tt). The paragraphs below, the operating-point gains above and the crossing runs were taken with an earlier load of 52 fF that the drive file then held, and overstate the swing. The same testbenches were run once at the crossings of the supply range. At ff_cold moved to 85 C and 1.08 V, LO swings 0.80 V, t_settle_ns is 53.0 and the phase margin 88.6 deg. At 1.32 V, ss_cold gives 1.20 V, 60.2 ns and 71.9 deg, and ss_hot 1.00 V, 68.9 ns and 88.8 deg.
 
 With 0.45 V at XD, the high end of the drain swing, LO swings 1.15 V at tt and 1.26 V at ff_cold, and the buffer draws 0.54 and 0.60 mA.
 
