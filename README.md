@@ -47,26 +47,26 @@ All figures are from the schematic with estimated wire loads (no layout is drawn
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_typical | at least 0.4 V | 1.16 V | tt | met |
+| function_typical | at least 0.4 V | 1.07 V | tt | met |
 | startup_time | at most 2 us | 1.33 us | ss_hot | met |
 | amplitude_resonator | at least 0.1 V | 0.384 V | ss_hot | met |
-| amplitude_output | at least 0.4 V | 0.997 V | ss_hot | met |
-| supply_current | at most 2.4 mA | 1.47 mA | tt | met |
+| amplitude_output | at least 0.4 V | 0.813 V | ss_hot | met |
+| supply_current | at most 2.4 mA | 1.54 mA | tt | met |
 | negative_resistance | at least 3.0 | 3.44 | ss_hot, sample 11 of 16 | met |
 | spurious_mode_margin | at least 0 ohm | 0.96 ohm | ff_cold | met |
 | trim_range | at least 2400 ppm | 2655 ppm | ff_cold | met |
 | trim_step | at most 30 ppm | 27.0 ppm | ss_cold | met |
 | trim_monotonic | 0 reversals | 0 | every corner, 16 samples each | met |
 | supply_pushing | at most 50 ppm | 97.5 ppm | ss_cold | open |
-| buffer_loop_stability | at least 45 deg | 77.7 deg | tt | met |
-| buffer_startup | at most 200 ns | 66.6 ns | ss_hot | met |
-| circuit_drift (stretch) | at most 50 ppm | 143 ppm | ff_cold | open |
+| buffer_loop_stability | at least 45 deg | 67.6 deg | tt | met |
+| buffer_startup | at most 200 ns | 72.3 ns | ss_hot | met |
+| circuit_drift (stretch) | at most 50 ppm | 144 ppm | ff_cold | open |
 | after_trim, model_agreement, phase_noise | | | | model not built |
 | controller rows | | | | controller not built |
 
 Frequencies come from the small-signal loop impedance Zc at the operating point, with the motional arm removed and the pads and bondwires in place, never from a transient period. The trim bench gives 1949.3, 1946.4 and 1944.0 MHz at codes 0, 64 and 127 at tt.
 
-At tt the macro starts in 0.98 us from EN at code 127, swings 0.415 V zero-to-peak at the resonator and 1.16 V peak-to-peak at LO, draws 1.47 mA and counts 194 LO cycles in the last 100 ns, the FBAR mode (osc bench, with tools/oscmeas.py). The largest voltage across a watched sg13_lv terminal pair is 1.37 V at ff_cold. One osc transient takes about 14 minutes of one thread with the benches running eight at once, over the plan's 10 minutes (listed in signoff/pending).
+At tt the macro starts in 0.97 us from EN at code 127, swings 0.415 V zero-to-peak at the resonator and 1.07 V peak-to-peak at LO, draws 1.54 mA and counts 194 LO cycles in the last 100 ns, the FBAR mode (osc bench, with tools/oscmeas.py). The largest voltage across a watched sg13_lv terminal pair is 1.36 V at ff_cold. One osc transient takes about 14 minutes of one thread with the benches running eight at once, over the plan's 10 minutes (listed in signoff/pending).
 
 ## Running
 
@@ -81,4 +81,4 @@ Two commands do everything on a fresh machine of this kind, from the project's r
 
 `signoff` is the project's sign-off, and only its last line SIGNOFF PASS is signed off. Today the verdict is SIGNOFF OPEN: every item that fails stands in signoff/pending with its reason, together with the parts of the specification that are not built yet (the model, the trim controller, its flow, the layouts and three of the four planted faults). The planted fault tests/faults/msb_extra_unit.patch gives the MSB one unit too many on the XD side and is caught by trim_step.
 
-CI wall time: 14.5 minutes on 8 cores for the whole of `.ci/run` on a clean clone, with an empty HOME (measured on the version that introduced these figures).
+CI wall time: 14.4 minutes on 8 cores for the whole of `.ci/run` on a clean clone, with an empty HOME (measured on the version that introduced these figures).
