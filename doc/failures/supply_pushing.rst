@@ -13,7 +13,7 @@ The current moved because the NMOS mirror feeding the load's diode ran in weak i
 
 Fix so far
 ----------
-The mirror now runs in strong inversion with a cascode, the load has l = 1 um, and VBS and VBB come from a low-density PMOS line into a diode and an rppd. The amplifier current then moves by 2.7% over the supply range at tt, and pushing is 82 ppm at tt, 98 ppm at ss_cold, 92 ppm at ss_hot and 82 ppm at ff_cold (schematic, pushing bench). The row stays open.
+The mirror now runs in strong inversion with a cascode, the load has l = 1 um, and VBS and VBB come from a low-density PMOS line into a diode and an rppd. The amplifier current then moves by 2.7% over the supply range at tt, and pushing is 77 ppm at tt, 98 ppm at ss_cold, 92 ppm at ss_hot and 82 ppm at ff_cold (schematic, pushing bench in the CI run). The row stays open.
 
 Tried and dropped: a PMOS cascode on the load left the main device in triode at 1.08 V; a 2 um load halved its output conductance but added drain capacitance that follows VDD, and pushing rose to 108 ppm. A smaller load current lowers pushing (56 ppm at 0.56 mA) but takes the negative-resistance ratio at ss_hot to 2.5.
 
