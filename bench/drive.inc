@@ -1,9 +1,14 @@
 * bench drive and load of the macro
 
-* supply and reference
+* supply
 vdd vdd 0 {vdd}
-iref vdd irefp 20u
-rref vdd irefp 10meg
+
+* reference current from a pmos mirror on the tester's own supply, which the
+* supply sweeps leave alone; with the macro off the pin rises only to that supply
+vref vref 0 {vdd}
+iref nref 0 20u
+xrefd nref nref vref vref sg13_lv_pmos w=20u l=4u ng=4
+xrefo irefp nref vref vref sg13_lv_pmos w=20u l=4u ng=4
 
 * mixer gates on lo, fed from their own supply: 120 fC from 0 to 1.2 V at tt,
 * 100 fF over the swing
