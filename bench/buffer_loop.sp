@@ -13,7 +13,7 @@ cxd xd 0 0.7p
 vin xd xin dc 0
 
 vbuf vddb 0 {vdd}
-xbias irefp en vbp vbn vbs vbb vdd 0 bias_mirror
+xbias irefp en vbp vcp rd vbn vbs vbb vdd 0 bias_mirror
 xbuf xin en vbn vbs lo vddb 0 lo_buffer
 
 * ac current across the feedback resistor, into lo and out of its gate end

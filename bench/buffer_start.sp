@@ -15,7 +15,7 @@ ren enr en 200
 
 * the buffer on its own supply, so its current is read alone
 vbuf vddb 0 {vdd}
-xbias irefp en vbp vbn vbs vbb vdd 0 bias_mirror
+xbias irefp en vbp vcp rd vbn vbs vbb vdd 0 bias_mirror
 xbuf xd en vbn vbs lo vddb 0 lo_buffer
 
 .options method=trap

@@ -1,8 +1,8 @@
 * fbar_osc top level
 
 .subckt fbar_osc VDD VSS EN CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 IREF XG XD LO
-xbias IREF EN VBP VBN VBS VBB VDD VSS bias_mirror
-xamp XGA XDA VBP VDD VSS pierce_amp
+xbias IREF EN VBP VCP RD VBN VBS VBB VDD VSS bias_mirror
+xamp XGA XDA VBP VCP RD VDD VSS pierce_amp
 xbank XGB XDB CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VBB VDD VSS trim_bank
 xbuf XDF EN VBN VBS LO VDD VSS lo_buffer
 
@@ -21,6 +21,8 @@ xcf XDF VSS cparasitic c=3f
 
 * bias lines
 xcvbp VBP VSS cparasitic c=10f
+xcvcp VCP VSS cparasitic c=10f
+xcrd RD VSS cparasitic c=10f
 xcvbn VBN VSS cparasitic c=15f
 xcvbs VBS VSS cparasitic c=15f
 xcvbb VBB VSS cparasitic c=20f

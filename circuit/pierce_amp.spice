@@ -1,12 +1,21 @@
 * pierce_amp
 
-.subckt pierce_amp XG XD VBP VDD VSS
+.subckt pierce_amp XG XD VBP VCP RD VDD VSS
 
-* gain device: 7.6 mS at ss_hot, 8.2 mS at tt; 2 um fingers keep gate resistance low
-xm1 XD XG VSS VSS sg13_lv_nmos w=40u l=0.13u ng=20
+* gain device: 7.7 mS at ss_hot from 0.58 mA; wide so that xd sits low and
+* leaves the load stack its headroom at 1.08 V; 2 um fingers for gate resistance
+xm1 XD XG VSS VSS sg13_lv_nmos w=80u l=0.13u ng=40
 
-* current-source load: 42 fingers against the diode's 2, 0.8 mA; l = 1 um for output resistance
-xm2 XD VBP VDD VDD sg13_lv_pmos w=252u l=1u ng=42
+* load: 30 fingers of 20 um against the replica's one, 0.58 mA
+xm2 NL VBP VDD VDD sg13_lv_pmos w=600u l=1u ng=30
+* cascode with a ground-referred gate and its own well on nl, so that its
+* capacitance at xd does not move with vdd; the long load takes the supply step
+xm2c XD VCP NL NL sg13_lv_pmos w=60u l=0.13u ng=15
+
+* replica of one load finger and its cascode, a thirtieth of the stack, beside
+* it for matching; bias_mirror sinks 20 uA from rd and holds rd at the level of xd
+xmr NR VBP VDD VDD sg13_lv_pmos w=20u l=1u
+xmrc RD VCP NR NR sg13_lv_pmos w=2u l=0.13u
 
 * feedback bias: transmission gate, 60 to 140 kohm, r c1 under 100 ns
 xm3 XG VDD XD VSS sg13_lv_nmos w=0.3u l=2u

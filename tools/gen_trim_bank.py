@@ -13,9 +13,9 @@ DRIVER_PMOS_UM = 0.8
 PLATE_WIRE_FF = 0.15
 TOP_WIRE_FF = 6
 
-# The rest of the macro puts about 100 fF more on XD than on XG. These sizes give
-# C1 = C2 within 6 fF at every corner with the present pierce_amp and lo_buffer.
-FIXED = {"g": "w=12.9u l=12.9u", "d": "w=10.1u l=10.1u"}
+# The rest of the macro puts about 25 fF more on XD than on XG. These sizes give
+# C1 = C2 within 3 fF at tt with the present pierce_amp and lo_buffer.
+FIXED = {"g": "w=11.9u l=11.9u", "d": "w=11.2u l=11.2u"}
 
 
 NOTES = [
