@@ -1,9 +1,11 @@
 CONFIG := signoff/fbar_osc.toml
 CORNER ?= tt
 JOBS ?= 8
-BENCHES := osc negres spur trim pushing drift buffer_loop buffer_start
+BENCHES := osc negres spur trim pushing drift buffer_loop buffer_start disable
+CROSSINGS := slow_cold,slow_cold_high,fast_hot_low,slow_passives_fast,fast_passives_slow
+CROSSING_BENCHES := negres spur pushing trim buffer_loop buffer_start disable
 
-.PHONY: all setup test signoff bank $(BENCHES)
+.PHONY: all setup test signoff bank crossings $(BENCHES)
 
 all: signoff
 
@@ -25,3 +27,7 @@ signoff: setup
 # one bench at one corner while designing, e.g. make osc CORNER=ss_hot
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings:
+	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings

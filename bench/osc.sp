@@ -17,7 +17,7 @@ xarm ma mb fbar_arm
 
 .options method=trap
 .save v(en) v(xg) v(xd) v(lo) i(vdd) v(vdd)
-.save v(xdut.vbp) v(xdut.vbb) v(xdut.xbank.gw)
+.save v(xdut.vbp) v(xdut.vbb) v(xdut.xbank.gw) v(xdut.vcp) v(xdut.xamp.nl)
 .save v(xdut.xbank.pg0) v(xdut.xbank.pg6) v(xdut.xbank.pd0) v(xdut.xbank.pd6)
 .save v(xdut.xbank.w0) v(xdut.xbank.w6)
 .save v(xdut.xbuf.fg) v(xdut.xbuf.fs) v(xdut.xbuf.pg) v(xdut.xbuf.ng)
@@ -36,7 +36,7 @@ echo "idd_ma = $&idd_ma"
 let v0 = v(vdd)
 let pair = abs(v(xd) - v(xg))
 let vmax = vecmax(pair)
-foreach node v(xg) v(xd) v(lo) v(xdut.xbank.pg0) v(xdut.xbank.pg6) v(xdut.xbank.pd0) v(xdut.xbank.pd6) v(xdut.xbuf.fg) v(xdut.xbuf.fs) v(xdut.xbuf.pg) v(xdut.xbuf.ng)
+foreach node v(xg) v(xd) v(lo) v(xdut.vcp) v(xdut.xamp.nl) v(xdut.xbank.pg0) v(xdut.xbank.pg6) v(xdut.xbank.pd0) v(xdut.xbank.pd6) v(xdut.xbuf.fg) v(xdut.xbuf.fs) v(xdut.xbuf.pg) v(xdut.xbuf.ng)
   let low = vecmax(abs($node))
   let high = vecmax(abs(v0 - $node))
   if low > vmax
@@ -46,9 +46,11 @@ foreach node v(xg) v(xd) v(lo) v(xdut.xbank.pg0) v(xdut.xbank.pg6) v(xdut.xbank.
     let vmax = high
   end
 end
-let across = vecmax(abs(v(xd) - v(xdut.vbp)))
-if across > vmax
-  let vmax = across
+foreach pair v(xdut.xamp.nl)-v(xdut.vbp) v(xd)-v(xdut.vcp) v(xd)-v(xdut.xamp.nl)
+  let across = vecmax(abs($pair))
+  if across > vmax
+    let vmax = across
+  end
 end
 let across = vecmax(abs(v(xdut.xbank.pg0) - v(xdut.xbank.w0)))
 if across > vmax

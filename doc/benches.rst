@@ -1,7 +1,7 @@
 Benches
 =======
 
-Every bench is a plain ngspice deck in bench/ that includes the top level circuit/fbar_osc.spice and is run through signoff, which supplies the kit's models, the corner and the cells. bench/resonator.inc holds the bench's resonator: the motional arm (Lx 187 nH, Cx 37 fF, Rs 1.87 ohm), C0 of 0.7 pF, two bondwires of 0.5 nH and 0.2 ohm (Q 30 at 1.94 GHz) and a 50 fF cparasitic on each pad. bench/drive.inc holds the supply, IREF as 20 uA with 10 Mohm in parallel, and 100 fF of sg13_lv inverter gates on LO, fed from a supply of their own so that their current stays out of the macro's. EN and the code bits come through 200 ohm and 1 kohm from their sources.
+Every bench is a plain ngspice deck in bench/ that includes the top level circuit/fbar_osc.spice and is run through signoff, which supplies the kit's models, the corner and the cells. bench/resonator.inc holds the bench's resonator: the motional arm (Lx 187 nH, Cx 37 fF, Rs 1.87 ohm), C0 of 0.7 pF, two bondwires of 0.5 nH and 0.2 ohm (Q 30 at 1.94 GHz) and a 50 fF cparasitic on each pad. bench/drive.inc holds the supply, IREF as 20 uA from a PMOS mirror on a tester supply of its own at the corner's VDD (so that the pin stays below VDD with the macro off), and 100 fF of sg13_lv inverter gates on LO, fed from a supply of their own so that their current stays out of the macro's. EN and the code bits come through 200 ohm and 1 kohm from their sources.
 
 Small-signal benches
 --------------------
@@ -57,3 +57,63 @@ osc runs the whole macro at code 127 (the most capacitance, the highest gm_crit)
 The program exits non-zero for a missing, truncated or garbled file, a missing trace, a run shorter than 200 ns after EN and non-finite values. Its tests (``make test``) feed it synthetic waveforms with known answers and one file written by ngspice from tests/cases/ngspice_startup.sp.
 
 buffer_start drives lo_buffer alone from a 1.94 GHz sine behind 500 ohm and 0.7 pF, the drain node's impedance, and prints t_settle_ns from EN to a LO swing within 10% of its final value, measured by meas.
+
+disable runs the whole macro at code 0 through an enable, steady oscillation and a disable. Code 0 has the least capacitance on XG and XD, so it swings most (0.47 V zero-to-peak at XG at tt, against 0.415 V at code 127 in the osc bench), and every off plate of the bank rides on the pads at VBB. EN rises at 5 ns and falls at 330 ns, each with a 100 ps edge through 200 ohm, and the run ends at 500 ns, with the trapezoidal method and a 5 ps largest step. The resonator starts at rest, as it does in the macro, so the enable window shows the bias coming up before XD swings. At 80 ns, with the bias settled, eight cycles of 1 V at 1.945 GHz in series with the motional arm, ended by a second source in antiphase, bring Cx to about 25 V, the steady amplitude at tt, and leave no charge on C0. The figures are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 70
+
+   * - Figure
+     - Definition
+   * - t_lo_low_ns
+     - from the 50% fall of EN to the last time that LO is above 10% of VDD; zero if LO is already below at the EN edge
+   * - vmax_enable_v
+     - from the start to the 50% fall of EN: the largest voltage against VSS and VDD of XG, XD, LO, the IREF pin, VBP, VBN, VBS, VBB, the bank plates of bits 0 and 6 on both sides and the lo_buffer nodes FG, FS, PG and NG, and across the pairs XD and XG, XD and VBP, each plate and its weak gate, plate and VBB, FG and FS, PG and LO, and NG and LO
+   * - vmax_disable_v
+     - the same from the 50% fall of EN to the end of the run
+   * - idd_off_ua
+     - mean VDD current from 1 to 2 us of a second transient with EN held low and no burst, run after the first one (1 ns step)
+   * - cx_amp_v
+     - half the peak-to-peak voltage across Cx over the 20 ns before EN falls, to compare with the 25 V given
+
+The off current comes from the second run because the ring-down carries about 100 uA of carrier current through VDD, and its mean over the last 80 ns of the first run moves by about 0.5 uA either way, which hides the leakage.
+
+The limit of disable_lo_low is 10 ns, the lower end of the 10 to 30 ns that the design review estimated. LO is pulled down by lo_buffer's own xmoff one gate delay after EN falls, in 0.4 to 1.5 ns over the corners and crossings, so a loss of that pull-down, which leaves LO to drift down with the collapsing bias over some tens of nanoseconds, fails the row. The limit of disable_current is 2 uA. The disabled macro draws only junction and channel leakage, 22 nA at ff_cold and 0.92 uA at ff and 85 C (the fast_hot_low crossing), so the limit holds at the hottest fast corner of the ranges. It is below 0.2% of the 1.3 mA drawn while on, and a bias branch left on (20 uA or more) fails it tenfold.
+
+Schematic figures of the disable bench, from ``signoff sim signoff/fbar_osc.toml disable --corner X`` at each corner (about 2.5 minutes of one thread each):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 12 12 12
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_cold
+   * - t_lo_low_ns
+     - at most 10
+     - 0.58
+     - 0.71
+     - 0.45
+   * - vmax_enable_v
+     - at most 1.5
+     - 1.28
+     - 1.18
+     - 1.39
+   * - vmax_disable_v
+     - at most 1.5
+     - 1.25
+     - 1.13
+     - 1.40
+   * - idd_off_ua
+     - at most 0.2
+     - 0.018
+     - 0.0004
+     - 0.022
+   * - cx_amp_v
+     -
+     - 25.1
+     - 20.9
+     - 24.8

@@ -77,7 +77,7 @@ Two commands do everything on a fresh machine of this kind, from the project's r
 | `make signoff` | the main job: `signoff run signoff/fbar_osc.toml`, every bench at every corner and mismatch sample, and the planted fault |
 | `make test` | the tests of the waveform measurement program (tools/oscmeas.py) |
 
-`make osc CORNER=ss_hot` and the like run one bench at one corner while designing, and `make bank` writes circuit/trim_bank.spice from its generator. `.ci/run` is what CI runs: it checks that the generated bank is current, runs `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending.
+`make osc CORNER=ss_hot` and the like run one bench at one corner while designing, `make crossings JOBS=2` runs each block's shortest bench once at the crossings of the ranges (outside CI, results in doc/crossings.rst), and `make bank` writes circuit/trim_bank.spice from its generator. `.ci/run` is what CI runs: it checks that the generated bank is current, runs `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
 `signoff` is the project's sign-off, and only its last line SIGNOFF PASS is signed off. Today the verdict is SIGNOFF OPEN: every item that fails stands in signoff/pending with its reason, together with the parts of the specification that are not built yet (the model, the trim controller, its flow, the layouts and three of the four planted faults). The planted fault tests/faults/msb_extra_unit.patch gives the MSB one unit too many on the XD side and is caught by trim_step.
 
