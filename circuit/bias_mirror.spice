@@ -2,7 +2,7 @@
 
 .subckt bias_mirror IREF EN VBP VCP RD VBN VBS VBB VDD VSS
 
-* enable: off pulls vbp, vcp and vbl to vdd, vbn and vcn to vss; the iref
+* enable: off pulls vbp and vbl to vdd, vbn, vcn and vcp to vss; the iref
 * switch is wide enough to pass 20 uA with little drop at ss_cold and 1.08 V
 xmei ENB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 xmen ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -28,12 +28,13 @@ xrv RD VT VSS rppd w=0.5u l=20u
 * level of xd: m1 at its own current density
 xmt VT VBL VDD VDD sg13_lv_pmos w=16u l=1u ng=4
 xmref VT VT VSS VSS sg13_lv_nmos w=2.8u l=0.13u ng=2
-* error amplifier; the 9 pF of load gates on vbp is the dominant pole
+* error amplifier, 60 uA for the slew of vbp at enable; the load gates on
+* vbp are the dominant pole
 xma NY RD NT VSS sg13_lv_nmos w=16u l=1u ng=4
 xmb VBP VT NT VSS sg13_lv_nmos w=16u l=1u ng=4
-xmtail NT VBN VSS VSS sg13_lv_nmos w=4u l=2u ng=2
-xmla NY NY VDD VDD sg13_lv_pmos w=4u l=1u
-xmlb VBP NY VDD VDD sg13_lv_pmos w=4u l=1u
+xmtail NT VBN VSS VSS sg13_lv_nmos w=12u l=2u ng=6
+xmla NY NY VDD VDD sg13_lv_pmos w=12u l=1u ng=2
+xmlb VBP NY VDD VDD sg13_lv_pmos w=12u l=1u ng=2
 
 * cascode gate, ground referred: an m1 replica at its density, 0.2 V across
 * the rppd, less one cascode vsg. three load fingers feed it, so its current
@@ -44,7 +45,8 @@ xmdr NX NX VSS VSS sg13_lv_nmos w=5.6u l=0.13u ng=4
 xmcr VCP VCP NS NS sg13_lv_pmos w=2u l=0.13u
 xmsk VCP VBN VSS VSS sg13_lv_nmos w=4u l=2u ng=2
 xccp VCP VSS cap_cmim w=20u l=20u
-xmpcp VCP EN VDD VDD sg13_lv_pmos w=1u l=0.13u
+* off: vcp low, since at vdd it would forward-bias xmcr's drain into its well
+xmcpd VCP ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * low-density diode: sources with 0.15 V of headroom for the bias outputs
 xmp3 VBL VBL VDD VDD sg13_lv_pmos w=16u l=1u ng=4
