@@ -27,7 +27,4 @@ xcdg NDG VSS cap_cmim w=9u l=9u
 xrdd XD NDD VSS rppd w=2u l=0.6u
 xcdd NDD VSS cap_cmim w=9u l=9u
 
-* wiring inside the block, estimated
-xcwg XG VSS cparasitic c=6f
-xcwd XD VSS cparasitic c=6f
 .ends pierce_amp

@@ -57,3 +57,8 @@ osc runs the whole macro at code 127 (the most capacitance, the highest gm_crit)
 The program exits non-zero for a missing, truncated or garbled file, a missing trace, a run shorter than 200 ns after EN and non-finite values. Its tests (``make test``) feed it synthetic waveforms with known answers and one file written by ngspice from tests/cases/ngspice_startup.sp.
 
 buffer_start drives lo_buffer alone from a 1.94 GHz sine behind 500 ohm and 0.7 pF, the drain node's impedance, and prints t_settle_ns from EN to a LO swing within 10% of its final value, measured by meas.
+
+Block benches
+-------------
+
+amp_gm belongs to signoff/pierce_amp.toml and holds pierce_amp alone, drawn and extracted. The macro sets VBP with bias_mirror's replica loop, which the block configuration can't simulate, so a bench servo stands in for its error amplifier. RD is sunk by 20 uA, and a controlled source of gain 10^4 behind 1 Mohm and 1 uF drives VBP until RD sits at the level of an NMOS diode of 2.8 um on two fingers at 20 uA, which is M1's current density. VCP comes from a copy of bias_mirror's generator. XG and XD keep their own DC level behind 1 F each, XD is held at AC ground, and XG is driven. The bench prints gm_ms, the real part of the current into XD over the voltage on XG at 100 MHz, and gm_1g94_ms, the same at 1.94 GHz for the record, with the DC levels of XD, RD, VBP and VCP and the block's supply current (idd_ma).

@@ -84,3 +84,128 @@ IREF (20 uA) enters an NMOS diode (4 um, l = 2 um) whose gate is VBN. A cascoded
      - 0.81 mA
      - 0.574 V
      - 0.44 mS
+
+Layout
+------
+
+layout/pierce_amp.py draws the block with the kit's PCells and writes build/gds/pierce_amp.gds (``make layout-amp``). Every size is read from the instance lines of circuit/pierce_amp.spice. The schematic carries no estimated wire loads since the layout was drawn, and the extracted netlist supplies them.
+
+.. image:: pierce_amp_layout.png
+
+The floor plan runs from bottom to top as follows. A VSS bus on Metal1 and Metal2 sits over a strip of substrate taps. M1 is one row of 40 fingers above it with a dummy finger at each end on VSS, its sources dropping to the bus on Metal1 and its gates joined by a poly bar on top. XG runs on a 0.5 um Metal1 strip over that bar, and XD on a 2 um bus of Metal2 and Metal3 with 1.3 um of space above the strip. The M1 drains reach the XD bus on Metal2 straps that cross the XG strip. The cascode xm2c lies above the XD bus in its own NWell, with its drains on Metal2 straps down to the bus and its sources joined by Metal1 to the well tap above it, which is NL. An NL bar of Metal2 and Metal3 runs over that tap. The replica cascode xmrc sits to the right in a second NWell whose tap is NR, and its gate shares the VCP strip with xm2c.
+
+The load lies above the NL bar in one NWell on VDD, 1.8 um from the cascode wells. Its 30 fingers of 20 um are split into a lower row of 16 and an upper row of 14, stacked in the same columns. The replica xmr is one more finger at the right end of the upper row, in the same orientation and sharing a VDD source with the last load finger. Each row ends in a dummy finger on each side with its gate, source and drain on VDD. The load drains run down to the NL bar on Metal2, the sources up to the VDD bus on Metal3, and the replica drain NR down to xmrc on Metal4. The two rows' VBP gate strips are joined on Metal2 over the first column.
+
+The transmission gate, the two rppd and the two cap_cmim lie to the right of the M1 row at the ends of the XG strip and the XD bus, so each bus is about 34 um long (45 um in the first drawing). The PMOS of the transmission gate has its own NWell, tied to the VDD bus by a Metal4 trunk. The load's NWell has taps on top and on both sides, which keeps every p+ region within the 20 um of rule LU.a.
+
+.. list-table:: Ports
+   :header-rows: 1
+   :widths: 15 20 65
+
+   * - Port
+     - Layer
+     - Placed on
+   * - XG
+     - Metal1
+     - left end of the XG strip
+   * - XD
+     - Metal3
+     - left end of the XD bus
+   * - VBP
+     - Metal2
+     - link between the two load rows' gate strips
+   * - VCP
+     - Metal1
+     - left end of the cascode gate strip
+   * - RD
+     - Metal3
+     - stub to the right of xmrc
+   * - VDD
+     - Metal3
+     - bus over the top NWell tap
+   * - VSS
+     - Metal2
+     - bus over the substrate taps
+
+Results
+~~~~~~~
+
+``signoff run signoff/pierce_amp.toml -j 2`` gives zero DRC errors, an LVS match, an area of 3264 um^2 and 233 fF of extracted wiring capacitance over all nets. Its row is the gm of M1 at the ports (bench amp_gm, described with the block benches), with the replica held at 20 uA by a bench servo in place of bias_mirror's loop. The row asks for at least 7.0 mS at ss_cold and ss_hot in 16 mismatch samples each. The worst of the 32 extracted runs is 7.83 mS (ss_hot, sample 11), and the least at ss_cold is 9.10 mS (sample 11).
+
+.. list-table:: amp_gm without mismatch (``signoff sim signoff/pierce_amp.toml amp_gm --samples 0``)
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - Corner
+     - gm, extracted
+     - gm, schematic
+     - XD
+   * - tt
+     - 8.30 mS
+     - 8.30 mS
+     - 0.518 V
+   * - ss_cold
+     - 9.19 mS
+     - 9.19 mS
+     - 0.606 V
+   * - ss_hot
+     - 7.88 mS
+     - 7.89 mS
+     - 0.540 V
+
+On the schematic at ss_hot, the operating-point gm of xm1 is 7.89 mS at 0.600 mA, against the bench's 7.89 mS. The block draws 0.62 mA at every corner, the replica's 20 uA included.
+
+The largest extracted capacitances of XG and XD are listed below (``signoff extract signoff/pierce_amp.toml``, the same layout).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20
+
+   * - Nets
+     - Capacitance
+   * - XD to VSS
+     - 15.6 fF
+   * - XD to NL
+     - 8.2 fF
+   * - XG to VSS
+     - 8.1 fF
+   * - XG to XD
+     - 3.2 fF
+   * - XD to VCP
+     - 1.7 fF
+
+The capacitance from XG to XD is above the 2 fF that the top level estimates between the blocks. The whole-macro benches at tt with the drawn amplifier and every other block as schematic (``signoff sim signoff/fbar_osc.toml negres spur pushing bias_loop --corner tt --samples 0``) compare with the same command with ``--schematic`` as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 18
+
+   * - Figure at tt
+     - Extracted amplifier
+     - Schematic
+   * - negres ratio, worse code
+     - 3.96
+     - 4.08
+   * - frequency at code 0
+     - 1948.35 MHz
+     - 1949.01 MHz
+   * - frequency at code 127
+     - 1943.21 MHz
+     - 1943.71 MHz
+   * - spur margin
+     - 2.05 ohm
+     - 2.11 ohm
+   * - supply pushing, worst code
+     - 15.4 ppm
+     - 15.4 ppm
+   * - bias loop phase margin
+     - 86.2 deg
+     - 86.9 deg
+   * - bias settling from EN
+     - 149 ns
+     - 152 ns
+   * - amplifier current
+     - 0.600 mA
+     - 0.600 mA
+
+The drawn amplifier lowers the frequency by 337 ppm at code 0 and 253 ppm at code 127, so the span between the two codes at tt falls from 2730 to 2645 ppm. The other corners and the osc, trim and drift benches have not been run with this layout, and the script has not been run on altered copies of the new schematic.

@@ -1,4 +1,4 @@
-"""Writes a PNG of a GDS with the kit's layer colours: snapshot.py CELL.gds OUT.png"""
+"""Writes a PNG of a GDS with the kit's layer colours: snapshot.py CELL.gds OUT.png [WIDTH]"""
 import os
 import sys
 
@@ -8,7 +8,7 @@ import klayout.lay as lay
 WIDTH = 900
 
 
-def main(gds, png):
+def main(gds, png, width=WIDTH):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -20,11 +20,11 @@ def main(gds, png):
     view.max_hier()
     view.zoom_fit()
     box = view.active_cellview().cell.dbbox()
-    height = max(200, int(WIDTH * box.height() / max(box.width(), 1e-3)))
-    view.save_image(png, WIDTH, min(height, 1400))
+    height = max(200, int(width * box.height() / max(box.width(), 1e-3)))
+    view.save_image(png, width, min(height, 1400))
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: snapshot.py CELL.gds OUT.png")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: snapshot.py CELL.gds OUT.png [WIDTH]")
+    main(sys.argv[1], sys.argv[2], *(int(word) for word in sys.argv[3:]))
