@@ -1,17 +1,30 @@
 CONFIG := signoff/fbar_osc.toml
 CORNER ?= tt
 JOBS ?= 8
-BENCHES := osc negres spur trim pushing drift buffer_loop buffer_start disable
+PYTHON_EXE ?= python3
+BENCHES := osc negres spur trim pushing drift bias_loop buffer_loop buffer_start disable
 CROSSINGS := slow_cold,slow_cold_high,fast_hot_low,slow_passives_fast,fast_passives_slow
-CROSSING_BENCHES := negres spur pushing trim buffer_loop buffer_start disable
+CROSSING_BENCHES := negres spur pushing trim bias_loop buffer_loop buffer_start disable
+LAYOUTS := pierce_amp
 
-.PHONY: all setup test signoff bank crossings $(BENCHES)
+.PHONY: all setup test signoff bank layout pictures crossings $(BENCHES)
 
 all: signoff
 
 # circuit generated from its script
 bank:
 	python3 tools/gen_trim_bank.py circuit/trim_bank.spice
+
+# layouts drawn from the schematics' sizes
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py circuit/%.spice
+	$(PYTHON_EXE) layout/$*.py
+
+pictures: $(LAYOUTS:%=doc/%_layout.png)
+
+doc/%_layout.png: build/gds/%.gds layout/snapshot.py
+	$(PYTHON_EXE) layout/snapshot.py $< $@ 700
 
 # python packages of the measurement program and its tests
 setup:
@@ -21,7 +34,7 @@ setup:
 test: setup
 	python3 -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	signoff run $(CONFIG) -j $(JOBS)
 
 # one bench at one corner while designing, e.g. make osc CORNER=ss_hot
@@ -29,5 +42,5 @@ $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # each block's shortest bench at the crossings of the ranges, outside CI
-crossings:
+crossings: layout
 	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
