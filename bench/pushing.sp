@@ -37,11 +37,20 @@ foreach code 0 64 127
     let zc = v(ma) - v(mb)
     let w = 2*pi*frequency
     let xm = imag(zc) + w*lxc - 1/(w*cxc)
-    meas ac fosc when xm=0
-    set f_$supply = $&fosc
+    meas ac crossing when xm=0
+    * meas returns seven digits, so one secant step on the residual adds the rest
+    meas ac residual find xm at=crossing
+    let slope = (xm[1100] - xm[0])/(real(frequency[1100]) - real(frequency[0]))
+    * a variable keeps six digits, so the frequency is kept as its offset from 1.9 GHz
+    let offset = crossing - residual/slope - 1.9e9
+    set offset_$supply = "$&offset"
   end
-  let shift = abs($f_1.32/$f_1.08 - 1)*1e6
-  echo "code $code: $f_1.08 Hz at 1.08 V, $f_1.32 Hz at 1.32 V, $&shift ppm"
+  let f_low = 1.9e9 + $offset_1.08
+  let f_high = 1.9e9 + $offset_1.32
+  let shift = abs(f_high/f_low - 1)*1e6
+  let f_low_mhz = f_low/1e6
+  let f_high_mhz = f_high/1e6
+  echo "code $code: $&f_low_mhz MHz at 1.08 V, $&f_high_mhz MHz at 1.32 V, $&shift ppm"
   if shift > worst
     let worst = shift
   end

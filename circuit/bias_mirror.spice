@@ -23,7 +23,8 @@ xmn5 VBL VBN VSS VSS sg13_lv_nmos w=4u l=2u ng=2
 * load bias: the replica in pierce_amp carries exactly the sink's 20 uA, and
 * this loop holds its drain rd at the level of xd through vbp, so the load,
 * thirty times the replica, copies it at any vdd
-* a few na of offset current; keeps rd at low impedance for the loop
+* keeps rd at low impedance for the loop; carries only the amplifier's
+* offset current, about 0.2 uA
 xrv RD VT VSS rppd w=0.5u l=20u
 * level of xd: m1 at its own current density
 xmt VT VBL VDD VDD sg13_lv_pmos w=16u l=1u ng=4

@@ -2,11 +2,11 @@
 
 .subckt pierce_amp XG XD VBP VCP RD VDD VSS
 
-* gain device: 7.7 mS at ss_hot from 0.58 mA; wide so that xd sits low and
+* gain device: 7.7 mS at ss_hot from 0.55 to 0.60 mA; wide so that xd sits low and
 * leaves the load stack its headroom at 1.08 V; 2 um fingers for gate resistance
 xm1 XD XG VSS VSS sg13_lv_nmos w=80u l=0.13u ng=40
 
-* load: 30 fingers of 20 um against the replica's one, 0.58 mA
+* load: 30 fingers of 20 um against the replica's one at 18 to 20 uA
 xm2 NL VBP VDD VDD sg13_lv_pmos w=600u l=1u ng=30
 * cascode with a ground-referred gate and its own well on nl, so that its
 * capacitance at xd does not move with vdd; the long load takes the supply step

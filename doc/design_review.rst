@@ -58,10 +58,79 @@ The plan of the macro was reviewed before any circuit existed, from the specific
      - the receiver provides a divider on LO within the 100 fF load, with its output on a test pin, and the tester counts that output; stated in the port table of the README
      - *open*: the production trim procedure and the model are not built; the rule is carried in signoff/pending
 
+Second round
+------------
+
+The first circuit was read as built, and its operating-point frequencies were split into two-port parts at 1.08 and 1.32 V. A reviewer who had only the specification, the plan and the circuits read the running-frequency question, lo_buffer's split bias, the trim budget, the disable mode and the trim procedure. Finding 9 above came from the same reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 12 26 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - A plain count of the divided LO in a 1 ms gate resolves 0.51 N ppm, 33 ppm for a divide-by-64 test pin, which is more than a trim step.
+     - breaks after_trim in production
+     - the tester times the first and last divided edges inside the gate (reciprocal counting, 0.1 ppm at 100 ps)
+     - *open*: the trim procedure, the model and its trim bench are not built
+   * - 11
+     - The rows' frequency, from the admittance at the DC operating point where M1 has its full gm, is not the running frequency. A describing-function solve puts the running frequency 507 to 1147 ppm lower, and no bank gives 2400 ppm of running range with a step under 30 ppm at the operating point.
+     - the running range must still cover the resonator spread
+     - the rows keep the specification's definition; the model is to compute both and show the running range covering the spread at every corner
+     - *open*: the model is not built
+   * - 12
+     - The running estimate leaves out the headroom-limited swing (M1 in triode for part of the cycle), which moves it by 51 to 113 ppm at code 0.
+     - accuracy of the estimate only
+     - the estimate is to be labelled with this uncertainty
+     - *open*: the model and the datasheet are not built
+   * - 13
+     - Supply pushing has two causes of equal size at code 0: gm of M1 (31 to 52 ppm) and the capacitance at XD that follows VDD (47 to 62 ppm).
+     - breaks supply_pushing
+     - the load current is set by a replica loop and the load is a cascoded stack with a ground-referred cascode gate (see the failure note on supply pushing)
+     - pushing bench at codes 0, 64 and 127 at every corner: 17.0 to 23.8 ppm; bias_loop bench for the new loop's phase margin and start-up
+   * - 14
+     - The disable bench's ideal 20 uA IREF source with 10 Mohm would drive the pin toward 200 V with EN low.
+     - voids the disable bench
+     - IREF comes from a PMOS mirror on the tester's own supply in every bench; this also showed that the series enable switch needed 0.97 V on the pin at ss_cold, now fixed (see the failure note on IREF compliance)
+     - disable bench at every corner; disable_device_voltage and disable_current rows
+
+Third round, the supply-pushing fix
+-----------------------------------
+
+The new amplifier load and its bias loop were read by a reviewer who had no part in them and had only the specification, the plan, the earlier rounds and the circuits. The reviewer ran the benches on a fixed copy of the design and showed three faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 12 26 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - With EN low, VCP was pulled to VDD, which forward-biased the drain of xmcr into its well on NS and drew 4.7 uA at ff_cold through xrcp and xmdr.
+     - breaks disable_current at ff_cold
+     - VCP is pulled to VSS when off (xmcpd)
+     - disable bench: 0.018 uA at tt, 0.023 uA at ff_cold
+   * - 16
+     - At disable the 1.1 V step of VCP coupled through the cascode's gate onto the floating NL, which rose to 1.53 V at ff_cold while XD rang down.
+     - breaks disable_device_voltage at ff_cold
+     - the same fix: VCP falls instead of rising
+     - disable bench: 1.39 V at ff_cold; the pair XD and NL is in its list
+   * - 17
+     - The pushing bench stored each frequency with six digits, which quantized the figure in 5.1 ppm steps (24.7 ppm at full precision where the bench printed 20.5).
+     - the figure of a row was wrong by up to 4.2 ppm
+     - the bench refines each crossing by a secant step as the trim bench does and keeps the frequency as its offset from 1.9 GHz
+     - pushing bench
+
+The reviewer also ran 16 mismatch samples of pushing at ss_cold and ff_cold (worst 28.9 ppm), negres at ss_cold and ss_hot (worst 3.40), the crossing corners and one osc run at ss_cold (start-up 1.09 us, 0.329 V at the resonator), all on the schematic, and found no fault there.
+
 Changes after the review
 ------------------------
 
-Two changes were made while the circuits were built, and neither has had the independent review of the plan yet.
-
-- lo_buffer biases its inverter's two gates apart. The PMOS gate is held at a replica that carries a copy of IREF, and only the NMOS gate is self-biased from LO through rppd. A single self-biased inverter gave 0.35 V peak-to-peak at ss_cold, because at 1.08 V and -40 C both devices sit in weak inversion at the trip point.
-- The supply-pushing budget of the plan counted capacitance only. The small-signal frequency also follows gm of M1, because the negative resistance of the series pair is not small against the reactance of C0, so the amplifier current must hold within about 1% over the supply range. This is open (see the failure note on supply pushing).
+One change made while the circuits were built has not had the independent review of the plan yet. lo_buffer biases its inverter's two gates apart. The PMOS gate is held at a replica that carries a copy of IREF, and only the NMOS gate is self-biased from LO through rppd. A single self-biased inverter gave 0.35 V peak-to-peak at ss_cold, because at 1.08 V and -40 C both devices sit in weak inversion at the trip point.

@@ -1,7 +1,9 @@
 pierce_amp and bias_mirror
 ==========================
 
-pierce_amp is a single-NMOS Pierce amplifier. M1 (40 um, l = 0.13 um, 20 fingers) has its drain on XD and its gate on XG, and a PMOS current source (252 um, l = 1 um, 42 fingers) biased by VBP loads the drain. A transmission gate of two long devices (0.3 x 2 um) from XD to XG sets the gate bias at the drain's DC level, with 60 to 140 kohm over the corners, so the gate settles through C1 in under 100 ns. The resonator between XG and XD, with C1 = C2 to ground from trim_bank, closes the loop.
+pierce_amp is a single-NMOS Pierce amplifier. M1 (80 um, l = 0.13 um, 40 fingers) has its drain on XD and its gate on XG. The drain is loaded by a cascoded PMOS current source: the load xm2 (600 um, l = 1 um, 30 fingers of 20 um) biased by VBP, and above XD the cascode xm2c (60 um, l = 0.13 um) with its gate on VCP and its well on its own source NL. A transmission gate of two long devices (0.3 x 2 um) from XD to XG sets the gate bias at the drain's DC level, with 60 to 140 kohm over the corners, so the gate settles through C1 in under 100 ns. The resonator between XG and XD, with C1 = C2 to ground from trim_bank, closes the loop. A replica of one load finger and its cascode (xmr, xmrc), a thirtieth of the stack, sits in the load's array and brings its drain out on RD for bias_mirror.
+
+The stack is built so that neither gm of M1 nor the capacitance at XD follows the supply, because the operating-point frequency moves with both (about 19 ppm per percent of gm and 5.5 ppm per fF at XD at code 0). VCP is referred to ground, so the cascode's source-drain voltage, and with it the cascode's capacitance at XD, stays fixed while the long load below it takes the whole supply step. The load current is set by the replica loop in bias_mirror, so it does not depend on the load's output conductance. M1 is wide so that XD sits about 0.52 V above ground at tt and the stack keeps its headroom at 1.08 V. The failure note on supply pushing gives the history.
 
 Resonator-circuit codesign
 --------------------------
@@ -10,50 +12,45 @@ The critical transconductance of the loop is
 
     gm_crit = Rs w^2 C1 C2 (1 + C0/C1 + C0/C2)^2
 
-which is least, for a given series capacitance, when C1 = C2. Every trim bit is therefore split equally between XG and XD, so the loop sits at that minimum at every code, and M1 is sized for three times gm_crit at the largest code with all losses counted.
+which is least, for a given series capacitance, when C1 = C2. Every trim bit is therefore split equally between XG and XD, so the loop sits at that minimum at every code, and M1 is sized for three times gm_crit at the largest code with all losses counted. The fixed capacitors of trim_bank are sized so that C1 = C2 with the amplifier's own capacitance (543.7 and 545.9 fF at code 0, 826.4 and 828.5 fF at code 127 at tt, from the two-port of the whole macro at 1.08 V on the schematic).
 
-The table compares the hand figure with the negres bench at tt (schematic, ``signoff sim signoff/fbar_osc.toml negres --corner tt --samples 0``). C1 and C2 are those of the trim_bank reference, gm is the operating-point gm of M1 (8.24 mS), and the frequency is the bench's oscillation frequency. The simple form -gm / (w^2 C1 C2 (1 + C0/C1 + C0/C2)^2) holds for gm well below w C0, so the table also gives the exact small-signal value of the same lossless network, in which the negative resistance of the series pair is not small against the reactance of C0.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 20 20
-
-   * - Figure at tt
-     - Code 0
-     - Code 127
-   * - C1, C2
-     - 606, 602 fF
-     - 889, 885 fF
-   * - frequency (negres bench)
-     - 1949.3 MHz
-     - 1944.0 MHz
-   * - gm_crit by hand, Rs = 1.87 ohm
-     - 1.13 mS
-     - 1.46 mS
-   * - gm / gm_crit by hand
-     - 7.3
-     - 5.6
-   * - negative resistance, simple form
-     - -13.7 ohm
-     - -10.6 ohm
-   * - negative resistance, exact lossless network
-     - -11.9 ohm
-     - -10.0 ohm
-   * - negative resistance, negres bench (lossless bondwires)
-     - -9.2 ohm
-     - -8.1 ohm
-
-The bench's figure is 19 to 23% below the exact lossless one. The hand figures leave out the output conductance of M1 and its load (0.52 mS at tt from the operating point), the damping network, the switch resistance of the bank and the buffer's input. Their shares have not been separated by simulation. The exact values are Zc of the lossless network (the series pair with its negative resistance, in parallel with C0) evaluated at the bench's frequency.
+With gm of 8.1 mS at tt and 7.7 mS at ss_hot, the hand figure Rs w^2 (C + 2 C0)^2 with C = C1 = C2 gives gm_crit of about 1.1 mS at code 0 and 1.4 mS at code 127 at tt, so gm is 5.8 times gm_crit at the largest code. The negres bench, which counts the output conductance of the stack, the damping, the bank's switches and the buffer's input, gives a ratio of 3.52 at ss_hot and 4.06 at tt over the resonator and bondwire loss (schematic, ``signoff sim signoff/fbar_osc.toml negres --corner tt,ss_hot --samples 0``, before the amplifier was drawn).
 
 Damping of the loop mode
 ------------------------
 
-With the motional arm open, the pads, the bondwires, C0 and the series pair C1, C2 form a loop that resonates near 10 to 12 GHz, where M1 still presents a few ohms of negative resistance. Each of XG and XD carries an rppd of about 120 ohm (2 x 0.6 um) in series with a 9 x 9 um cap_cmim (124 fF) to VSS. Near 11 GHz the resistor is close to the capacitor's reactance and damps the loop, and at 1.94 GHz the branch is mostly capacitive. The spur bench gives a net loop resistance of +1.9 ohm at tt and +0.96 ohm at ff_cold, the worst corner (schematic).
+With the motional arm open, the pads, the bondwires, C0 and the series pair C1, C2 form a loop that resonates near 10 to 12 GHz, where M1 still presents a few ohms of negative resistance. Each of XG and XD carries an rppd of about 120 ohm (2 x 0.6 um) in series with a 9 x 9 um cap_cmim (124 fF) to VSS. Near 11 GHz the resistor is close to the capacitor's reactance and damps the loop, and at 1.94 GHz the branch is mostly capacitive. The spur bench gives a net loop resistance of at least 1.29 ohm over the four corners, least at ff_cold (schematic, before the amplifier was drawn).
 
 bias_mirror
 -----------
 
-IREF (20 uA) enters an NMOS diode (4 um, l = 2 um) whose gate is VBN. A cascoded copy of 40 uA feeds the load's PMOS diode (12 um, l = 1 um), whose gate is VBP. The cascode and the strong-inversion mirror hold the amplifier current within 2.7% from 1.08 to 1.32 V at tt, because the frequency follows gm (see the failure note on supply pushing). A second PMOS diode of low current density (16 um at 20 uA) feeds VBS, the follower's gate bias (a diode at the follower's current density plus 0.3 V of rppd, about 0.8 V), VBB, the bank's off-state plate bias (a diode plus rppd, about 0.7 V), and the cascode gate. With EN low, VBP and the low-density line are pulled to VDD, VBN and the cascode gate to VSS, and no branch draws current.
+IREF (20 uA) enters an NMOS diode (4 um, l = 2 um) whose gate is VBN, through the enable switch xmsw, which is 24 um wide so that the pin stays near 0.6 V at ss_cold and 1.08 V. A cascoded NMOS copy sinks 20 uA from RD, the drain of the replica in pierce_amp, and a second copy feeds a PMOS diode of low current density (16 um at 20 uA) whose line VBL feeds VT, VBS, VBB and the cascode gate VCN of the NMOS copies.
+
+The load loop holds RD at VT, the gate-source voltage of an M1 finger at M1's own current density (xmref, fed from VBL). An error amplifier (an NMOS pair of 16 um, l = 1 um, on a 60 uA tail, with a PMOS mirror load) compares RD with VT and drives VBP directly, and the 9 pF of load gates on VBP is the loop's dominant pole. Because the replica carries exactly the sink's current and sees the load's voltages, the load, thirty times the replica, carries 0.55 to 0.60 mA at every supply. An rppd of 10 kohm from RD to VT keeps RD at low impedance for the loop and carries only the amplifier's offset current. VCP is an M1 replica at M1's density (xmdr), 0.2 V across an rppd, less one cascode source-gate voltage (xmcr), fed by three load fingers (xmcs) so that its current holds with the supply.
+
+VBS, the follower's gate bias, is a diode at the follower's current density plus 0.3 V of rppd (about 0.8 V), and VBB, the bank's off-state plate bias, is a diode plus rppd (about 0.7 V). With EN low, VBP and VBL are pulled to VDD, VBN, VCN and VCP to VSS, and no branch draws current. VCP is pulled low rather than high, because at VDD it would forward-bias the drain of xmcr into its well and lift the floating NL above the supply at disable.
+
+.. list-table:: Loop figures (bias_loop bench, schematic, ``signoff sim signoff/fbar_osc.toml bias_loop --corner tt,ss_cold,ss_hot,ff_cold``)
+   :header-rows: 1
+   :widths: 30 16 16 16 16
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - phase margin
+     - 77.8 deg
+     - 79.4 deg
+     - 82.0 deg
+     - 77.1 deg
+   * - enable to amplifier current within 1%
+     - 142 ns
+     - 117 ns
+     - 140 ns
+     - 60 ns
+
+The bias_loop bench instantiates bias_mirror and pierce_amp with 0.7 pF on XG and XD and opens the loop at RD by current injection. The replica's cascode output on the pierce_amp side is far higher in impedance than the 10 kohm to VT on the bias_mirror side, so the current return ratio alone is the loop gain.
 
 .. list-table:: Operating point, whole macro at code 0 (scratch operating-point run, schematic)
    :header-rows: 1
@@ -63,32 +60,32 @@ IREF (20 uA) enters an NMOS diode (4 um, l = 2 um) whose gate is VBN. A cascoded
      - gm of M1
      - M1 current
      - XD
-     - output conductance of M1
+     - VCP
    * - tt
-     - 8.24 mS
-     - 0.80 mA
-     - 0.596 V
-     - 0.46 mS
+     - 8.12 mS
+     - 0.580 mA
+     - 0.516 V
+     - 0.188 V
    * - ss_cold
-     - 8.42 mS
-     - 0.74 mA
-     - 0.672 V
-     - 0.36 mS
+     - 8.66 mS
+     - 0.551 mA
+     - 0.601 V
+     - 0.187 V
    * - ss_hot
-     - 7.63 mS
-     - 0.79 mA
-     - 0.621 V
-     - 0.45 mS
+     - 7.72 mS
+     - 0.582 mA
+     - 0.538 V
+     - 0.207 V
    * - ff_cold
-     - 8.83 mS
-     - 0.81 mA
-     - 0.574 V
-     - 0.44 mS
+     - 8.64 mS
+     - 0.574 mA
+     - 0.498 V
+     - 0.172 V
 
 Layout
 ------
 
-layout/pierce_amp.py draws the block with the kit's PCells and writes build/gds/pierce_amp.gds (``make layout-amp``). Every size is read from the instance lines of circuit/pierce_amp.spice. The schematic carries no estimated wire loads since the layout was drawn, and the extracted netlist supplies them.
+layout/pierce_amp.py draws the block with the kit's PCells and writes build/gds/pierce_amp.gds (``make layout``). Every size is read from the instance lines of circuit/pierce_amp.spice. The schematic carries no estimated wire loads since the layout was drawn, and the extracted netlist supplies them.
 
 .. image:: pierce_amp_layout.png
 
@@ -195,7 +192,7 @@ The capacitance from XG to XD is above the 2 fF that the top level estimates bet
    * - spur margin
      - 2.05 ohm
      - 2.11 ohm
-   * - supply pushing, worst code
+   * - supply pushing, worst code (before the bench's secant step)
      - 15.4 ppm
      - 15.4 ppm
    * - bias loop phase margin
