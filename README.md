@@ -7,8 +7,8 @@ The design follows resonator-circuit codesign. The critical transconductance of 
 ```
               VDD
                |
-   IREF --> bias_mirror --VBP--> pierce_amp <--+-- XG (pad) --bondwire--+
-   EN   -->      |                 |  |         |                        |
+   IREF --> bias_mirror --VBP,VCP--> pierce_amp <-+- XG (pad) --bondwire--+
+   EN   -->      |    <------RD------- |  |        |                       |
                  VBN,VBS,VBB       XD XG    trim_bank <-- CODE[6:0]      FBAR
                  |                 |            |                        |
                  +--> lo_buffer <--+-- XD (pad) --bondwire---------------+
@@ -20,13 +20,13 @@ The design follows resonator-circuit codesign. The critical transconductance of 
 
 | Block | File | Contents |
 |---|---|---|
-| pierce_amp | circuit/pierce_amp.spice | NMOS M1, PMOS current-source load, transmission-gate feedback bias, rppd and cap_cmim damping of the 11 GHz loop mode |
+| pierce_amp | circuit/pierce_amp.spice | NMOS M1, cascoded PMOS load with a ground-referred cascode gate, a replica of one load finger for the bias loop, transmission-gate feedback bias, rppd and cap_cmim damping of the 11 GHz loop mode; drawn by layout/pierce_amp.py |
 | trim_bank | circuit/trim_bank.spice | fixed cap_cmim per side and seven bits of 2^k units per side, unit switches, weak hold of off plates at VBB, one driver per bit; written by tools/gen_trim_bank.py |
-| bias_mirror | circuit/bias_mirror.spice | IREF diode, cascoded mirror for the amplifier load, VBS and VBB from a low-density PMOS line, enable switches |
+| bias_mirror | circuit/bias_mirror.spice | IREF diode, the loop that sets the amplifier current through the replica, the cascode gate VCP, VBS and VBB from a low-density PMOS line, enable switches |
 | lo_buffer | circuit/lo_buffer.spice | AC-coupled NMOS follower held at VBS, inverter with replica-biased PMOS gate and self-biased NMOS gate, LO held low when off |
 | fbar_osc | circuit/fbar_osc.spice | top level, connects the blocks and carries the estimated wire loads between them |
 
-The reference sections are doc/pierce_amp.rst (amplifier, bias and the gm_crit comparison), doc/trim_bank.rst and doc/lo_buffer.rst. doc/design_review.rst holds the review of the plan, and doc/failures/ a note for each design failure met so far.
+The reference sections are doc/pierce_amp.rst (amplifier, bias loop, layout and the gm_crit comparison), doc/trim_bank.rst, doc/lo_buffer.rst, doc/benches.rst and doc/crossings.rst. doc/design_review.rst holds the review of the plan, and doc/failures/ a note for each design failure met so far.
 
 ## Ports
 
