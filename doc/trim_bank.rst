@@ -3,7 +3,7 @@ trim_bank
 
 trim_bank is the 7-bit binary-weighted capacitor bank that pulls the oscillator onto its target frequency. Every bit is split equally between the gate node XG and the drain node XD, so C1 and C2 stay equal at every code and the loop stays at the minimum of its critical transconductance. A fixed cap_cmim on each side makes up the rest of C1 and C2. Code 0 switches no unit in and gives the least capacitance and the highest frequency.
 
-The netlist circuit/trim_bank.spice is written by ``python3 tools/gen_trim_bank.py`` and must not be edited by hand. Every unit capacitor is its own instance. The unit switches of a bit are one instance of the kit's device with m = 2^k.
+The netlist circuit/trim_bank.spice is written by ``python3 tools/gen_trim_bank.py`` and must not be edited by hand. Every unit is three instances on a plate net of its own (P, side, bit, unit): its capacitor, its switch and its weak hold.
 
 Structure
 ---------
@@ -14,7 +14,7 @@ An off plate is held at VBB (about 0.7 V from bias_mirror, independent of VDD) b
 
 Each bit has one driver for both sides. The first inverter is minimum size. The second drives the switch gates and grows with the bit, so that every switch gate is held at AC ground equally well.
 
-Every part of a bit scales with its number of units, which keeps the bits binary. A bit's switch is made of unit switches rather than one device of 2^k fingers, because the kit's model gives a device less drain capacitance per finger as ng grows (0.90 fF per 1.4 um finger at ng = 2 against 0.76 fF at ng = 64, almost all of the difference in the gate-drain overlap term). A first cut with one switch device and one driver size for every bit gave the small bits more residue per unit than the large ones, and the 63 to 64 step came out 1.4 LSB too large (54 ppm at tt against 23 ppm for its neighbours). Scaling the second driver stage alone brought this to 0.5 LSB, because the large switch gates had been grounded less well than the small ones. Separate unit switches removed the rest. The unit switches of a bit are now given as the kit device's m = 2^k on one 1.7 um, two-finger instance. The trim bench at tt gives the same frequencies with m as with one instance per unit (to within 1e-8 ppm), and the osc transient runs about three times faster with 72 transistors in the bank instead of 354. The copies of a bit share one mismatch draw, which moves mainly their resistance.
+Every part of a bit scales with its number of units, which keeps the bits binary. A bit's switch is made of unit switches rather than one device of 2^k fingers, because the kit's model gives a device less drain capacitance per finger as ng grows (0.90 fF per 1.4 um finger at ng = 2 against 0.76 fF at ng = 64, almost all of the difference in the gate-drain overlap term). A first cut with one switch device and one driver size for every bit gave the small bits more residue per unit than the large ones, and the 63 to 64 step came out 1.4 LSB too large (54 ppm at tt against 23 ppm for its neighbours). Scaling the second driver stage alone brought this to 0.5 LSB, because the large switch gates had been grounded less well than the small ones. Separate unit switches removed the rest. Once drawn, a plate shared by the units of a bit carried wiring that did not scale with the bit (doc/failures/bank_layout_wiring.rst), so each unit now has a plate of its own with its own switch and weak hold finger, and no plate wiring is shared. The bank has 552 transistors, 508 of them in the units.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -52,10 +52,10 @@ All transistors are sg13_lv with l = 0.13 um unless stated, and all capacitors c
      - 1.4 x 1.4 um, 3.16 fF at tt
      - 2.2 fF switched after the off-state residue, which keeps the code 0 step below 30 ppm at every corner
    * - unit switch
-     - NMOS 1.7 um on 2 fingers, m = 2^k per bit and side
+     - NMOS 1.7 um on 2 fingers, one per unit
      - the switched unit has a Q of at least 35 at ss_hot. A wider switch raises Q but adds residue and costs range.
    * - weak hold
-     - PMOS 0.15 um, one finger per unit
+     - PMOS 0.15 um, one per unit
      - minimum drain capacitance, weak inversion for megohms at about 10 nA
    * - replica, sink
      - PMOS 4.8 um on 32 fingers, NMOS 0.15 um with l = 20 um
@@ -67,11 +67,11 @@ All transistors are sg13_lv with l = 0.13 um unless stated, and all capacitors c
      - first stage 0.6 / 0.3 um, second stage 0.8 / 0.4 um per unit switch driven
      - one driver per bit serves both sides, and the second stage scales with the bit
    * - fixed capacitors
-     - 12.9 x 12.9 um on XG, 10.1 x 10.1 um on XD
-     - C1 = C2 within 6 fF at every corner, because the rest of the macro (amplifier load, buffer input) puts about 100 fF more on XD than on XG
-   * - wire estimates
-     - 6 fF on each top-plate bus, 0.15 fF per unit on each plate
-     - cparasitic, so they follow the cap corner
+     - 11.9 x 11.9 um on XG, 11.2 x 11.2 um on XD
+     - C1 = C2 within 3 fF at tt with the present pierce_amp and lo_buffer, which put about 25 fF more on XD than on XG
+   * - wiring
+     - none in the schematic
+     - the drawn block's extracted netlist carries the real wiring (see Layout)
 
 The fixed capacitors depend on pierce_amp. When its load or damping network changes, C1 and C2 must be measured again and the two sizes in the generator set for equal values.
 
@@ -115,7 +115,7 @@ Each side switches 283 fF at tt, 2.23 fF per unit. The off-state residue of 127 
 Off-state residue
 -----------------
 
-The residue of one unit is its capacitor in series with everything on the off plate. The plate capacitance was worked out by hand from the kit's PSP parameters at tt with the plate at VBB = 0.715 V. The model computes the drain area and perimeter of the switch from w and ng (ad = 0.323 um², pd = 2.46 um, of which 1.7 um is gate edge). The junction then gives 0.253 fF of bottom, 0.016 fF of isolation edge and 0.043 fF of gate edge. The gate-drain overlap (lov = 29.4 nm over toxovo = 2.24 nm) adds 0.771 fF, the weak finger 0.102 fF (0.035 fF of it junction) and the wire estimate 0.15 fF.
+The residue of one unit is its capacitor in series with everything on the off plate. The plate capacitance was worked out by hand from the kit's PSP parameters at tt with the plate at VBB = 0.715 V. The model computes the drain area and perimeter of the switch from w and ng (ad = 0.323 um², pd = 2.46 um, of which 1.7 um is gate edge). The junction then gives 0.253 fF of bottom, 0.016 fF of isolation edge and 0.043 fF of gate edge. The gate-drain overlap (lov = 29.4 nm over toxovo = 2.24 nm) adds 0.771 fF, the weak finger 0.102 fF (0.035 fF of it junction) and a wire estimate of 0.15 fF, which the schematic carried at the time and has since lost to the layout.
 
 .. list-table::
    :header-rows: 1
@@ -224,3 +224,148 @@ The largest steps lie at the lowest codes, where the pulling is strongest (1 to 
 One run takes about 27 s of CPU at tt and 20 to 40 s at the other corners and in mismatch samples. The bench sets noopiter because Newton from scratch fails at most codes and falls back on gmin stepping, and going there directly saves a third of the run. The figures are the same with and without it.
 
 The planted fault tests/faults/msb_extra_unit.patch gives the MSB a 65th unit on the XD side. The 63 to 64 step then reaches 36.0 ppm at tt (schematic, trim bench in a patched copy), above the 30 ppm limit of trim_step.
+
+Layout
+------
+
+The layout is drawn by ``layout/trim_bank.py`` (``make layout``) into build/gds/trim_bank.gds, and ``make snapshots`` writes doc/trim_bank_layout.png from it. The script reads circuit/trim_bank.spice and takes from it the number of units of each bit and side, the unit, switch, weak-hold, driver and bias sizes and the fixed capacitors, so a change of the generator is drawn too. It places the kit's PCells one at a time and wires them itself.
+
+The array has two halves of 16 rows and 8 columns of sites, XG on the left and XD on the right, which mirror each other about the vertical centre line. A ring of dummy units surrounds the array, one column on each side and one row at the top and bottom. Sites lie 3.4 um apart across a row. Every row is drawn for four bits, the most that any row holds, so that all rows are alike and 10.31 um high.
+
+.. list-table:: Rows of each half, pairs mirrored about the horizontal centre line
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Rows (from the bottom)
+     - Bit
+     - Sites
+   * - 1, 2, 4, 6, 11, 13, 15, 16
+     - 6
+     - all eight
+   * - 3, 5, 12, 14
+     - 5
+     - all eight
+   * - 7, 10
+     - 4
+     - all eight
+   * - 8 and 9
+     - 3, 2, 1, 0, spare
+     - bit 3 in columns 1, 2, 7, 8 of both rows, bit 2 in columns 3 and 6, bit 1 in column 4 of row 8 and column 5 of row 9, bit 0 in column 5 of row 8, the spare site in column 4 of row 9
+
+Columns count from the outer edge of each half. Every bit's units are centred on the middle of their half, bit 0 as closely as one unit allows.
+
+A unit is a whole cell: its capacitor, its switch below it and its weak hold between the two, under the capacitor. The switch's drain rises through a via stack to the bottom plate and on Metal1 to the weak hold's drain, and the plate is nothing else, so every unit's plate is drawn the same. The switch's gate goes down to its bit's gate line (Metal2, four lines 0.5 um apart under the switches) and its sources to the row's ground bar, which carries a substrate tie in every site. The weak holds of a row stand in one n-well strip with a tie strip on VDD (Metal1) along its top. Each weak hold's source is on the row's VBB line and its gate rises on Metal1 to its bit's weak-gate line, both Metal2 across the row.
+
+A Metal4 sheet under each half-row's plates is tied through Via4 to the bottom plate of the dummy at its outer end, which is on the half's top plate. The plate edges then see their own top plate rather than ground, which adds to the unit capacitor instead of to its off-state residue.
+
+The top plates of each half are joined by a TopMetal1 strip over each row's capacitors and a spine over the outer dummy column, which also takes the half's fixed capacitor, drawn above the array. XG and XD are labelled on the spines. A dummy unit has both plates on its half's top plate, so LVS drops it as shorted, and an idle switch with every terminal on VSS. A 65th unit of a side takes the spare site of that half. Otherwise the spare site is a dummy.
+
+Beside each half run a ground bus, the seven gate buses, the seven weak-gate buses and the VBB and VDD buses, 0.5 um apart, and every line of a row reaches the buses on both sides. The drivers, the weak-finger bias and the GW capacitor stand in one row below the array, each terminal on a Metal3 stub up to its Metal2 track in a channel of one track per net. CODE6 to CODE0, VBB, VDD and VSS are labelled on their tracks. The block is 260.5 x 226.6 um.
+
+.. list-table:: Plate of one unit, extracted (signoff extract, tt), mean over the 254 units
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Coupling of the plate to
+     - First layout, bit 6
+     - Now, every bit
+   * - ground, VSS
+     - 0.89 fF
+     - 0.32 to 0.33 fF
+   * - VBB, VDD, gate and weak-gate lines
+     - 0.58 fF
+     - 0.29 fF
+   * - own top plate, beside the capacitor
+     - 0.30 fF
+     - 0.79 to 0.89 fF
+   * - plates of neighbouring units
+     - 0.13 fF
+     - 0.35 to 0.46 fF
+   * - all of it, bit 0
+     - 6.74 fF
+     - 1.88 fF
+
+Checks and figures
+~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/trim_bank.toml -j 2`` runs DRC (KLayout, the kit's deck, no violation), LVS (Magic and netgen, a match) and the bank_cap bench on the extracted netlist. The bench holds trim_bank alone with the code bits driven from the supply through 1 kohm, VBB at 0.7 V through 10 kohm and XG and XD held at 0.55 and 0.62 V through 100 Mohm. For each of the 128 codes it takes the 2 x 2 impedance matrix at 1.94 GHz and reports the shunt capacitance of XG (C1) and XD (C2). The row cap_monotonic counts the code steps where either does not rise, in 8 mismatch samples at tt, and cap_monotonic_corners at every corner.
+
+.. list-table:: bank_cap, extracted, run of signoff run signoff/trim_bank.toml -j 2
+   :header-rows: 1
+   :widths: 22 13 13 13 13 26
+
+   * - Run
+     - C1 code 0
+     - C1 code 127
+     - C2 code 0
+     - C2 code 127
+     - reversals, largest step
+   * - tt
+     - 489.2 fF
+     - 834.9 fF
+     - 464.5 fF
+     - 810.3 fF
+     - 0, 3.08 fF
+   * - tt, 8 samples
+     - 489.1 to 489.4 fF
+     - 834.6 to 835.3 fF
+     - 464.4 to 464.9 fF
+     - 809.9 to 810.8 fF
+     - 0, 3.08 to 3.39 fF
+   * - ss_cold
+     - 515.2 fF
+     - 893.1 fF
+     - 488.1 fF
+     - 866.0 fF
+     - 0, 3.34 fF
+   * - ss_hot
+     - 515.9 fF
+     - 893.2 fF
+     - 488.8 fF
+     - 866.1 fF
+     - 0, 3.33 fF
+   * - ff_cold
+     - 462.5 fF
+     - 776.4 fF
+     - 440.3 fF
+     - 754.2 fF
+     - 0, 2.81 fF
+
+The extracted bank switches 2.72 fF per unit at tt (346 fF over 127 units), more than the 2.31 fF of the schematic bank in an earlier run with fixed capacitors of 12.9 and 10.1 um, because the Metal4 sheet adds to each unit capacitor. The smallest step at tt is 2.04 fF. The same run passes DRC, LVS and the planted layout fault; the schematic bank with the present fixed capacitors has not been run on this bench.
+
+The macro's trim bench with the extracted bank, run with ``signoff sim signoff/fbar_osc.toml trim --corner tt,ff_cold --samples 0`` and the same for ss_cold, on the amplifier and bias of main at 94a1ba8 (schematic), gives the figures below. ss_hot, the mismatch samples, the schematic bank on this amplifier and the macro's other benches have not been run.
+
+.. list-table:: trim, trim_bank extracted
+   :header-rows: 1
+   :widths: 14 14 16 12 14 14 14
+
+   * - Corner
+     - range_ppm
+     - step_max_ppm
+     - reversals
+     - f at code 0
+     - f at code 64
+     - f at code 127
+   * - tt
+     - 2690.6
+     - 28.251
+     - 0
+     - 1945.6 MHz
+     - 1942.8 MHz
+     - 1940.4 MHz
+   * - ff_cold
+     - 2611.2
+     - 27.376
+     - 0
+     - 1946.5 MHz
+     - 1943.7 MHz
+     - 1941.4 MHz
+   * - ss_cold
+     - 2821.6
+     - 29.770
+     - 0
+     - 1945.0 MHz
+     - 1942.0 MHz
+     - 1939.5 MHz
+
+The planted layout fault tests/faults/xd_hold_straps_open.patch leaves out the Metal1 strap from each switch to its weak hold on the XD half, so the XD holds' drains are open. tests/faults/msb_extra_unit.patch adds a whole 65th unit to bit 6 on XD, which the layout draws on the XD spare site.

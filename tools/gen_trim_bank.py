@@ -10,23 +10,17 @@ WEAK_FINGER_UM = 0.15
 DRIVER_NMOS_UM = 0.4
 DRIVER_PMOS_UM = 0.8
 
-PLATE_WIRE_FF = 0.15
-TOP_WIRE_FF = 6
-
 # The rest of the macro puts about 25 fF more on XD than on XG. These sizes give
 # C1 = C2 within 3 fF at tt with the present pierce_amp and lo_buffer.
 FIXED = {"g": "w=11.9u l=11.9u", "d": "w=11.2u l=11.2u"}
 
 
 NOTES = [
-    "* every part of a bit scales with its units, so the bits stay binary. a bit's switch",
-    "* is 2^k copies of the unit switch through the kit device's m, not one device of more",
-    "* fingers, because the model's drain area per finger falls as ng grows. m on the kit",
-    "* device gives the same trim figures as one instance per unit at a tenth of the",
-    "* transient time; the copies share one mismatch draw, which moves only their q.",
-    "* the second driver stage grows with the bit to ground every switch gate equally well",
-    "* at 1.9 GHz. the weak hold is one minimum finger per unit in weak inversion, 3 to",
-    "* 6 Mohm and 0.1 fF, far above the 60 kohm of the unit plate.",
+    "* every unit is a whole cell: its capacitor, its own switch and its own weak hold",
+    "* finger on a plate of its own, so a bit is 2^k equal cells and its wiring scales",
+    "* with its units. the second driver stage grows with the bit to ground every switch",
+    "* gate equally well at 1.9 GHz. the weak hold is one minimum finger in weak",
+    "* inversion, 3 to 6 Mohm and 0.1 fF, far above the 60 kohm of the unit plate.",
     "",
 ]
 
@@ -57,10 +51,6 @@ def fixed(lines):
     for side, node in SIDES:
         lines.append(f"xcf{side} {node} VSS cap_cmim {FIXED[side]}")
     lines.append("")
-    lines.append("* top-plate buses, estimated")
-    for side, node in SIDES:
-        lines.append(f"xcw{side} {node} VSS cparasitic c={TOP_WIRE_FF}f")
-    lines.append("")
 
 
 def driver(lines, k):
@@ -84,17 +74,15 @@ def driver(lines, k):
 
 def bit(lines, side, node, k):
     units = 2 ** k
-    drive, weak_gate, plate = f"B{k}", f"W{k}", f"P{side}{k}"
+    drive, weak_gate = f"B{k}", f"W{k}"
     lines.append(f"* bit {k} on {node}, {plural(units, 'unit')}, 2.2 fF switched per unit at tt")
+    lines.append("* unit: capacitor, switch (q 35 at ss_hot), weak hold")
     for unit in range(units):
+        plate = f"P{side}{k}_{unit}"
         lines.append(f"xc{side}{k}_{unit} {node} {plate} cap_cmim {UNIT}")
-    lines.append("* switch, unit q 35 at ss_hot")
-    lines.append(f"xs{side}{k} {plate} {drive} VSS VSS sg13_lv_nmos w={SWITCH_UM}u l=0.13u ng=2 m={units}")
-    lines.append("* weak hold, one minimum finger per unit")
-    lines.append(f"xw{side}{k} {plate} {weak_gate} VBB VDD sg13_lv_pmos "
-                 f"w={number(units * WEAK_FINGER_UM)}u l=0.13u ng={units}")
-    lines.append("* plate wiring per unit")
-    lines.append(f"xcp{side}{k} {plate} VSS cparasitic c={number(units * PLATE_WIRE_FF)}f")
+        lines.append(f"xs{side}{k}_{unit} {plate} {drive} VSS VSS sg13_lv_nmos w={SWITCH_UM}u l=0.13u ng=2")
+        lines.append(f"xw{side}{k}_{unit} {plate} {weak_gate} VBB VDD sg13_lv_pmos "
+                     f"w={number(WEAK_FINGER_UM)}u l=0.13u")
     lines.append("")
 
 

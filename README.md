@@ -43,7 +43,7 @@ LO cannot be probed on the tester. A 1 pF pad and probe is about 82 ohm at 1.94 
 
 ## Results
 
-All figures are from the schematic with estimated wire loads (no layout is drawn yet), from the `signoff run signoff/fbar_osc.toml -j 8` of `.ci/run` on a clean clone of this version. Corners are tt (1.2 V, 25 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, cap and res wcs) and ff_cold (1.32 V, -40 C, cap and res bcs).
+All figures are from the schematic with estimated wire loads, before trim_bank was drawn, from the `signoff run signoff/fbar_osc.toml -j 8` of `.ci/run` on a clean clone of this version. Corners are tt (1.2 V, 25 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, cap and res wcs) and ff_cold (1.32 V, -40 C, cap and res bcs).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -74,11 +74,14 @@ Two commands do everything on a fresh machine of this kind, from the project's r
 
 | Command | What it does |
 |---|---|
+| `make layout` | draws the layouts of the drawn blocks into build/gds, which the configurations read (trim_bank today) |
 | `make signoff` | the main job: `signoff run signoff/fbar_osc.toml`, every bench at every corner and mismatch sample, and the planted fault |
 | `make test` | the tests of the waveform measurement program (tools/oscmeas.py) |
 
-`make osc CORNER=ss_hot` and the like run one bench at one corner while designing, `make crossings JOBS=2` runs each block's shortest bench once at the crossings of the ranges (outside CI, results in doc/crossings.rst), and `make bank` writes circuit/trim_bank.spice from its generator. `.ci/run` is what CI runs: it checks that the generated bank is current, runs `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending.
+`make osc CORNER=ss_hot` and the like run one bench at one corner while designing, `make crossings JOBS=2` runs each block's shortest bench once at the crossings of the ranges (outside CI, results in doc/crossings.rst), and `make bank` writes circuit/trim_bank.spice from its generator. `.ci/run` is what CI runs: it checks that the generated bank is current, runs `make test` and `make layout`, then `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
 `signoff` is the project's sign-off, and only its last line SIGNOFF PASS is signed off. Today the verdict is SIGNOFF OPEN: every item that fails stands in signoff/pending with its reason, together with the parts of the specification that are not built yet (the model, the trim controller, its flow, the layouts and three of the four planted faults). The planted fault tests/faults/msb_extra_unit.patch gives the MSB one unit too many on the XD side and is caught by trim_step.
+
+trim_bank is drawn (doc/trim_bank.rst, Layout) and has its own configuration, signoff/trim_bank.toml, with DRC, LVS, the bank's monotonic capacitance on its extracted netlist and the planted layout fault tests/faults/xd_hold_straps_open.patch, caught by LVS. Each unit is a whole cell on a plate of its own. With the extracted bank in the macro, the trim bench gives 2690.6 ppm of range and a largest step of 28.3 ppm at tt, 2611.2 and 27.4 ppm at ff_cold and 2821.6 and 29.8 ppm at ss_cold (`signoff sim signoff/fbar_osc.toml trim --samples 0`, amplifier of main at 94a1ba8); ss_hot, the mismatch samples and the other benches have not been run with it (doc/failures/bank_layout_wiring.rst).
 
 CI wall time: 14.4 minutes on 8 cores for the whole of `.ci/run` on a clean clone, with an empty HOME (measured on the version that introduced these figures).
