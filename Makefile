@@ -5,7 +5,8 @@ PYTHON_EXE ?= python3
 BENCHES := osc negres spur trim pushing drift bias_loop buffer_loop buffer_start disable
 CROSSINGS := slow_cold,slow_cold_high,fast_hot_low,slow_passives_fast,fast_passives_slow
 CROSSING_BENCHES := negres spur pushing trim bias_loop buffer_loop buffer_start disable
-LAYOUTS := pierce_amp
+LAYOUTS := pierce_amp trim_bank
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all setup test signoff bank layout pictures crossings $(BENCHES)
 
@@ -20,6 +21,15 @@ layout: $(LAYOUTS:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py circuit/%.spice
 	$(PYTHON_EXE) layout/$*.py
+
+# the bank is drawn from its per-unit form
+build/trim_bank_units.spice: tools/gen_trim_bank.py
+	mkdir -p build
+	python3 tools/gen_trim_bank.py --units $@
+
+build/gds/trim_bank.gds: layout/trim_bank.py build/trim_bank_units.spice
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/trim_bank.py
 
 pictures: $(LAYOUTS:%=doc/%_layout.png)
 
