@@ -3,7 +3,7 @@ trim_bank
 
 trim_bank is the 7-bit binary-weighted capacitor bank that pulls the oscillator onto its target frequency. Every bit is split equally between the gate node XG and the drain node XD, so C1 and C2 stay equal at every code and the loop stays at the minimum of its critical transconductance. A fixed cap_cmim on each side makes up the rest of C1 and C2. Code 0 switches no unit in and gives the least capacitance and the highest frequency.
 
-The netlist circuit/trim_bank.spice is written by ``python3 tools/gen_trim_bank.py`` and must not be edited by hand. Every unit is three instances on a plate net of its own (P, side, bit, unit): its capacitor, its switch and its weak hold.
+The generator tools/gen_trim_bank.py writes the bank in two forms from one table, and neither is edited by hand. circuit/trim_bank.spice, the form that the macro's benches simulate, puts the units of a bit on one plate node per side with one switch of m = 2^k, one weak hold of 2^k fingers and estimated plate and top-plate wiring. The per-unit form, build/trim_bank_units.spice (``python3 tools/gen_trim_bank.py --units``), gives every unit three instances on a plate net of its own (P, side, bit, unit): its capacitor, its switch and its weak hold. The layout is drawn from the per-unit form and matched against it. The macro keeps the lumped form because the osc transient on the per-unit bank, extracted, runs about 2.9 s per ns of one thread, about 140 minutes per corner.
 
 Structure
 ---------
@@ -228,7 +228,7 @@ The planted fault tests/faults/msb_extra_unit.patch gives the MSB a 65th unit on
 Layout
 ------
 
-The layout is drawn by ``layout/trim_bank.py`` (``make layout``) into build/gds/trim_bank.gds, and ``make snapshots`` writes doc/trim_bank_layout.png from it. The script reads circuit/trim_bank.spice and takes from it the number of units of each bit and side, the unit, switch, weak-hold, driver and bias sizes and the fixed capacitors, so a change of the generator is drawn too. It places the kit's PCells one at a time and wires them itself.
+The layout is drawn by ``layout/trim_bank.py`` (``make layout``) into build/gds/trim_bank.gds, and ``make snapshots`` writes doc/trim_bank_layout.png from it. The script reads build/trim_bank_units.spice and takes from it the number of units of each bit and side, the unit, switch, weak-hold, driver and bias sizes and the fixed capacitors, so a change of the generator is drawn too. It places the kit's PCells one at a time and wires them itself.
 
 The array has two halves of 16 rows and 8 columns of sites, XG on the left and XD on the right, which mirror each other about the vertical centre line. A ring of dummy units surrounds the array, one column on each side and one row at the top and bottom. Sites lie 3.4 um apart across a row. Every row is drawn for four bits, the most that any row holds, so that all rows are alike and 10.31 um high.
 
@@ -368,4 +368,4 @@ The macro's trim bench with the extracted bank, run with ``signoff sim signoff/f
      - 1942.0 MHz
      - 1939.5 MHz
 
-The planted layout fault tests/faults/xd_hold_straps_open.patch leaves out the Metal1 strap from each switch to its weak hold on the XD half, so the XD holds' drains are open. tests/faults/msb_extra_unit.patch adds a whole 65th unit to bit 6 on XD, which the layout draws on the XD spare site.
+The planted layout fault tests/faults/xd_hold_straps_open.patch leaves out the Metal1 strap from each switch to its weak hold on the XD half, so the XD holds' drains are open. tests/faults/msb_extra_unit.patch, aimed at the lumped form that the macro simulates, adds a 65th unit to bit 6 on XD; the same unit added to the per-unit form is drawn on the XD spare site and passes DRC and LVS (a patched copy, run once).
