@@ -45,7 +45,10 @@ test: setup
 	python3 -m pytest -q tests
 
 signoff: setup layout
-	signoff run $(CONFIG) -j $(JOBS)
+	for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    signoff run $$config -j $(JOBS) || exit 1; \
+	done
 
 # one bench at one corner while designing, e.g. make osc CORNER=ss_hot
 $(BENCHES):

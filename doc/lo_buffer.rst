@@ -144,7 +144,7 @@ At tt the follower has a gm of 2.3 mS, and the inverter devices 3.0 mS (NMOS) an
 Testbenches
 -----------
 
-Both testbenches hold lo_buffer and bias_mirror on their own, with IREF from a 20 uA source with 10 Mohm, EN through 200 ohm, and LO loaded by the mixer-gate inverters of the common drive file, fed from their own supply. The buffer has its own supply source so that its current is read alone.
+Both testbenches hold lo_buffer and bias_mirror on their own, with IREF from the PMOS mirror on the tester's own supply of the common drive file, EN through 200 ohm, and LO loaded by the mixer-gate inverters of the common drive file, fed from their own supply. The buffer has its own supply source so that its current is read alone.
 
 The XD node is modelled by 500 ohm from a source into 0.7 pF to ground, around 0.62 V. The 0.7 pF is C2 near mid code. The 500 ohm is of the order of the output resistance of M1 and its load, so the node is mostly capacitive at 1.94 GHz (pole near 450 MHz), as it is in the oscillator, and the buffer input capacitance lowers the swing in proportion to its share of the node capacitance. The source amplitude is scaled so that the unloaded node swings 0.3 V zero-to-peak, the low end of the drain swing.
 

@@ -43,45 +43,65 @@ LO cannot be probed on the tester. A 1 pF pad and probe is about 82 ohm at 1.94 
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, before trim_bank was drawn, from the `signoff run signoff/fbar_osc.toml -j 8` of `.ci/run` on a clean clone of this version. Corners are tt (1.2 V, 25 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, cap and res wcs) and ff_cold (1.32 V, -40 C, cap and res bcs).
+The figures below come from the `signoff run signoff/fbar_osc.toml` of `.ci/run` on a clean clone of this version. The macro's benches simulate the schematics of all four blocks, with estimated wire loads between the blocks and the wiring of the drawn pierce_amp from its extraction added at the top level; no figure of the macro is from an extracted layout (see Layouts below). Corners are tt (1.2 V, 25 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, cap and res wcs) and ff_cold (1.32 V, -40 C, cap and res bcs).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_typical | at least 0.4 V | 1.07 V | tt | met |
-| startup_time | at most 2 us | 1.33 us | ss_hot | met |
-| amplitude_resonator | at least 0.1 V | 0.384 V | ss_hot | met |
-| amplitude_output | at least 0.4 V | 0.813 V | ss_hot | met |
-| supply_current | at most 2.4 mA | 1.54 mA | tt | met |
-| negative_resistance | at least 3.0 | 3.44 | ss_hot, sample 11 of 16 | met |
-| spurious_mode_margin | at least 0 ohm | 0.96 ohm | ff_cold | met |
-| trim_range | at least 2400 ppm | 2655 ppm | ff_cold | met |
-| trim_step | at most 30 ppm | 27.0 ppm | ss_cold | met |
-| trim_monotonic | 0 reversals | 0 | every corner, 16 samples each | met |
-| supply_pushing | at most 50 ppm | 97.5 ppm | ss_cold | open |
-| buffer_loop_stability | at least 45 deg | 67.6 deg | tt | met |
-| buffer_startup | at most 200 ns | 72.3 ns | ss_hot | met |
-| circuit_drift (stretch) | at most 50 ppm | 144 ppm | ff_cold | open |
+| function_typical | at least 0.4 V | 0.895 V | tt | met |
+| startup_time | at most 2 us | 1.22 us | ss_hot | met |
+| amplitude_resonator | at least 0.1 V | 0.317 V | ss_hot | met |
+| amplitude_output | at least 0.4 V | 0.669 V | ss_hot | met |
+| supply_current | at most 2.4 mA | 1.40 mA | tt | met |
+| negative_resistance | at least 3.0 | 3.37 | ss_hot, sample 13 of 16 | met |
+| spurious_mode_margin | at least 0 ohm | 1.20 ohm | ff_cold | met |
+| trim_range | at least 2400 ppm | 2554 ppm | ff_cold | met |
+| trim_step | at most 30 ppm | 26.5 ppm | ss_cold | met |
+| trim_monotonic | 0 reversals | 0 | 16 samples | met |
+| supply_pushing | at most 50 ppm | 24.5 ppm | ss_cold | met |
+| buffer_loop_stability | at least 45 deg | 67.8 deg | tt | met |
+| buffer_startup | at most 200 ns | 68.7 ns | ss_hot | met |
+| circuit_drift (stretch) | at most 50 ppm | 119 ppm | ff_cold | open |
 | after_trim, model_agreement, phase_noise | | | | model not built |
 | controller rows | | | | controller not built |
 
-Frequencies come from the small-signal loop impedance Zc at the operating point, with the motional arm removed and the pads and bondwires in place, never from a transient period. The trim bench gives 1949.3, 1946.4 and 1944.0 MHz at codes 0, 64 and 127 at tt.
+The project's own rows, in signoff/fbar_osc.toml:
 
-At tt the macro starts in 0.97 us from EN at code 127, swings 0.415 V zero-to-peak at the resonator and 1.07 V peak-to-peak at LO, draws 1.54 mA and counts 194 LO cycles in the last 100 ns, the FBAR mode (osc bench, with tools/oscmeas.py). The largest voltage across a watched sg13_lv terminal pair is 1.36 V at ff_cold. One osc transient takes about 14 minutes of one thread with the benches running eight at once, over the plan's 10 minutes (listed in signoff/pending).
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| device_voltage (osc bench) | at most 1.5 V | 1.43 V | ff_cold |
+| enable_device_voltage (disable bench) | at most 1.5 V | 1.43 V | ff_cold |
+| disable_device_voltage | at most 1.5 V | 1.39 V | ff_cold |
+| disable_lo_low | at most 10 ns | 1.69 ns | ss_hot |
+| disable_current | at most 2 uA | 0.043 uA | ss_hot |
+| bias_loop_stability | at least 45 deg | 77.1 deg | ff_cold |
+| bias_startup | at most 200 ns | 142 ns | tt |
+
+Frequencies come from the small-signal loop impedance Zc at the operating point, with the motional arm removed and the pads and bondwires in place, never from a transient period. The trim bench gives 1948.64, 1945.81 and 1943.42 MHz at codes 0, 64 and 127 at tt.
+
+At tt the macro starts in 0.97 us from EN at code 127, swings 0.334 V zero-to-peak at the resonator and 0.895 V peak-to-peak at LO, draws 1.40 mA and counts 194 LO cycles in the last 100 ns, the FBAR mode (osc bench, with tools/oscmeas.py). The crossings of the corners' ranges were run once outside CI (doc/crossings.rst), and every row held there.
+
+## Layouts
+
+pierce_amp and trim_bank are drawn by layout/pierce_amp.py and layout/trim_bank.py and signed off in configurations of kind analog of their own. In the CI run both end in SIGNOFF PASS: zero DRC errors, an LVS match and their rows met on the extracted netlists.
+
+| Block | Configuration | Area | Row on the block alone | Worst |
+|---|---|---|---|---|
+| pierce_amp | signoff/pierce_amp.toml | 3264 um^2 | gm of M1 at ss_cold and ss_hot, 16 samples each, at least 7.0 mS | 7.83 mS |
+| trim_bank | signoff/trim_bank.toml | 59017 um^2 | capacitance rising with the code at XG and XD (8 samples at tt, and every corner) | 0 reversals |
+
+The layout fault tests/faults/xd_hold_straps_open.patch, which leaves the straps from the XD switches to their weak holds out of the script, is caught by the bank's LVS. trim_bank is drawn from its per-unit form, which tools/gen_trim_bank.py writes with --units from the same table as circuit/trim_bank.spice. Neither extracted netlist is yet what the macro's benches simulate. Both met the AC rows in the macro in scratch runs at tt (and the bank's trim rows at ff_cold and ss_cold too, 2611 ppm and 29.8 ppm at worst), but the osc transient on them exceeds CI's time (doc/failures/osc_runtime.rst), so this stays in signoff/pending.
 
 ## Running
 
-Two commands do everything on a fresh machine of this kind, from the project's root. The tools ngspice, the IHP SG13G2 kit under $PDK_ROOT and `signoff`, the project's sign-off command, must be installed; `make` installs the Python packages of the tests when they are missing.
+Two commands do everything on a fresh machine of this kind, from the project's root. The tools ngspice, KLayout with the klayout Python module, the IHP SG13G2 kit under $PDK_ROOT and `signoff`, the project's sign-off command, must be installed; `make` installs the Python packages of the tests when they are missing.
 
 | Command | What it does |
 |---|---|
-| `make layout` | draws the layouts of the drawn blocks into build/gds, which the configurations read (trim_bank today) |
-| `make signoff` | the main job: `signoff run signoff/fbar_osc.toml`, every bench at every corner and mismatch sample, and the planted fault |
+| `make signoff` | the main job: draws the layouts (`make layout`), then `signoff run` on every configuration in signoff/: the macro's benches at every corner and mismatch sample with its planted fault, and the two drawn blocks with DRC, LVS, their rows and the layout fault |
 | `make test` | the tests of the waveform measurement program (tools/oscmeas.py) |
 
 `make osc CORNER=ss_hot` and the like run one bench at one corner while designing, `make crossings JOBS=2` runs each block's shortest bench once at the crossings of the ranges (outside CI, results in doc/crossings.rst), and `make bank` writes circuit/trim_bank.spice from its generator. `.ci/run` is what CI runs: it checks that the generated bank is current, runs `make test` and `make layout`, then `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
-`signoff` is the project's sign-off, and only its last line SIGNOFF PASS is signed off. Today the verdict is SIGNOFF OPEN: every item that fails stands in signoff/pending with its reason, together with the parts of the specification that are not built yet (the model, the trim controller, its flow, the layouts and three of the four planted faults). The planted fault tests/faults/msb_extra_unit.patch gives the MSB one unit too many on the XD side and is caught by trim_step.
+`signoff` is the project's sign-off, and only its last line SIGNOFF PASS is signed off. Today the verdict of signoff/fbar_osc.toml is SIGNOFF OPEN: every item that fails stands in signoff/pending with its reason, together with the parts of the specification that are not built yet (the model, the trim controller, its flow, and two of the four planted faults). The planted circuit fault tests/faults/msb_extra_unit.patch gives the MSB one unit too many on the XD side and is caught by trim_step. signoff/pierce_amp.toml and signoff/trim_bank.toml end in SIGNOFF PASS.
 
-trim_bank is drawn (doc/trim_bank.rst, Layout) and has its own configuration, signoff/trim_bank.toml, with DRC, LVS, the bank's monotonic capacitance on its extracted netlist and the planted layout fault tests/faults/xd_hold_straps_open.patch, caught by LVS. Each unit is a whole cell on a plate of its own. With the extracted bank in the macro, the trim bench gives 2690.6 ppm of range and a largest step of 28.3 ppm at tt, 2611.2 and 27.4 ppm at ff_cold and 2821.6 and 29.8 ppm at ss_cold (`signoff sim signoff/fbar_osc.toml trim --samples 0`, amplifier of main at 94a1ba8); ss_hot, the mismatch samples and the other benches have not been run with it (doc/failures/bank_layout_wiring.rst).
-
-CI wall time: 14.4 minutes on 8 cores for the whole of `.ci/run` on a clean clone, with an empty HOME (measured on the version that introduced these figures).
+CI wall time: 24.9 minutes on 8 cores for the whole of `.ci/run` on a clean clone, with an empty HOME (measured on the version that introduced these figures; the osc transient takes about 17 minutes of one thread there).
