@@ -104,4 +104,4 @@ Two commands do everything on a fresh machine of this kind, from the project's r
 
 `signoff` is the project's sign-off, and only its last line SIGNOFF PASS is signed off. Today the verdict of signoff/fbar_osc.toml is SIGNOFF OPEN: every item that fails stands in signoff/pending with its reason, together with the parts of the specification that are not built yet (the model, the trim controller, its flow, and two of the four planted faults). The planted circuit fault tests/faults/msb_extra_unit.patch gives the MSB one unit too many on the XD side and is caught by trim_step. signoff/pierce_amp.toml and signoff/trim_bank.toml end in SIGNOFF PASS.
 
-CI wall time: 24.9 minutes on 8 cores for the whole of `.ci/run` on a clean clone, with an empty HOME (measured on the version that introduced these figures; the osc transient takes about 17 minutes of one thread there).
+CI wall time: 24.9 minutes on 8 cores for the whole of `.ci/run` on a clean clone, with an empty HOME (measured on the version that introduced these figures; the osc transient takes about 18 minutes of one thread there).
