@@ -23,7 +23,7 @@ Fix
 Both parts are now held at their source, in pierce_amp and bias_mirror.
 
 - The load is a cascoded stack. The cascode xm2c (60 um, l = 0.13 um) sits on XD with its gate VCP referred to ground and its own well on its source, so its source-drain voltage and its capacitance at XD do not move with VDD. The long load xm2 (600 um, l = 1 um) takes the whole supply step below it. VCP is made in bias_mirror from an M1 replica at M1's density, 0.2 V across an rppd, less one cascode source-gate voltage.
-- The load current is set by a loop. A replica of one load finger and its cascode in pierce_amp, a thirtieth of the stack, carries exactly the 20 uA of a cascoded NMOS sink in bias_mirror. An error amplifier in bias_mirror drives VBP so that the replica's drain RD sits at the level of XD, taken from an M1 replica at M1's density, so the replica and the load see the same voltages at any supply and the load copies the replica's current. A 10 kohm rppd from RD to that level keeps RD at low impedance for the loop and carries only the amplifier's offset current. The loop has 85 to 88 deg of phase margin at 7 to 12 MHz (bias_loop bench, schematic).
+- The load current is set by a loop. A replica of one load finger and its cascode in pierce_amp, a thirtieth of the stack, carries exactly the 20 uA of a cascoded NMOS sink in bias_mirror. An error amplifier in bias_mirror drives VBP so that the replica's drain RD sits at the level of XD, taken from an M1 replica at M1's density, so the replica and the load see the same voltages at any supply and the load copies the replica's current. A 10 kohm rppd from RD to that level keeps RD at low impedance for the loop and carries only the amplifier's offset current. The loop has 77 to 82 deg of phase margin over the four corners (bias_loop bench in the CI run of the version that introduced it, schematic).
 - M1 is 80 um wide, so XD sits about 80 mV lower and the stack has its headroom at 1.08 V, and the amplifier runs at 0.58 mA with 7.7 mS at ss_hot.
 
-On the schematic the load current moves by 0.7% over the supply at tt, the split gives 2 ppm from gm, 8 ppm from Im y22 and 5 ppm from y12 at tt and code 0, and pushing is 18 to 26 ppm over the four corners (pushing bench, ``signoff sim signoff/fbar_osc.toml pushing --corner tt,ss_cold,ss_hot,ff_cold --samples 0``).
+On the schematic the load current moves by 0.7% over the supply at tt, the split gives 2 ppm from gm, 8 ppm from Im y22 and 5 ppm from y12 at tt and code 0, and pushing is 17.0 to 24.5 ppm over the four corners, worst at ss_cold (pushing bench with the secant refinement, CI run of the version that introduced the fix, schematic).
