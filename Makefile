@@ -8,7 +8,7 @@ CROSSING_BENCHES := negres spur pushing trim bias_loop buffer_loop buffer_start 
 LAYOUTS := pierce_amp trim_bank
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup test signoff bank layout pictures crossings $(BENCHES)
+.PHONY: all setup test signoff bank layout pex pictures crossings $(BENCHES)
 
 all: signoff
 
@@ -31,6 +31,14 @@ build/gds/trim_bank.gds: layout/trim_bank.py build/trim_bank_units.spice
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/trim_bank.py
 
+# extracted by signoff, reduced for the macro's runs
+pex: $(LAYOUTS:%=build/pex/%.spice)
+
+build/pex/%.spice: build/gds/%.gds circuit/%.spice tools/reduce_netlist.py signoff/%.toml
+	mkdir -p build/pex
+	signoff extract signoff/$*.toml $*
+	python3 tools/reduce_netlist.py build/extracted/$*.spice circuit/$*.spice $@
+
 pictures: $(LAYOUTS:%=doc/%_layout.png)
 
 doc/%_layout.png: build/gds/%.gds layout/snapshot.py
@@ -44,16 +52,16 @@ setup:
 test: setup
 	python3 -m pytest -q tests
 
-signoff: setup layout
+signoff: setup pex
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config -j $(JOBS) || exit 1; \
 	done
 
 # one bench at one corner while designing, e.g. make osc CORNER=ss_hot
-$(BENCHES):
+$(BENCHES): pex
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # each block's shortest bench at the crossings of the ranges, outside CI
-crossings: layout
+crossings: pex
 	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings

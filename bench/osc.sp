@@ -25,10 +25,10 @@ xarm ma mb fbar_arm
 .control
 set num_threads=1
 set filetype=binary
-tran 5p 3u 0 5p
+tran 5p 2.5u 0 5p
 
 * steady supply current, bias and buffer included
-meas tran idd avg i(vdd) from=2.5u to=3u
+meas tran idd avg i(vdd) from=2u to=2.5u
 let idd_ma = -idd*1000
 echo "idd_ma = $&idd_ma"
 

@@ -17,12 +17,6 @@ xcpd XD VSS cparasitic c=8f
 xcbg XGB VSS cparasitic c=6f
 xcbd XDB VSS cparasitic c=6f
 xcgd XGA XDA cparasitic c=2f
-
-* wiring inside pierce_amp, from its extracted layout; the macro simulates the
-* amplifier's schematic, which carries none
-xcag XGA VSS cparasitic c=8f
-xcad XDA VSS cparasitic c=16f
-xcagd XGA XDA cparasitic c=3f
 xcf XDF VSS cparasitic c=3f
 
 * bias lines

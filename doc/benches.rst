@@ -37,7 +37,7 @@ The motional arm is removed and 1 A of AC current drives its two nodes, so v(ma)
 Transient benches
 -----------------
 
-osc runs the whole macro at code 127 (the most capacitance, the highest gm_crit) for 3 us from an EN edge at 10 ns, with the trapezoidal method and a 5 ps largest step, saving only the nodes that it measures. It prints idd_ma (mean supply current from 2.5 to 3 us, IREF included, the LO load excluded) and vmax_lv_v (the largest voltage across the sg13_lv terminal pairs on the saved swinging nodes), and writes osc.raw. tools/oscmeas.py then reads osc.raw and prints:
+osc runs the whole macro at code 127 (the most capacitance, the highest gm_crit) for 2.5 us from an EN edge at 10 ns, with the trapezoidal method and a 5 ps largest step, saving only the nodes that it measures. The run ends 0.5 us after the start-up limit, which leaves tools/oscmeas.py at least that long to see the envelope settled; the slowest start-up, at ss_hot, is 1.26 us. It prints idd_ma (mean supply current from 2.0 to 2.5 us, IREF included, the LO load excluded) and vmax_lv_v (the largest voltage across the sg13_lv terminal pairs on the saved swinging nodes), and writes osc.raw. tools/oscmeas.py then reads osc.raw and prints:
 
 .. list-table::
    :header-rows: 1

@@ -1,16 +1,47 @@
 Crossings
 =========
 
-The sign-off corners pair slow transistors with slow passives and low supply, and fast with fast and high supply. Each block's shortest testbench was also run once at the crossings that the specification's ranges allow, outside CI, with ``make crossings JOBS=3`` (``signoff sim bench/crossings.toml`` with every bench below, ``--samples 0``). The run used the drawn and extracted pierce_amp and the schematics of the other blocks, on the version that introduced the cascoded load and its bias loop.
+The sign-off corners pair slow transistors with slow passives and low supply, and fast with fast and high supply. Each block's shortest testbench was also run once at the crossings that the specification's ranges allow, outside CI, with ``make crossings JOBS=4`` (``signoff sim bench/crossings.toml`` with every bench below, ``--samples 0``). The run used the drawn pierce_amp and trim_bank, extracted and reduced as in the sign-off runs, and the schematics of bias_mirror and lo_buffer, on the version that introduced the extracted blocks into the macro.
 
-.. list-table::
+.. list-table:: Crossings (bench/crossings.toml)
    :header-rows: 1
-   :widths: 22 12 10 8 10 10
+   :widths: 22 12 10 8 24
+
+   * - Name
+     - MOS
+     - VDD
+     - Temperature
+     - Resistors and capacitors
+   * - slow_cold
+     - ss
+     - 1.08 V
+     - -40 C
+     - typical
+   * - slow_cold_high
+     - ss
+     - 1.32 V
+     - -40 C
+     - typical
+   * - fast_hot_low
+     - ff
+     - 1.08 V
+     - 85 C
+     - typical
+   * - slow_passives_fast
+     - ss
+     - 1.08 V
+     - 85 C
+     - bcs
+   * - fast_passives_slow
+     - ff
+     - 1.32 V
+     - -40 C
+     - wcs
 
 Results
 -------
 
-Every row is met at every crossing. The trim reversals come from the same run's trim bench.
+Every row is met at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -25,32 +56,32 @@ Every row is met at every crossing. The trim reversals come from the same run's 
      - fast_passives_slow
    * - negres ratio, no mismatch
      - at least 3.0
+     - 4.28
      - 4.35
-     - 4.41
-     - 3.63
-     - 4.01
-     - 3.94
+     - 3.57
+     - 3.88
+     - 3.93
    * - spur margin (ohm)
      - at least 0
-     - 1.53
-     - 1.51
-     - 2.43
-     - 1.95
-     - 1.92
+     - 1.46
+     - 1.44
+     - 2.35
+     - 1.81
+     - 1.91
    * - trim range (ppm)
      - at least 2400
-     - 2680
-     - 2698
-     - 2604
-     - 2459
-     - 2820
+     - 2630
+     - 2650
+     - 2567
+     - 2416
+     - 2786
    * - trim step (ppm)
      - at most 30
+     - 26.9
+     - 27.1
+     - 26.2
      - 24.5
-     - 24.7
-     - 23.8
-     - 22.2
-     - 26.1
+     - 28.7
    * - trim reversals
      - 0
      - 0
@@ -60,11 +91,11 @@ Every row is met at every crossing. The trim reversals come from the same run's 
      - 0
    * - supply pushing (ppm)
      - at most 50
+     - 25.6
      - 24.5
-     - 23.4
-     - 13.8
-     - 17.0
-     - 15.6
+     - 15.2
+     - 18.6
+     - 16.7
    * - bias loop phase margin (deg)
      - at least 45
      - 78.8
@@ -103,23 +134,23 @@ Every row is met at every crossing. The trim reversals come from the same run's 
    * - enable device voltage (V)
      - at most 1.5
      - 1.23
-     - 1.41
-     - 1.26
-     - 1.25
+     - 1.40
+     - 1.22
+     - 1.23
      - 1.43
    * - disable device voltage (V)
      - at most 1.5
      - 1.20
-     - 1.35
-     - 1.12
-     - 1.13
-     - 1.35
+     - 1.41
+     - 1.17
+     - 1.15
+     - 1.39
    * - LO low after disable (ns)
      - at most 10
      - 1.15
-     - 0.65
-     - 1.17
-     - 1.59
+     - 0.67
+     - 1.19
+     - 1.65
      - 0.67
    * - disabled current (uA)
      - at most 2
@@ -127,6 +158,6 @@ Every row is met at every crossing. The trim reversals come from the same run's 
      - 0.0013
      - 0.97
      - 0.043
-     - 0.023
+     - 0.022
 
-The negres ratio has no mismatch samples at the crossings, so it was read against the row's 3.0 from the printed figure. lo_buffer alone swings 0.50 V at slow_passives_fast, under the plan's 0.6 V budget but above the 0.4 V of the amplitude_output row; the whole macro's osc bench was not run at the crossings. The osc bench itself, the model and the bank's extracted netlist were not part of this run.
+The negres ratio has no mismatch samples at the crossings, so it was read against the row's 3.0 from the printed figure. The trim range at slow_passives_fast, 2416 ppm, is the closest figure to its limit, since cap bcs gives the smallest unit capacitors there. The sign-off corner ff_cold, with cap bcs too, gives 2499 ppm. lo_buffer alone swings 0.50 V at slow_passives_fast, under the plan's 0.6 V budget but above the 0.4 V of the amplitude_output row. The osc bench and the model were not run at the crossings.

@@ -25,7 +25,7 @@ The plan of the macro was reviewed before any circuit existed, from the specific
    * - 3
      - The largest trim step exceeds 30 ppm at cap wcs, and an MSB carry error of -1.5% gives a reversal at the 63 to 64 step in most mismatch samples.
      - breaks trim_step and trim_monotonic
-     - 1.4 x 1.4 um unit, one two-finger unit switch per unit capacitor (2^k copies per bit), carry error within 0.2 LSB (0.11 LSB at 63 to 64 at tt)
+     - one two-finger switch per unit capacitor (2^k copies per bit), and the unit sized against the drawn bank (1.28 x 1.28 um). The largest carry error of the drawn bank is +0.12 LSB, at 3 to 4, where plates of different bits lie side by side in the middle rows with 0.29 to 0.38 fF per unit of extracted coupling between them.
      - trim bench at every corner and in 16 samples; planted MSB fault on trim_step
    * - 4
      - The supply-pushing budget was set at mid-code, but code 0 pulls hardest, and off-state plates at VDD move their junction capacitance with the supply.

@@ -3,12 +3,14 @@ trim_bank
 
 trim_bank is the 7-bit binary-weighted capacitor bank that pulls the oscillator onto its target frequency. Every bit is split equally between the gate node XG and the drain node XD, so C1 and C2 stay equal at every code and the loop stays at the minimum of its critical transconductance. A fixed cap_cmim on each side makes up the rest of C1 and C2. Code 0 switches no unit in and gives the least capacitance and the highest frequency.
 
-The generator tools/gen_trim_bank.py writes the bank in two forms from one table, and neither is edited by hand. circuit/trim_bank.spice, the form that the macro's benches simulate, puts the units of a bit on one plate node per side with one switch of m = 2^k, one weak hold of 2^k fingers and estimated plate and top-plate wiring. The per-unit form, build/trim_bank_units.spice (``python3 tools/gen_trim_bank.py --units``), gives every unit three instances on a plate net of its own (P, side, bit, unit): its capacitor, its switch and its weak hold. The layout is drawn from the per-unit form and matched against it. The macro keeps the lumped form because the osc transient on the per-unit bank, extracted, runs about 2.9 s per ns of one thread, about 140 minutes per corner.
+The generator tools/gen_trim_bank.py writes the bank in two forms from one table, and neither is edited by hand. The per-unit form, build/trim_bank_units.spice (``python3 tools/gen_trim_bank.py --units``), gives every unit three instances on a plate net of its own (P, side, bit, unit): its capacitor, its switch and its weak hold. The layout is drawn from the per-unit form and matched against it in signoff/trim_bank.toml. circuit/trim_bank.spice puts the units of a bit on one plate net per side, with one switch of 2^k two-finger units and one weak hold of 2^k fingers, and carries no wiring.
+
+The macro's benches simulate the drawn bank. ``make pex`` takes signoff's extraction of it and reduces it with tools/reduce_netlist.py, which joins the plates of the units of a bit, since their devices are the same and they sit at one potential, and then joins parallel fingers of one size into one instance of the kit device with m. Every unit capacitor and every wiring capacitance stays. The reduced netlist matches circuit/trim_bank.spice, which signoff checks before it simulates it, and has 81 MOS instances in place of 1091 extracted fingers. bank_cap on both netlists gives the same C1 at code 0 at tt to 0.01 fF (338.87 and 338.88 fF, ``signoff sim`` of signoff/trim_bank.toml and of a scratch configuration with the reduced netlist), and the negres bench at tt gives a ratio of 3.3295 on both.
 
 Structure
 ---------
 
-Bit k holds 2^k units on each side. A unit is a 1.4 x 1.4 um cap_cmim with its top plate on XG or XD and its bottom plate on the bit's plate node, and a unit NMOS switch from the plate to VSS. With the bit on, the switches ground the plate and the unit adds its full capacitance. With the bit off, the plate floats behind the switch's drain capacitance and the unit adds only that series residue.
+Bit k holds 2^k units on each side. A unit is a 1.28 x 1.28 um cap_cmim with its top plate on XG or XD and its bottom plate on the bit's plate node, and a unit NMOS switch from the plate to VSS. With the bit on, the switches ground the plate and the unit adds its full capacitance. With the bit off, the plate floats behind the switch's drain capacitance and the unit adds only that series residue.
 
 An off plate is held at VBB (about 0.7 V from bias_mirror, independent of VDD) by a weak PMOS, one minimum finger per unit. The finger runs in weak inversion, where its resistance is 3.3 to 5.5 Mohm over the corners and its drain capacitance 0.1 fF. This is at least 50 times the 61 kohm reactance of the unit plate at 1.94 GHz, so the hold adds next to no loss and little capacitance. Its gate GW is set one weak-inversion source-gate voltage below VBB by a diode-connected replica of 32 fingers, fed by a long NMOS sink whose gate is on VBB. The sink draws 0.3 to 0.4 uA from VBB over the corners, and each finger can source about 10 nA. With the bit on, a select pair takes the weak gate to VDD, so the finger is off and VBB carries no current into the grounded plate.
 
@@ -49,8 +51,8 @@ All transistors are sg13_lv with l = 0.13 um unless stated, and all capacitors c
      - Size
      - Reason
    * - unit capacitor
-     - 1.4 x 1.4 um, 3.16 fF at tt
-     - 2.2 fF switched after the off-state residue, which keeps the code 0 step below 30 ppm at every corner
+     - 1.28 x 1.28 um
+     - 2.25 fF switched per unit in the drawn bank at tt, its Metal4 coupling to the top plate included, which keeps the largest step below 30 ppm at every corner
    * - unit switch
      - NMOS 1.7 um on 2 fingers, one per unit
      - the switched unit has a Q of at least 35 at ss_hot. A wider switch raises Q but adds residue and costs range.
@@ -67,55 +69,60 @@ All transistors are sg13_lv with l = 0.13 um unless stated, and all capacitors c
      - first stage 0.6 / 0.3 um, second stage 0.8 / 0.4 um per unit switch driven
      - one driver per bit serves both sides, and the second stage scales with the bit
    * - fixed capacitors
-     - 11.9 x 11.9 um on XG, 11.2 x 11.2 um on XD
-     - C1 = C2 within 3 fF at tt with the present pierce_amp and lo_buffer, which put about 25 fF more on XD than on XG
+     - 6.9 x 6.9 um on XG, 5.65 x 5.65 um on XD
+     - with the drawn bank's own wiring of about 150 fF a side, C1 = C2 within 3 fF at tt, the rest of the macro putting about 25 fF more on XD than on XG
    * - wiring
      - none in the schematic
      - the drawn block's extracted netlist carries the real wiring (see Layout)
 
-The fixed capacitors depend on pierce_amp. When its load or damping network changes, C1 and C2 must be measured again and the two sizes in the generator set for equal values.
+The fixed capacitors depend on pierce_amp and on the bank's own layout. When either changes, C1 and C2 must be measured again and the two sizes in the generator set for equal values. doc/failures/bank_extracted_load.rst records how the present sizes were set against the extracted bank.
 
 Capacitance
 -----------
 
-C1 and C2 below are for the whole macro with 50 fF of pad on each node, taken at 1.94 GHz from the two-port admittance between XG and XD at the operating point. The capacitance between XG and XD (Cgd, about 17 fF) is not included. These figures come from a characterization run, not from a bench of the project.
+C1 and C2 below are the shunt capacitances of XG and XD of the extracted bank alone at 1.94 GHz, from ``signoff sim signoff/trim_bank.toml bank_cap --corner tt,ss_cold,ss_hot,ff_cold --samples 0`` (bench bank_cap, see Checks and figures). The rest of the macro and the pads add to them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 20 20 20 20
+   :widths: 14 16 16 16 16 22
 
    * - Corner
      - C1 at code 0
-     - C2 at code 0
      - C1 at code 127
+     - C2 at code 0
      - C2 at code 127
+     - steps, least and largest
    * - tt
-     - 606 fF
-     - 602 fF
-     - 889 fF
-     - 885 fF
+     - 338.9 fF
+     - 624.7 fF
+     - 314.9 fF
+     - 600.7 fF
+     - 1.68 and 2.53 fF
    * - ss_cold
-     - 652 fF
-     - 646 fF
-     - 967 fF
-     - 961 fF
+     - 350.8 fF
+     - 662.7 fF
+     - 324.4 fF
+     - 636.4 fF
+     - 1.87 and 2.74 fF
    * - ss_hot
-     - 651 fF
-     - 650 fF
-     - 967 fF
-     - 966 fF
+     - 351.3 fF
+     - 662.8 fF
+     - 325.0 fF
+     - 636.4 fF
+     - 1.86 and 2.74 fF
    * - ff_cold
-     - 561 fF
-     - 558 fF
-     - 811 fF
-     - 808 fF
+     - 326.4 fF
+     - 586.3 fF
+     - 304.8 fF
+     - 564.7 fF
+     - 1.50 and 2.32 fF
 
-Each side switches 283 fF at tt, 2.23 fF per unit. The off-state residue of 127 units adds 119 fF to each side at code 0.
+Each side switches 285.8 fF at tt, 2.25 fF per unit. The units of bits 0 to 2, which share the two middle rows, switch about 6% more than those of bits 4 to 6 (2.41 against 2.26 fF per unit at tt), so the step from code 3 to 4 is the largest and the step from 95 to 96 the least.
 
 Off-state residue
 -----------------
 
-The residue of one unit is its capacitor in series with everything on the off plate. The plate capacitance was worked out by hand from the kit's PSP parameters at tt with the plate at VBB = 0.715 V. The model computes the drain area and perimeter of the switch from w and ng (ad = 0.323 um², pd = 2.46 um, of which 1.7 um is gate edge). The junction then gives 0.253 fF of bottom, 0.016 fF of isolation edge and 0.043 fF of gate edge. The gate-drain overlap (lov = 29.4 nm over toxovo = 2.24 nm) adds 0.771 fF, the weak finger 0.102 fF (0.035 fF of it junction) and a wire estimate of 0.15 fF, which the schematic carried at the time and has since lost to the layout.
+The residue of one unit is its capacitor in series with everything on the off plate. The figures of this section are for the 1.4 um unit of the schematic bank that was simulated before the bank was drawn. The plate capacitance was worked out by hand from the kit's PSP parameters at tt with the plate at VBB = 0.715 V. The model computes the drain area and perimeter of the switch from w and ng (ad = 0.323 um², pd = 2.46 um, of which 1.7 um is gate edge). The junction then gives 0.253 fF of bottom, 0.016 fF of isolation edge and 0.043 fF of gate edge. The gate-drain overlap (lov = 29.4 nm over toxovo = 2.24 nm) adds 0.771 fF, the weak finger 0.102 fF (0.035 fF of it junction) and a wire estimate of 0.15 fF, which the schematic carried at the time and has since lost to the layout.
 
 .. list-table::
    :header-rows: 1
@@ -139,7 +146,7 @@ The simulated switch figure is the AC capacitance of one switch alone. The simul
 Bank figures
 ------------
 
-These figures come from characterization runs of the bank alone, not from a bench of the project. The bank is driven at XG with VBB at the value that the macro's operating point gives at each corner.
+These figures come from characterization runs of the schematic bank alone with the 1.4 um unit, before the bank was drawn, not from a bench of the project. They have not been repeated on the drawn bank. The bank is driven at XG with VBB at the value that the macro's operating point gives at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -177,7 +184,7 @@ Trim bench
 
 The trim bench runs the whole macro with the motional arm removed and 1 A of AC current between its two nodes, so v(ma) - v(mb) is the loop impedance Zc with pads and bondwires. EN is held high through 200 ohm and each code bit comes from a DC source through 1 kohm. For each of the 128 codes one ngspice run takes the operating point and an AC sweep of 1.93 to 1.96 GHz, and finds the frequency where Im Zc + w Lx - 1/(w Cx) crosses zero. The crossing is refined by one secant step on its residual, because meas returns only seven digits (0.5 ppm).
 
-The figures below are from the schematic, run with ``signoff sim signoff/fbar_osc.toml trim --corner CORNER --samples 0``.
+The figures below are from the whole macro with pierce_amp and trim_bank extracted and reduced (bias_mirror and lo_buffer schematic), run with ``signoff sim signoff/fbar_osc.toml trim --corner CORNER`` without and with the 16 mismatch samples of trim_monotonic.
 
 .. list-table::
    :header-rows: 1
@@ -191,39 +198,38 @@ The figures below are from the schematic, run with ``signoff sim signoff/fbar_os
      - f at code 64
      - f at code 127
    * - tt
-     - 2766
-     - 25.4
-     - 0
-     - 1949.3 MHz
-     - 1946.4 MHz
-     - 1944.0 MHz
-   * - ss_cold
-     - 2901
-     - 27.0
-     - 0
-     - 1948.4 MHz
-     - 1945.3 MHz
-     - 1942.8 MHz
-   * - ss_hot
-     - 2836
-     - 26.4
+     - 2602
+     - 26.6
      - 0
      - 1948.1 MHz
-     - 1945.1 MHz
-     - 1942.6 MHz
-   * - ff_cold
-     - 2655
-     - 23.9
+     - 1945.3 MHz
+     - 1943.0 MHz
+   * - ss_cold
+     - 2767
+     - 28.4
      - 0
-     - 1950.6 MHz
-     - 1947.8 MHz
-     - 1945.5 MHz
+     - 1947.7 MHz
+     - 1944.8 MHz
+     - 1942.3 MHz
+   * - ss_hot
+     - 2693
+     - 27.6
+     - 0
+     - 1947.4 MHz
+     - 1944.5 MHz
+     - 1942.2 MHz
+   * - ff_cold
+     - 2499
+     - 25.4
+     - 0
+     - 1948.8 MHz
+     - 1946.2 MHz
+     - 1944.0 MHz
 
-The largest steps lie at the lowest codes, where the pulling is strongest (1 to 2 at tt). At tt the carry steps exceed their neighbours by 0.02 to 0.05 LSB, and by 0.11 LSB at 63 to 64. In the sign-off run (``signoff run signoff/fbar_osc.toml``), the 16 mismatch samples of the trim_monotonic row at each of the four corners gave no reversal. An earlier run of 16 samples at ss_hot, with one switch instance per unit, gave a range of 2834 to 2857 ppm and a largest step of 26.2 to 28.9 ppm.
+In the 16 mismatch samples the range is 2747 to 2790 ppm at ss_cold, 2681 to 2709 ppm at ss_hot and 2479 to 2522 ppm at ff_cold, the largest step 28.1 to 28.8 ppm at ss_cold, and no sample has a reversal. The largest step lies at the lowest codes, where the pulling is strongest, and the carry from code 3 to 4 is the largest of them (see Capacitance).
 
 One run takes about 27 s of CPU at tt and 20 to 40 s at the other corners and in mismatch samples. The bench sets noopiter because Newton from scratch fails at most codes and falls back on gmin stepping, and going there directly saves a third of the run. The figures are the same with and without it.
 
-The planted fault tests/faults/msb_extra_unit.patch gives the MSB a 65th unit on the XD side. The 63 to 64 step then reaches 36.0 ppm at tt (schematic, trim bench in a patched copy), above the 30 ppm limit of trim_step.
 
 Layout
 ------
@@ -260,9 +266,9 @@ A Metal4 sheet under each half-row's plates is tied through Via4 to the bottom p
 
 The top plates of each half are joined by a TopMetal1 strip over each row's capacitors and a spine over the outer dummy column, which also takes the half's fixed capacitor, drawn above the array. XG and XD are labelled on the spines. A dummy unit has both plates on its half's top plate, so LVS drops it as shorted, and an idle switch with every terminal on VSS. A 65th unit of a side takes the spare site of that half. Otherwise the spare site is a dummy.
 
-Beside each half run a ground bus, the seven gate buses, the seven weak-gate buses and the VBB and VDD buses, 0.5 um apart, and every line of a row reaches the buses on both sides. The drivers, the weak-finger bias and the GW capacitor stand in one row below the array, each terminal on a Metal3 stub up to its Metal2 track in a channel of one track per net. CODE6 to CODE0, VBB, VDD and VSS are labelled on their tracks. The block is 260.5 x 226.6 um.
+Beside each half run a ground bus, the seven gate buses, the seven weak-gate buses and the VBB and VDD buses, 0.5 um apart, and every line of a row reaches the buses on both sides. The drivers, the weak-finger bias and the GW capacitor stand in one row below the array, each terminal on a Metal3 stub up to its Metal2 track in a channel of one track per net. CODE6 to CODE0, VBB, VDD and VSS are labelled on their tracks. The block is 260.5 x 221.6 um.
 
-.. list-table:: Plate of one unit, extracted (signoff extract, tt), mean over the 254 units
+.. list-table:: Plate of one unit, extracted (signoff extract, tt), mean over the 254 units, drawn with the 1.4 um unit
    :header-rows: 1
    :widths: 50 25 25
 
@@ -290,82 +296,6 @@ Checks and figures
 
 ``signoff run signoff/trim_bank.toml -j 2`` runs DRC (KLayout, the kit's deck, no violation), LVS (Magic and netgen, a match) and the bank_cap bench on the extracted netlist. The bench holds trim_bank alone with the code bits driven from the supply through 1 kohm, VBB at 0.7 V through 10 kohm and XG and XD held at 0.55 and 0.62 V through 100 Mohm. For each of the 128 codes it takes the 2 x 2 impedance matrix at 1.94 GHz and reports the shunt capacitance of XG (C1) and XD (C2). The row cap_monotonic counts the code steps where either does not rise, in 8 mismatch samples at tt, and cap_monotonic_corners at every corner.
 
-.. list-table:: bank_cap, extracted, run of signoff run signoff/trim_bank.toml -j 2
-   :header-rows: 1
-   :widths: 22 13 13 13 13 26
+The figures of the bank alone are in the Capacitance section above. The mismatch samples of cap_monotonic are in the sign-off run and in the README's results.
 
-   * - Run
-     - C1 code 0
-     - C1 code 127
-     - C2 code 0
-     - C2 code 127
-     - reversals, largest step
-   * - tt
-     - 489.2 fF
-     - 834.9 fF
-     - 464.5 fF
-     - 810.3 fF
-     - 0, 3.08 fF
-   * - tt, 8 samples
-     - 489.1 to 489.4 fF
-     - 834.6 to 835.3 fF
-     - 464.4 to 464.9 fF
-     - 809.9 to 810.8 fF
-     - 0, 3.08 to 3.39 fF
-   * - ss_cold
-     - 515.2 fF
-     - 893.1 fF
-     - 488.1 fF
-     - 866.0 fF
-     - 0, 3.34 fF
-   * - ss_hot
-     - 515.9 fF
-     - 893.2 fF
-     - 488.8 fF
-     - 866.1 fF
-     - 0, 3.33 fF
-   * - ff_cold
-     - 462.5 fF
-     - 776.4 fF
-     - 440.3 fF
-     - 754.2 fF
-     - 0, 2.81 fF
-
-The extracted bank switches 2.72 fF per unit at tt (346 fF over 127 units), more than the 2.31 fF of the schematic bank in an earlier run with fixed capacitors of 12.9 and 10.1 um, because the Metal4 sheet adds to each unit capacitor. The smallest step at tt is 2.04 fF. The same run passes DRC, LVS and the planted layout fault; the schematic bank with the present fixed capacitors has not been run on this bench.
-
-The macro's trim bench with the extracted bank, run with ``signoff sim signoff/fbar_osc.toml trim --corner tt,ff_cold --samples 0`` and the same for ss_cold, on the amplifier and bias of main at 94a1ba8 (schematic), gives the figures below. ss_hot, the mismatch samples, the schematic bank on this amplifier and the macro's other benches have not been run.
-
-.. list-table:: trim, trim_bank extracted
-   :header-rows: 1
-   :widths: 14 14 16 12 14 14 14
-
-   * - Corner
-     - range_ppm
-     - step_max_ppm
-     - reversals
-     - f at code 0
-     - f at code 64
-     - f at code 127
-   * - tt
-     - 2690.6
-     - 28.251
-     - 0
-     - 1945.6 MHz
-     - 1942.8 MHz
-     - 1940.4 MHz
-   * - ff_cold
-     - 2611.2
-     - 27.376
-     - 0
-     - 1946.5 MHz
-     - 1943.7 MHz
-     - 1941.4 MHz
-   * - ss_cold
-     - 2821.6
-     - 29.770
-     - 0
-     - 1945.0 MHz
-     - 1942.0 MHz
-     - 1939.5 MHz
-
-The planted layout fault tests/faults/xd_hold_straps_open.patch leaves out the Metal1 strap from each switch to its weak hold on the XD half, so the XD holds' drains are open. tests/faults/msb_extra_unit.patch, aimed at the lumped form that the macro simulates, adds a 65th unit to bit 6 on XD; the same unit added to the per-unit form is drawn on the XD spare site and passes DRC and LVS (a patched copy, run once).
+The planted layout fault tests/faults/xd_hold_straps_open.patch leaves out the Metal1 strap from each switch to its weak hold on the XD half, so the XD holds' drains are open, and LVS fails. tests/faults/msb_extra_unit.patch writes the unit count of bit 6 on XD one too high in the generator, so both forms and the layout get a 65th unit on the XD spare site. In a patched copy, ``make bank pex`` and the macro's trim bench at the four corners without mismatch gave largest steps of 30.4 to 33.5 ppm against 25.4 to 28.4 ppm for the unpatched bank, so trim_step catches it at every corner.

@@ -1,22 +1,26 @@
-"""Writes trim_bank in two forms from one table: circuit/trim_bank.spice, which
-the macro simulates, and with --units the form that the layout draws."""
+"""Writes trim_bank in two forms from one table: circuit/trim_bank.spice, with
+each bit's plates as one net, and with --units the form that the layout draws."""
 import sys
 
 BITS = 7
 SIDES = (("g", "XG"), ("d", "XD"))
 
-UNIT = "w=1.4u l=1.4u"
+UNIT = "w=1.28u l=1.28u"
 SWITCH_UM = 1.7
 WEAK_FINGER_UM = 0.15
 DRIVER_NMOS_UM = 0.4
 DRIVER_PMOS_UM = 0.8
 
-PLATE_WIRE_FF = 0.15
-TOP_WIRE_FF = 6
+# junctions of one unit's devices as drawn (signoff extract, tt), so that a bit's
+# devices keep the drain of 2^k separate units: the model shares the diffusion
+# between the fingers of one device when its areas are left out
+SWITCH_AREAS = {"ad": (0.323, "p"), "as": (0.578, "p"), "pd": (2.46, "u"), "ps": (4.76, "u")}
+HOLD_AREAS = {"ad": (0.1005, "p"), "as": (0.1005, "p"), "pd": (1.34, "u"), "ps": (1.34, "u")}
 
-# The rest of the macro puts about 25 fF more on XD than on XG. These sizes give
-# C1 = C2 within 3 fF at tt with the present pierce_amp and lo_buffer.
-FIXED = {"g": "w=11.9u l=11.9u", "d": "w=11.2u l=11.2u"}
+# The rest of the macro puts about 25 fF more on XD than on XG. With the drawn
+# bank's own wiring, about 150 fF on each side, these sizes give C1 = C2 within
+# 3 fF at tt.
+FIXED = {"g": "w=6.9u l=6.9u", "d": "w=5.65u l=5.65u"}
 
 
 UNIT_NOTES = [
@@ -29,16 +33,18 @@ UNIT_NOTES = [
 ]
 
 NOTES = [
-    "* every part of a bit scales with its units, so the bits stay binary. a bit's switch",
-    "* is 2^k copies of the unit switch through the kit device's m, not one device of more",
-    "* fingers, because the model's drain area per finger falls as ng grows. m on the kit",
-    "* device gives the same trim figures as one instance per unit at a tenth of the",
-    "* transient time; the copies share one mismatch draw, which moves only their q.",
-    "* the second driver stage grows with the bit to ground every switch gate equally well",
-    "* at 1.9 GHz. the weak hold is one minimum finger per unit in weak inversion, 3 to",
-    "* 6 Mohm and 0.1 fF, far above the 60 kohm of the unit plate.",
+    "* every part of a bit scales with its units, so the bits stay binary. the units of",
+    "* a bit share one plate net here; the layout gives each unit its own plate, switch",
+    "* and weak hold, and the extracted netlist joins the plates of a bit again for the",
+    "* macro's runs. the second driver stage grows with the bit to ground every switch",
+    "* gate equally well at 1.9 GHz. the weak hold is one minimum finger per unit in weak",
+    "* inversion, 3 to 6 Mohm and 0.1 fF, far above the 60 kohm of the unit plate.",
     "",
 ]
+
+
+def areas(unit, units):
+    return " ".join(f"{name}={number(value * units)}{scale}" for name, (value, scale) in unit.items())
 
 
 def number(value):
@@ -67,10 +73,6 @@ def fixed(lines):
     for side, node in SIDES:
         lines.append(f"xcf{side} {node} VSS cap_cmim {FIXED[side]}")
     lines.append("")
-    lines.append("* top-plate buses, estimated")
-    for side, node in SIDES:
-        lines.append(f"xcw{side} {node} VSS cparasitic c={TOP_WIRE_FF}f")
-    lines.append("")
 
 
 def driver(lines, k):
@@ -95,16 +97,15 @@ def driver(lines, k):
 def bit(lines, side, node, k):
     units = 2 ** k
     drive, weak_gate, plate = f"B{k}", f"W{k}", f"P{side}{k}"
-    lines.append(f"* bit {k} on {node}, {plural(units, 'unit')}, 2.2 fF switched per unit at tt")
+    lines.append(f"* bit {k} on {node}, {plural(units, 'unit')}, 2.25 fF switched per unit at tt")
     for unit in range(units):
         lines.append(f"xc{side}{k}_{unit} {node} {plate} cap_cmim {UNIT}")
-    lines.append("* switch, unit q 35 at ss_hot")
-    lines.append(f"xs{side}{k} {plate} {drive} VSS VSS sg13_lv_nmos w={SWITCH_UM}u l=0.13u ng=2 m={units}")
+    lines.append("* switch, two fingers per unit, unit q 35 at ss_hot")
+    lines.append(f"xs{side}{k} {plate} {drive} VSS VSS sg13_lv_nmos "
+                 f"w={number(units * SWITCH_UM)}u l=0.13u ng={2 * units} {areas(SWITCH_AREAS, units)}")
     lines.append("* weak hold, one minimum finger per unit")
     lines.append(f"xw{side}{k} {plate} {weak_gate} VBB VDD sg13_lv_pmos "
-                 f"w={number(units * WEAK_FINGER_UM)}u l=0.13u ng={units}")
-    lines.append("* plate wiring per unit")
-    lines.append(f"xcp{side}{k} {plate} VSS cparasitic c={number(units * PLATE_WIRE_FF)}f")
+                 f"w={number(units * WEAK_FINGER_UM)}u l=0.13u ng={units} {areas(HOLD_AREAS, units)}")
     lines.append("")
 
 

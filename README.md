@@ -26,6 +26,8 @@ The design follows resonator-circuit codesign. The critical transconductance of 
 | lo_buffer | circuit/lo_buffer.spice | AC-coupled NMOS follower held at VBS, inverter with replica-biased PMOS gate and self-biased NMOS gate, LO held low when off |
 | fbar_osc | circuit/fbar_osc.spice | top level, connects the blocks and carries the estimated wire loads between them |
 
+The macro's benches simulate pierce_amp and trim_bank as drawn: signoff's extraction of each layout, reduced by tools/reduce_netlist.py (`make pex`) so that the osc transient fits CI. The reduction joins the plates of the units of a bit and joins parallel fingers of one size into one kit instance with m, and keeps every capacitor and wiring capacitance of the extraction. bias_mirror and lo_buffer are simulated as schematics.
+
 The reference sections are doc/pierce_amp.rst (amplifier, bias loop, layout and the gm_crit comparison), doc/trim_bank.rst, doc/lo_buffer.rst, doc/benches.rst and doc/crossings.rst. doc/design_review.rst holds the review of the plan, and doc/failures/ a note for each design failure met so far.
 
 ## Ports
@@ -43,7 +45,7 @@ LO cannot be probed on the tester. A 1 pF pad and probe is about 82 ohm at 1.94 
 
 ## Results
 
-The figures below come from the `signoff run signoff/fbar_osc.toml` of `.ci/run` on a clean clone of this version. The macro's benches simulate the schematics of all four blocks, with estimated wire loads between the blocks and the wiring of the drawn pierce_amp from its extraction added at the top level; no figure of the macro is from an extracted layout (see Layouts below). Corners are tt (1.2 V, 25 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, cap and res wcs) and ff_cold (1.32 V, -40 C, cap and res bcs).
+The figures below come from the `signoff run signoff/fbar_osc.toml` of `.ci/run` on a clean clone of this version. They are from the whole macro with pierce_amp and trim_bank extracted from their layouts and bias_mirror and lo_buffer as schematics, with estimated wire loads between the blocks. signoff's report labels these rows schematic, because two of the four blocks are. Corners are tt (1.2 V, 25 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, cap and res wcs) and ff_cold (1.32 V, -40 C, cap and res bcs).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -89,7 +91,7 @@ pierce_amp and trim_bank are drawn by layout/pierce_amp.py and layout/trim_bank.
 | pierce_amp | signoff/pierce_amp.toml | 3264 um^2 | gm of M1 at ss_cold and ss_hot, 16 samples each, at least 7.0 mS | 7.83 mS |
 | trim_bank | signoff/trim_bank.toml | 59017 um^2 | capacitance rising with the code at XG and XD (8 samples at tt, and every corner) | 0 reversals |
 
-The layout fault tests/faults/xd_hold_straps_open.patch, which leaves the straps from the XD switches to their weak holds out of the script, is caught by the bank's LVS. trim_bank is drawn from its per-unit form, which tools/gen_trim_bank.py writes with --units from the same table as circuit/trim_bank.spice. Neither extracted netlist is yet what the macro's benches simulate. Both met the AC rows in the macro in scratch runs at tt (and the bank's trim rows at ff_cold and ss_cold too, 2611 ppm and 29.8 ppm at worst), but the osc transient on them exceeds CI's time (doc/failures/osc_runtime.rst), so this stays in signoff/pending.
+The layout fault tests/faults/xd_hold_straps_open.patch, which leaves the straps from the XD switches to their weak holds out of the script, is caught by the bank's LVS. trim_bank is drawn from its per-unit form, which tools/gen_trim_bank.py writes with --units from the same table as circuit/trim_bank.spice. The bank's sizes were set against its extraction, whose wiring adds about 150 fF to each side (doc/failures/bank_extracted_load.rst).
 
 ## Running
 
@@ -97,10 +99,10 @@ Two commands do everything on a fresh machine of this kind, from the project's r
 
 | Command | What it does |
 |---|---|
-| `make signoff` | the main job: draws the layouts (`make layout`), then `signoff run` on every configuration in signoff/: the macro's benches at every corner and mismatch sample with its planted fault, and the two drawn blocks with DRC, LVS, their rows and the layout fault |
-| `make test` | the tests of the waveform measurement program (tools/oscmeas.py) |
+| `make signoff` | the main job: draws the layouts (`make layout`), extracts and reduces them (`make pex`), then `signoff run` on every configuration in signoff/: the macro's benches at every corner and mismatch sample with its planted fault, and the two drawn blocks with DRC, LVS, their rows and the layout fault |
+| `make test` | the tests of the waveform measurement program (tools/oscmeas.py) and of the netlist reduction (tools/reduce_netlist.py) |
 
-`make osc CORNER=ss_hot` and the like run one bench at one corner while designing, `make crossings JOBS=2` runs each block's shortest bench once at the crossings of the ranges (outside CI, results in doc/crossings.rst), and `make bank` writes circuit/trim_bank.spice from its generator. `.ci/run` is what CI runs: it checks that the generated bank is current, runs `make test` and `make layout`, then `signoff run` on every configuration in signoff/, and prints signoff/pending.
+`make osc CORNER=ss_hot` and the like run one bench at one corner while designing, `make crossings JOBS=2` runs each block's shortest bench once at the crossings of the ranges (outside CI, results in doc/crossings.rst), and `make bank` writes circuit/trim_bank.spice from its generator. `.ci/run` is what CI runs: it checks that the generated bank is current, runs `make layout pex` and `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
 `signoff` is the project's sign-off, and only its last line SIGNOFF PASS is signed off. Today the verdict of signoff/fbar_osc.toml is SIGNOFF OPEN: every item that fails stands in signoff/pending with its reason, together with the parts of the specification that are not built yet (the model, the trim controller, its flow, and two of the four planted faults). The planted circuit fault tests/faults/msb_extra_unit.patch gives the MSB one unit too many on the XD side and is caught by trim_step. signoff/pierce_amp.toml and signoff/trim_bank.toml end in SIGNOFF PASS.
 
