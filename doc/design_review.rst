@@ -130,7 +130,39 @@ The new amplifier load and its bias loop were read by a reviewer who had no part
 
 The reviewer also ran 16 mismatch samples of pushing at ss_cold and ff_cold (worst 28.9 ppm), negres at ss_cold and ss_hot (worst 3.40), the crossing corners and one osc run at ss_cold (start-up 1.09 us, 0.329 V at the resonator), all on the schematic, and found no fault there.
 
+Fourth round, the extracted blocks in the macro
+-----------------------------------------------
+
+The reduction of the two extracted blocks (tools/reduce_netlist.py) and the bank sized against its extraction were read by a reviewer who had no part in them. The reviewer compared the reduced netlists with signoff's full extractions in scratch runs, at tt and ss_cold without mismatch, and showed three faults, all of low severity.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 12 26 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - Joining the bank's unit plates is not exact, because their own wiring differs. The capacitance from XG to XD rises by 0.106 fF at code 0, so the reduced netlist reads the code 0 frequency 2.1 ppm low and the largest step 0.08 ppm low (28.43 against 28.51 ppm at ss_cold).
+     - understates trim_step by 0.08 ppm; 2 ppm of frequency for the model
+     - the error is stated with the reduction in the bank's reference section, and comparisons of a reduction use the trim bench rather than C1 alone; the step keeps 1.5 ppm of margin
+     - trim bench on both netlists at tt and ss_cold, in the reference section of trim_bank
+   * - 19
+     - The reducer accepted a continuation line after a comment (losing w and l), an inline comment, parameters on a wiring capacitor and a fractional m, each with exit 0 and a different circuit.
+     - latent; no present extraction holds these forms
+     - continuation lines join the last line that is not a comment, as in ngspice; the other forms fail
+     - tests/test_reduce_netlist.py
+   * - 20
+     - A merged instance draws its threshold once, so under mismatch 16 weak-hold fingers in weak inversion carry about 8% less mean current than separate fingers.
+     - none found on a row
+     - the equivalence is claimed only without mismatch and for the first-order spread
+     - the reference sections of pierce_amp and trim_bank
+
+The reviewer also checked the 14 plate names that the reducer takes from the schematic, reran the reducer to the same bytes, ran negres at ss_hot on both netlists (3.4025 and 3.4024) and found no fault there. The reviewer did not run the transients, the other AC benches or mismatch samples; the runs of the fix itself are in the failure note on the capacitance of the drawn bank.
+
 Changes after the review
 ------------------------
 
-One change made while the circuits were built has not had the independent review of the plan yet. lo_buffer biases its inverter's two gates apart. The PMOS gate is held at a replica that carries a copy of IREF, and only the NMOS gate is self-biased from LO through rppd. A single self-biased inverter gave 0.35 V peak-to-peak at ss_cold, because at 1.08 V and -40 C both devices sit in weak inversion at the trip point.
+lo_buffer biases its inverter's two gates apart. The PMOS gate is held at a replica that carries a copy of IREF, and only the NMOS gate is self-biased from LO through rppd. A single self-biased inverter gave 0.35 V peak-to-peak at ss_cold, because at 1.08 V and -40 C both devices sit in weak inversion at the trip point. The second round read this change and found that it holds. By hand the self-bias loop has about 79 degrees of phase margin (67.6 to 91.3 degrees in the buffer_loop bench), the output PMOS stays saturated at ss_cold, no device sees more than 1.34 V at ff_cold in steady state, and the start-up has no stuck state. The same reading puts LO's duty cycle against half the supply at about 43% at ff_cold and 60% at ss_cold, which no bench of the project has measured yet.

@@ -210,6 +210,6 @@ The drawn amplifier lowers the frequency by 337 ppm at code 0 and 253 ppm at cod
 In the macro
 ~~~~~~~~~~~~
 
-The macro's benches simulate the drawn amplifier. ``make pex`` takes signoff's extraction (``signoff extract signoff/pierce_amp.toml pierce_amp``) and tools/reduce_netlist.py joins each set of parallel fingers of one size into one instance of the kit device with m, which leaves 9 MOS instances in place of 95 and the wiring as extracted. The kit model evaluates such an instance once and gives exactly the currents and charges of its fingers, so the negres bench at tt without mismatch gives a ratio of 3.9165 on both netlists. The fingers of one instance share one mismatch draw of w and l, which overstates that part of their spread by the square root of the finger count. The threshold and mobility draws scale with the total area, as they do for the separate fingers.
+The macro's benches simulate the drawn amplifier. ``make pex`` takes signoff's extraction (``signoff extract signoff/pierce_amp.toml pierce_amp``) and tools/reduce_netlist.py joins each set of parallel fingers of one size into one instance of the kit device with m, which leaves 9 MOS instances in place of 95 and the wiring as extracted. The kit model evaluates such an instance once and gives exactly the currents and charges of its fingers, so the negres bench at tt without mismatch gave a ratio of 3.9165 on both netlists (run with the bank's schematic of that time). The fingers of one instance share one mismatch draw of w and l, which overstates that part of their spread by the square root of the finger count. The threshold and mobility are drawn once with a sigma scaled to the total area, which gives the first-order spread of the fingers' total current, though not the small shift of the mean that separate draws give in weak inversion.
 
 Magic extracts every finger of M1 as a device of its own, and the kit model gives each device its whole outer fringe capacitance (cfrw over ng). The 40 extracted fingers of M1 therefore show 95 fF of gate capacitance at 1.9 GHz, against 64 fF for the same 80 um drawn as one device of 40 fingers with the same junction areas (an operating point and AC run of the two forms side by side at tt, 0.55 V on the gate, 0.6 V on the drain). The macro keeps Magic's form, which is the one that signoff extracts and has the larger capacitance of the two.

@@ -5,7 +5,40 @@ trim_bank is the 7-bit binary-weighted capacitor bank that pulls the oscillator 
 
 The generator tools/gen_trim_bank.py writes the bank in two forms from one table, and neither is edited by hand. The per-unit form, build/trim_bank_units.spice (``python3 tools/gen_trim_bank.py --units``), gives every unit three instances on a plate net of its own (P, side, bit, unit): its capacitor, its switch and its weak hold. The layout is drawn from the per-unit form and matched against it in signoff/trim_bank.toml. circuit/trim_bank.spice puts the units of a bit on one plate net per side, with one switch of 2^k two-finger units and one weak hold of 2^k fingers, and carries no wiring.
 
-The macro's benches simulate the drawn bank. ``make pex`` takes signoff's extraction of it and reduces it with tools/reduce_netlist.py, which joins the plates of the units of a bit, since their devices are the same and they sit at one potential, and then joins parallel fingers of one size into one instance of the kit device with m. Every unit capacitor and every wiring capacitance stays. The reduced netlist matches circuit/trim_bank.spice, which signoff checks before it simulates it, and has 81 MOS instances in place of 1091 extracted fingers. bank_cap on both netlists gives the same C1 at code 0 at tt to 0.01 fF (338.87 and 338.88 fF, ``signoff sim`` of signoff/trim_bank.toml and of a scratch configuration with the reduced netlist), and the negres bench at tt gives a ratio of 3.3295 on both.
+The macro's benches simulate the drawn bank. ``make pex`` takes signoff's extraction of it and reduces it with tools/reduce_netlist.py, which joins the plates of the units of a bit, whose devices are the same, and then joins parallel fingers of one size into one instance of the kit device with m. Every unit capacitor and every wiring capacitance stays. The reduced netlist matches circuit/trim_bank.spice, which signoff checks before it simulates it, and has 81 MOS instances in place of 1091 extracted fingers.
+
+The join is close but not exact, because the plates of a bit differ in their own wiring (0.67 to 0.95 fF to their top plate), so at code 0 the 64 plates of bit 6 on XG swing at 0.623 to 0.658 of v(xg) and the joined plate at their mean, 0.648. The table compares the two netlists. The figures come from scratch configurations that name either the full per-unit extraction or the reduced one, run with ``signoff sim`` at tt and ss_cold without mismatch, partly in the fourth review round (doc/design_review.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 18 18
+
+   * - Figure
+     - Full extraction
+     - Reduced
+   * - C1 at code 0, bank alone, tt
+     - 338.871 fF
+     - 338.877 fF
+   * - largest difference of C1 or C2 over the 128 codes, bank alone, tt
+     - reference
+     - 0.012 fF
+   * - capacitance from XG to XD through the bank, code 0, tt
+     - 7.793 fF
+     - 7.899 fF
+   * - trim range and largest step in the macro, tt
+     - 2604.0 ppm, 26.676 ppm
+     - 2601.9 ppm, 26.591 ppm
+   * - the same, ss_cold
+     - 2768.5 ppm, 28.510 ppm
+     - 2766.5 ppm, 28.428 ppm
+   * - frequency at code 0 in the macro, reduced less full, tt
+     - reference
+     - -2.1 ppm
+   * - negres ratio, tt
+     - 3.3295
+     - 3.3295
+
+The reduced netlist therefore reads the largest step 0.08 ppm low and the code 0 frequency about 2 ppm low, falling to zero at code 127. The merged switches and weak holds carry the fingers' currents exactly without mismatch. Under mismatch each instance draws its threshold once, which gives the first-order spread of the total current, but the weak holds, in weak inversion, then carry about 8% less mean current than 16 separate draws would give (a comparison of the two forms on kit devices, 2 samples of 40 copies each). No row depends on the hold current alone.
 
 Structure
 ---------

@@ -89,7 +89,12 @@ def test_unlike_plates_in_either_order_stay_apart(tmp_path):
     lambda text: text.replace("Cw0 net_1 VSS 1e-15", "Cw0 net_1 VSS 1e-15x"),
     lambda text: text.replace("X2 VSS B net_1 VSS", "X2 VSS B net_1"),
     lambda text: "",
-], ids=["no ends", "torn number", "bad value", "three nets", "empty"])
+    lambda text: text.replace("pre_layout=0\nX3", "pre_layout=0 $ switch finger\nX3"),
+    lambda text: text.replace("pre_layout=0\nX3", "pre_layout=0 ;switch finger\nX3"),
+    lambda text: text.replace("Cw0 net_1 VSS 1e-15", "Cw0 net_1 VSS 1e-15 m=4"),
+    lambda text: text.replace("w=1.7u l=0.13u pre_layout=0", "w=1.7u l=0.13u pre_layout=0 m=1.5"),
+], ids=["no ends", "torn number", "bad value", "three nets", "empty", "dollar comment", "semicolon comment",
+        "wiring with m", "fractional m"])
 def test_garbled_input_fails(tmp_path, edit):
     broken = tmp_path / "broken.spice"
     broken.write_text(edit(EXTRACTED.read_text()))
@@ -123,3 +128,14 @@ def test_floating_metal_stays_apart(tmp_path):
     assert done.returncode == 0, done.stderr
     wires = {words[0]: words for words in (line.split() for line in out.read_text().splitlines()) if words}
     assert wires["Cw5"][2] == "float_1" and wires["Cw6"][2] == "float_2"
+
+
+def test_continuation_after_a_comment_belongs_to_the_device(tmp_path):
+    text = EXTRACTED.read_text().replace(
+        "X7 net_3 VBB VSS VSS sg13_lv_nmos ad=0.1615p pd=1.23u as=0.289p ps=2.38u w=0.85u l=0.13u pre_layout=0",
+        "X7 net_3 VBB VSS VSS sg13_lv_nmos ad=0.1615p pd=1.23u as=0.289p ps=2.38u\n* hold finger\n+ w=0.85u l=0.13u pre_layout=0")
+    changed = tmp_path / "continued.spice"
+    changed.write_text(text)
+    done, out = reduce(tmp_path, extracted=changed)
+    assert done.returncode == 0, done.stderr
+    assert params(elements(out)["X7"])["w"] == "0.85u"

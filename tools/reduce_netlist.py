@@ -28,6 +28,8 @@ class Element:
     def __init__(self, words, where):
         self.name = words[0]
         self.where = where
+        if any(word[0] in "$;" for word in words):
+            raise NetlistError(f"{where}: an inline comment")
         plain = [word for word in words[1:] if "=" not in word]
         self.params = {}
         for word in words[1:]:
@@ -48,6 +50,8 @@ class Element:
                 raise NetlistError(f"{where}: a wiring element needs two nets and a value")
             self.nodes, self.model = plain[:2], ""
             self.value = value_of(plain[2], where)
+            if self.params:
+                raise NetlistError(f"{where}: a wiring element with parameters")
         else:
             raise NetlistError(f"{where}: unknown element {self.name}")
         for key, text in self.params.items():
@@ -81,14 +85,17 @@ class Element:
 
 def read(lines):
     """(head lines, .subckt line, ports, elements, tail lines) of a netlist with one subcircuit"""
-    joined = []
+    joined, last = [], None
     for line in lines:
         if line.startswith("+"):
-            if not joined:
+            # ngspice continues the last line that is not a comment
+            if last is None:
                 raise NetlistError("the netlist starts with a continuation line")
-            joined[-1] = joined[-1] + " " + line[1:].strip()
+            joined[last] = joined[last] + " " + line[1:].strip()
         else:
             joined.append(line.rstrip("\n"))
+            if not line.lstrip().startswith("*"):
+                last = len(joined) - 1
     head, tail, elements = [], [], []
     subckt, ports, state = None, None, "head"
     for number, line in enumerate(joined, start=1):
@@ -116,8 +123,8 @@ def read(lines):
 
 # Internal nets that see the same devices and resistors, of the same sizes, to the
 # same other nets are joined, because swapping two of them maps the circuit onto
-# itself. Only their wiring capacitances can differ, and all of them are kept, so
-# the join is exact where the nets' own wiring is alike.
+# itself but for their wiring capacitances, which are all kept. Where that wiring
+# differs, the joined net carries the mean of their potentials.
 
 def join_nets(ports, elements):
     touching = defaultdict(list)
@@ -171,8 +178,8 @@ def name_after(schematic_elements, elements, ports):
 
 
 # Parallel MOS of one size become one instance of the kit device with m, which the
-# model evaluates once and which carries exactly the fingers' currents and
-# charges. Parallel wiring capacitances add up.
+# model evaluates once and which carries exactly the fingers' currents and charges
+# without mismatch. Parallel wiring capacitances add up.
 
 def merge(elements):
     kept, mos, wires = [], {}, {}
@@ -180,7 +187,10 @@ def merge(elements):
         if len(set(element.nodes)) == 1:
             continue
         if element.mos:
-            copies = int(value_of(element.params.pop("m", "1"), element.where))
+            copies = value_of(element.params.pop("m", "1"), element.where)
+            if copies != int(copies) or copies < 1:
+                raise NetlistError(f"{element.where}: m={copies:g} is no whole count")
+            copies = int(copies)
             drain, gate, source, bulk = element.nodes
             if source < drain:
                 element.nodes = [source, gate, drain, bulk]
