@@ -83,7 +83,7 @@ The off current comes from the second run because the ring-down carries about 10
 
 The limit of disable_lo_low is 10 ns, the lower end of the 10 to 30 ns that the design review estimated. LO is pulled down by lo_buffer's own xmoff one gate delay after EN falls, in 0.4 to 1.5 ns over the corners and crossings, so a loss of that pull-down, which leaves LO to drift down with the collapsing bias over some tens of nanoseconds, fails the row. The limit of disable_current is 2 uA. The disabled macro draws only junction and channel leakage, 22 nA at ff_cold and 0.92 uA at ff and 85 C (the fast_hot_low crossing), so the limit holds at the hottest fast corner of the ranges. It is below 0.2% of the 1.3 mA drawn while on, and a bias branch left on (20 uA or more) fails it tenfold.
 
-Schematic figures of the disable bench, from the CI run of the version that introduced the cascoded amplifier load (about 2.5 minutes of one thread each):
+Figures of the disable bench, from the CI run of the version that introduced the extracted pierce_amp and trim_bank into the macro (bias_mirror and lo_buffer schematic, about 4 minutes of one thread each):
 
 .. list-table::
    :header-rows: 1
@@ -97,28 +97,28 @@ Schematic figures of the disable bench, from the CI run of the version that intr
      - ff_cold
    * - t_lo_low_ns
      - at most 10
-     - 0.64
-     - 1.19
-     - 1.69
-     - 0.53
+     - 0.70
+     - 1.21
+     - 1.27
+     - 0.60
    * - vmax_enable_v
      - at most 1.5
      - 1.30
      - 1.24
-     - 1.22
+     - 1.20
      - 1.43
    * - vmax_disable_v
      - at most 1.5
-     - 1.23
-     - 1.22
+     - 1.24
+     - 1.21
      - 1.16
-     - 1.39
+     - 1.40
    * - idd_off_ua
      - at most 2
      - 0.019
      - 0.0004
      - 0.043
-     - 0.023
+     - 0.022
 
 Block benches
 -------------

@@ -91,7 +91,7 @@ The first circuit was read as built, and its operating-point frequencies were sp
      - Supply pushing has two causes of equal size at code 0: gm of M1 (31 to 52 ppm) and the capacitance at XD that follows VDD (47 to 62 ppm).
      - breaks supply_pushing
      - the load current is set by a replica loop and the load is a cascoded stack with a ground-referred cascode gate (see the failure note on supply pushing)
-     - pushing bench at codes 0, 64 and 127 at every corner: 17.0 to 24.5 ppm in the CI run (schematic); bias_loop bench for the new loop's phase margin and start-up
+     - pushing bench at codes 0, 64 and 127 at every corner: 17.0 to 24.5 ppm in the CI run with every block as schematic, 18.3 to 25.4 ppm with pierce_amp and trim_bank extracted; bias_loop bench for the new loop's phase margin and start-up
    * - 14
      - The disable bench's ideal 20 uA IREF source with 10 Mohm would drive the pin toward 200 V with EN low.
      - voids the disable bench

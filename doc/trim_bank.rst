@@ -217,7 +217,7 @@ Trim bench
 
 The trim bench runs the whole macro with the motional arm removed and 1 A of AC current between its two nodes, so v(ma) - v(mb) is the loop impedance Zc with pads and bondwires. EN is held high through 200 ohm and each code bit comes from a DC source through 1 kohm. For each of the 128 codes one ngspice run takes the operating point and an AC sweep of 1.93 to 1.96 GHz, and finds the frequency where Im Zc + w Lx - 1/(w Cx) crosses zero. The crossing is refined by one secant step on its residual, because meas returns only seven digits (0.5 ppm).
 
-The figures below are from the whole macro with pierce_amp and trim_bank extracted and reduced (bias_mirror and lo_buffer schematic), run with ``signoff sim signoff/fbar_osc.toml trim --corner CORNER`` without and with the 16 mismatch samples of trim_monotonic.
+The figures below are from the whole macro with pierce_amp and trim_bank extracted and reduced (bias_mirror and lo_buffer schematic), run with ``signoff sim signoff/fbar_osc.toml trim --corner CORNER`` without and with the 16 mismatch samples of trim_monotonic. The sign-off run of ``.ci/run`` gives the same figures.
 
 .. list-table::
    :header-rows: 1

@@ -49,20 +49,20 @@ The figures below come from the `signoff run signoff/fbar_osc.toml` of `.ci/run`
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_typical | at least 0.4 V | 0.895 V | tt | met |
-| startup_time | at most 2 us | 1.22 us | ss_hot | met |
-| amplitude_resonator | at least 0.1 V | 0.317 V | ss_hot | met |
-| amplitude_output | at least 0.4 V | 0.669 V | ss_hot | met |
-| supply_current | at most 2.4 mA | 1.40 mA | tt | met |
-| negative_resistance | at least 3.0 | 3.37 | ss_hot, sample 13 of 16 | met |
-| spurious_mode_margin | at least 0 ohm | 1.20 ohm | ff_cold | met |
-| trim_range | at least 2400 ppm | 2554 ppm | ff_cold | met |
-| trim_step | at most 30 ppm | 26.5 ppm | ss_cold | met |
-| trim_monotonic | 0 reversals | 0 | 16 samples | met |
-| supply_pushing | at most 50 ppm | 24.5 ppm | ss_cold | met |
+| function_typical | at least 0.4 V | 0.876 V | tt | met |
+| startup_time | at most 2 us | 1.26 us | ss_hot | met |
+| amplitude_resonator | at least 0.1 V | 0.310 V | ss_hot | met |
+| amplitude_output | at least 0.4 V | 0.654 V | ss_hot | met |
+| supply_current | at most 2.4 mA | 1.39 mA | tt | met |
+| negative_resistance | at least 3.0 | 3.32 | ss_hot, sample 8 of 16 | met |
+| spurious_mode_margin | at least 0 ohm | 1.17 ohm | ff_cold | met |
+| trim_range | at least 2400 ppm | 2499 ppm | ff_cold | met |
+| trim_step | at most 30 ppm | 28.4 ppm | ss_cold | met |
+| trim_monotonic | 0 reversals | 0 | 16 samples at each corner | met |
+| supply_pushing | at most 50 ppm | 25.4 ppm | ss_cold | met |
 | buffer_loop_stability | at least 45 deg | 67.8 deg | tt | met |
 | buffer_startup | at most 200 ns | 68.7 ns | ss_hot | met |
-| circuit_drift (stretch) | at most 50 ppm | 119 ppm | ff_cold | open |
+| circuit_drift (stretch) | at most 50 ppm | 129 ppm | ff_cold | open |
 | after_trim, model_agreement, phase_noise | | | | model not built |
 | controller rows | | | | controller not built |
 
@@ -72,15 +72,15 @@ The project's own rows, in signoff/fbar_osc.toml:
 |---|---|---|---|
 | device_voltage (osc bench) | at most 1.5 V | 1.43 V | ff_cold |
 | enable_device_voltage (disable bench) | at most 1.5 V | 1.43 V | ff_cold |
-| disable_device_voltage | at most 1.5 V | 1.39 V | ff_cold |
-| disable_lo_low | at most 10 ns | 1.69 ns | ss_hot |
+| disable_device_voltage | at most 1.5 V | 1.40 V | ff_cold |
+| disable_lo_low | at most 10 ns | 1.27 ns | ss_hot |
 | disable_current | at most 2 uA | 0.043 uA | ss_hot |
-| bias_loop_stability | at least 45 deg | 77.1 deg | ff_cold |
-| bias_startup | at most 200 ns | 142 ns | tt |
+| bias_loop_stability | at least 45 deg | 76.1 deg | ff_cold |
+| bias_startup | at most 200 ns | 141 ns | ss_hot |
 
-Frequencies come from the small-signal loop impedance Zc at the operating point, with the motional arm removed and the pads and bondwires in place, never from a transient period. The trim bench gives 1948.64, 1945.81 and 1943.42 MHz at codes 0, 64 and 127 at tt.
+Frequencies come from the small-signal loop impedance Zc at the operating point, with the motional arm removed and the pads and bondwires in place, never from a transient period. The trim bench gives 1948.07, 1945.33 and 1943.02 MHz at codes 0, 64 and 127 at tt.
 
-At tt the macro starts in 0.97 us from EN at code 127, swings 0.334 V zero-to-peak at the resonator and 0.895 V peak-to-peak at LO, draws 1.40 mA and counts 194 LO cycles in the last 100 ns, the FBAR mode (osc bench, with tools/oscmeas.py). The crossings of the corners' ranges were run once outside CI (doc/crossings.rst), and every row held there.
+At tt the macro starts in 1.01 us from EN at code 127, swings 0.328 V zero-to-peak at the resonator and 0.876 V peak-to-peak at LO, draws 1.39 mA and counts 194 LO cycles in the last 100 ns, the FBAR mode (osc bench, with tools/oscmeas.py). The crossings of the corners' ranges were run once outside CI with the same extracted blocks (doc/crossings.rst), and every row held there.
 
 ## Layouts
 
@@ -89,7 +89,7 @@ pierce_amp and trim_bank are drawn by layout/pierce_amp.py and layout/trim_bank.
 | Block | Configuration | Area | Row on the block alone | Worst |
 |---|---|---|---|---|
 | pierce_amp | signoff/pierce_amp.toml | 3264 um^2 | gm of M1 at ss_cold and ss_hot, 16 samples each, at least 7.0 mS | 7.83 mS |
-| trim_bank | signoff/trim_bank.toml | 59017 um^2 | capacitance rising with the code at XG and XD (8 samples at tt, and every corner) | 0 reversals |
+| trim_bank | signoff/trim_bank.toml | 57715 um^2 | capacitance rising with the code at XG and XD (8 samples at tt, and every corner) | 0 reversals |
 
 The layout fault tests/faults/xd_hold_straps_open.patch, which leaves the straps from the XD switches to their weak holds out of the script, is caught by the bank's LVS. trim_bank is drawn from its per-unit form, which tools/gen_trim_bank.py writes with --units from the same table as circuit/trim_bank.spice. The bank's sizes were set against its extraction, whose wiring adds about 150 fF to each side (doc/failures/bank_extracted_load.rst).
 
@@ -104,6 +104,6 @@ Two commands do everything on a fresh machine of this kind, from the project's r
 
 `make osc CORNER=ss_hot` and the like run one bench at one corner while designing, `make crossings JOBS=2` runs each block's shortest bench once at the crossings of the ranges (outside CI, results in doc/crossings.rst), and `make bank` writes circuit/trim_bank.spice from its generator. `.ci/run` is what CI runs: it checks that the generated bank is current, runs `make layout pex` and `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
-`signoff` is the project's sign-off, and only its last line SIGNOFF PASS is signed off. Today the verdict of signoff/fbar_osc.toml is SIGNOFF OPEN: every item that fails stands in signoff/pending with its reason, together with the parts of the specification that are not built yet (the model, the trim controller, its flow, and two of the four planted faults). The planted circuit fault tests/faults/msb_extra_unit.patch gives the MSB one unit too many on the XD side and is caught by trim_step. signoff/pierce_amp.toml and signoff/trim_bank.toml end in SIGNOFF PASS.
+`signoff` is the project's sign-off, and only its last line SIGNOFF PASS is signed off. Today the verdict of signoff/fbar_osc.toml is SIGNOFF OPEN: every item that fails stands in signoff/pending with its reason, together with the parts of the specification that are not built yet (the model, the trim controller, its flow, and two of the four planted faults). The planted circuit fault tests/faults/msb_extra_unit.patch writes the unit count of the MSB on XD one too high in the bank's generator, so the drawn and extracted bank gets a 65th unit there, and trim_step catches it. signoff/pierce_amp.toml and signoff/trim_bank.toml end in SIGNOFF PASS.
 
-CI wall time: 24.9 minutes on 8 cores for the whole of `.ci/run` on a clean clone, with an empty HOME (measured on the version that introduced these figures; the osc transient takes about 18 minutes of one thread there).
+CI wall time: 26.8 minutes on 8 cores for the whole of `.ci/run` on a clean clone, with an empty HOME (measured on the version that introduced these figures; the osc transient takes about 19 minutes of one thread there, at each corner).
