@@ -1,0 +1,85 @@
+model_amp: pierce_amp two-port, port noise and headroom at its operating point
+.include wiring.inc
+
+* supply and reference current from the tester's mirror
+vdd vdd 0 {vdd}
+vref vref 0 {vdd}
+iref nref 0 20u
+xrefd nref nref vref vref sg13_lv_pmos w=20u l=4u ng=4
+xrefo irefp nref vref vref sg13_lv_pmos w=20u l=4u ng=4
+xrefs irefs nref vref vref sg13_lv_pmos w=20u l=4u ng=4
+ven en 0 {vdd}
+
+xbias irefp en vbp vcp rd vbn vbs vbb vdd 0 bias_mirror
+xamp xg xd vbp vcp rd vdd 0 pierce_amp
+
+* ports free at dc, driven and shorted at the carrier
+cg xg pg 1
+vg pg 0 dc 0 ac 1
+cd xd pd 1
+vd pd 0 dc 0 ac 0
+hg ng 0 vg 1
+hd nd 0 vd 1
+
+* second copy for the headroom sweep: gate held at the operating point, drain swept
+xbiass irefs en vbps vcps rds vbns vbss vbbs vdd 0 bias_mirror
+xamps xgs xds vbps vcps rds vdds 0 pierce_amp
+vdds vdds 0 {vdd}
+vgs xgs 0 dc 0
+vds xds 0 dc 0
+
+.control
+set num_threads=1
+op
+let vxg = v(xg)
+let vxd = v(xd)
+let vbb = v(vbb)
+print vxg vxd vbb
+
+* two-port at the characterisation frequency
+ac lin 1 1.945g 1.945g
+let y11_re = real(-i(vg)/v(xg))
+let y11_im = imag(-i(vg)/v(xg))
+let y21_re = real(-i(vd)/v(xg))
+let y21_im = imag(-i(vd)/v(xg))
+print y11_re y11_im y21_re y21_im
+alter vg acmag = 0
+alter vd acmag = 1
+ac lin 1 1.945g 1.945g
+let y12_re = real(-i(vg)/v(xd))
+let y12_im = imag(-i(vg)/v(xd))
+let y22_re = real(-i(vd)/v(xd))
+let y22_im = imag(-i(vd)/v(xd))
+print y12_re y12_im y22_re y22_im
+
+* short-circuit noise current of each port, written for the rppd check
+set filetype=binary
+noise v(ng) vg lin 2 1.945g 1.946g 1
+setplot previous
+let noise_xg = onoise_spectrum[0]^2
+print noise_xg
+write noise_xg.raw all
+alter vg acmag = 1
+noise v(nd) vd lin 2 1.945g 1.946g 1
+setplot previous
+let noise_xd = onoise_spectrum[0]^2
+print noise_xd
+write noise_xd.raw all
+
+* headroom: the drain's incremental conductance rises to three times its value at
+* the operating point where m1 enters triode and where the load stack drops out
+setplot op1
+let vgate = v(xg)
+let vdrain = v(xd)
+alter vgs dc = vgate
+alter vds dc = vdrain
+set vdrain = "$&vdrain"
+dc vds 0 $&v(vdd) 2m
+let conductance = deriv(-i(vds))
+meas dc g_op find conductance at = $vdrain
+let excess = conductance - 3 * g_op
+meas dc xd_low when excess = 0 from = 0 to = $vdrain cross = last
+meas dc xd_high when excess = 0 from = $vdrain cross = 1
+print xd_low xd_high
+.endc
+.end

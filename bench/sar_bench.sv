@@ -1,0 +1,269 @@
+`timescale 1ps/1fs
+
+// the receiver's divider on its test pin, counting lo through a hysteresis of 100 mV
+module test_divider #(
+  parameter int RATIO = 64
+) (
+  input  real  lo,
+  input  real  vdd,
+  output logic pin
+);
+  bit high = 0;
+  int count = 0;
+
+  initial pin = 1'b0;
+
+  always @(lo) begin
+    if (!high && lo > 0.5 * vdd + 0.05) begin
+      high = 1;
+      count++;
+      if (count == RATIO / 2) begin
+        count = 0;
+        pin = ~pin;
+      end
+    end else if (high && lo < 0.5 * vdd - 0.05) begin
+      high = 0;
+    end
+  end
+endmodule
+
+// one resonator: the macro's model, the controller and the tester with its checks
+module trim_lane #(
+  parameter real RESONATOR_PPM = 0.0,
+  parameter int BEHAVIOUR = 0,
+  parameter real TARGET = 1.0e9,
+  parameter real STEP_PPM = 20.0,
+  parameter real TIMEBASE_PPM = 0.0,
+  parameter real GATE = 5.0e-6,
+  parameter real RESOLUTION = 0.5e-12,
+  parameter int RATIO = 64,
+  parameter int WAIT = 256,
+  parameter real LIMIT_PPM = 30.0
+) (
+  input  logic clk,
+  input  real  vdd,
+  output logic finished,
+  output int   failures,
+  output real  error_ppm
+);
+  localparam int NORMAL = 0, EARLY = 1, LATE = 2, TWICE = 3;
+  localparam int STARTUP_CLOCKS = 250;
+  localparam int REPLY_CLOCKS = BEHAVIOUR == LATE ? 300 : 2;
+
+  real vss = 0.0, iref = 20.0e-6, xg, xd, lo;
+  logic en = 1'b0, rst_n = 1'b0, start = 1'b0, reply = 1'b0, fast = 1'b0;
+  logic [6:0] code;
+  logic ask, done, pin;
+
+  fbar_osc #(.RESONATOR_PPM(RESONATOR_PPM)) macro (
+    .VDD(vdd), .VSS(vss), .EN(en), .CODE(code), .IREF(iref), .XG(xg), .XD(xd), .LO(lo));
+
+  trim_sar controller (
+    .clk(clk), .rst_n(rst_n), .start(start), .reply(reply), .fast(fast), .code(code), .ask(ask),
+    .done(done));
+
+  test_divider #(.RATIO(RATIO)) divider (.lo(lo), .vdd(vdd), .pin(pin));
+
+  task automatic fail(input string what);
+    failures++;
+    $display("check failed: resonator %+.0f ppm: %s at %0t", RESONATOR_PPM, what, $realtime);
+  endtask
+
+  // reciprocal count of the test pin inside the gate
+  bit gate_open = 0;
+  int edges;
+  real first_edge, last_edge;
+
+  always @(posedge pin)
+    if (gate_open) begin
+      if (edges == 0)
+        first_edge = $realtime;
+      last_edge = $realtime;
+      edges++;
+    end
+
+  function automatic real stamp(real t);
+    return $floor(t * 1.0e-12 / RESOLUTION) * RESOLUTION * (1.0 + TIMEBASE_PPM * 1.0e-6);
+  endfunction
+
+  task automatic count_frequency(output real frequency);
+    edges = 0;
+    gate_open = 1;
+    #(GATE * 1.0e12);
+    gate_open = 0;
+    if (edges < 2) begin
+      fail("no test-pin edges in the gate");
+      frequency = 0.0;
+    end else begin
+      frequency = (edges - 1) * RATIO / (stamp(last_edge) - stamp(first_edge));
+    end
+  endtask
+
+  // tester
+  real counted;
+  bit verdict;
+
+  initial begin
+    finished = 0;
+    failures = 0;
+    error_ppm = 0.0;
+    #100000;
+    en = 1'b1;
+    repeat (4) @(posedge clk);
+    @(negedge clk) rst_n = 1'b1;
+    repeat (STARTUP_CLOCKS) @(posedge clk);
+    @(negedge clk) start = 1'b1;
+
+    while (!done) begin
+      @(posedge clk);
+      if (ask !== 1'b1)
+        continue;
+      count_frequency(counted);
+      verdict = counted > TARGET * (1.0 - 0.5 * STEP_PPM * 1.0e-6);
+      repeat (REPLY_CLOCKS) @(posedge clk);
+      @(negedge clk);
+      reply = 1'b1;
+      fast = verdict;
+      @(negedge clk);
+      reply = 1'b0;
+      wait (ask !== 1'b1);
+      if (BEHAVIOUR == TWICE) begin
+        @(negedge clk);
+        reply = 1'b1;
+        fast = !verdict;
+        @(negedge clk);
+        reply = 1'b0;
+      end
+    end
+
+    repeat (WAIT) @(posedge clk);
+    error_ppm = (macro.f_run / TARGET - 1.0) * 1.0e6;
+    en = 1'b0;
+    $display("resonator %+5.0f ppm  behaviour %0d  code %3d  error %+7.2f ppm%s", RESONATOR_PPM,
+             BEHAVIOUR, code, error_ppm,
+             (error_ppm > LIMIT_PPM || error_ppm < -LIMIT_PPM) ? "  miss" : "");
+    finished = 1;
+  end
+
+  // unasked verdicts during each wait, the wrong way round
+  initial
+    if (BEHAVIOUR == EARLY)
+      forever begin
+        @(code);
+        repeat (100) @(posedge clk);
+        @(negedge clk);
+        if (ask !== 1'b1) begin
+          reply = 1'b1;
+          fast = !fast;
+          @(negedge clk);
+          reply = 1'b0;
+        end
+      end
+
+  // checks of the controller against the sequence
+  logic [6:0] previous_code = 7'd0, kept = 7'd0;
+  logic previous_ask = 1'b0, previous_taken = 1'b0, previous_done = 1'b0;
+  int cycle = 0, last_change = 0, verdicts = 0;
+
+  always @(posedge clk) begin
+    cycle++;
+    if (rst_n === 1'b1 && ^{code, ask, done} === 1'bx)
+      fail("unknown output");
+    if (code !== previous_code) begin
+      if (previous_ask && !previous_taken)
+        fail("code moved while a verdict was asked");
+      if (previous_done)
+        fail("code moved after done");
+      last_change = cycle;
+    end
+    if (ask === 1'b1 && !previous_ask) begin
+      if (cycle - last_change < WAIT)
+        fail($sformatf("asked %0d clocks after the code change", cycle - last_change));
+      if (verdicts > 6 || code !== (kept | (7'd1 << (6 - verdicts))))
+        fail($sformatf("trial code %0d after %0d verdicts", code, verdicts));
+    end
+    if (ask === 1'b1 && reply === 1'b1) begin
+      if (fast === 1'b1 && verdicts < 7)
+        kept = kept | (7'd1 << (6 - verdicts));
+      verdicts++;
+    end
+    if (done === 1'b1 && !previous_done) begin
+      if (verdicts != 7)
+        fail($sformatf("done after %0d verdicts", verdicts));
+      if (code !== kept)
+        fail($sformatf("latched code %0d where the verdicts give %0d", code, kept));
+    end
+    if (done === 1'b1 && ask === 1'b1)
+      fail("asked after done");
+    previous_code = code;
+    previous_taken = ask === 1'b1 && reply === 1'b1;
+    previous_ask = ask;
+    previous_done = done;
+  end
+
+  always @(posedge finished)
+    if (error_ppm > LIMIT_PPM || error_ppm < -LIMIT_PPM)
+      failures++;
+endmodule
+
+module sar_bench #(
+  parameter int RESONATORS = 41,
+  parameter real SPREAD_PPM = 500.0,
+  parameter real TARGET = 1944.4e6,
+  parameter real STEP_PPM = 17.4,
+  parameter real TIMEBASE_PPM = 1.0,
+  parameter int CLOCK_LIMIT = 12000
+) ();
+  logic clk = 1'b0;
+  real vdd;
+  logic [RESONATORS-1:0] finished;
+  int failures [RESONATORS];
+  real error_ppm [RESONATORS];
+
+  always #10000 clk = ~clk;
+
+  // resonators over the spread, each tester behaviour in turn, timebase off both ways
+  for (genvar lane = 0; lane < RESONATORS; lane++) begin : lanes
+    trim_lane #(
+      .RESONATOR_PPM(-SPREAD_PPM + 2.0 * SPREAD_PPM * lane / (RESONATORS - 1)),
+      .BEHAVIOUR(lane % 4),
+      .TARGET(TARGET),
+      .STEP_PPM(STEP_PPM),
+      .TIMEBASE_PPM(lane % 2 ? -TIMEBASE_PPM : TIMEBASE_PPM)
+    ) trim (.clk(clk), .vdd(vdd), .finished(finished[lane]), .failures(failures[lane]),
+            .error_ppm(error_ppm[lane]));
+  end
+
+  int total, misses, clocks;
+  real worst;
+
+  initial begin
+    if (!$value$plusargs("vdd=%f", vdd))
+      $fatal(1, "sar_bench: +vdd= missing");
+    clocks = 0;
+    while (finished !== '1 && clocks < CLOCK_LIMIT) begin
+      @(posedge clk);
+      clocks++;
+    end
+    total = 0;
+    misses = 0;
+    worst = 0.0;
+    for (int lane = 0; lane < RESONATORS; lane++) begin
+      if (finished[lane] !== 1'b1) begin
+        $display("check failed: lane %0d not done after %0d clocks", lane, CLOCK_LIMIT);
+        total++;
+      end
+      total += failures[lane];
+      if (error_ppm[lane] > 30.0 || error_ppm[lane] < -30.0)
+        misses++;
+      if (error_ppm[lane] > worst)
+        worst = error_ppm[lane];
+      if (-error_ppm[lane] > worst)
+        worst = -error_ppm[lane];
+    end
+    $display("failures = %0d", total);
+    $display("misses = %0d", misses);
+    $display("trim_error_ppm = %.3f", worst);
+    $finish;
+  end
+endmodule

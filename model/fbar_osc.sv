@@ -1,0 +1,380 @@
+`timescale 1ps/1fs
+
+module fbar_osc #(
+  parameter string PARAMS = "model.params",
+  parameter real RESONATOR_PPM = 0.0,
+  // enable kick and bias settling ahead of the growth
+  parameter real KICK_V = 1.0e-3,
+  parameter real BIAS_DELAY = 140.0e-9,
+  // recovery after a code change, from the code_change run
+  parameter real SETTLE_XG = 300.0e-9,
+  parameter real SETTLE_XD = 50.0e-9,
+  parameter real SETTLE_FREQUENCY = 300.0e-9,
+  parameter real OFFSET = 100.0e3
+) (
+  input  real        VDD,
+  input  real        VSS,
+  input  logic       EN,
+  input  logic [6:0] CODE,
+  input  real        IREF,
+  output real        XG,
+  output real        XD,
+  output real        LO
+);
+  import rf::*;
+
+  localparam int CODES = 128;
+
+  // block parameters
+  real f_ref, vdd_characterised, kelvin;
+  real lx, cx, rs, c0, lwire, rwire, cpad;
+  real r_pad, r_bank, r_buffer, c_pad, c_bank, c_gd, c_buffer;
+  real amp_re [0:3], amp_im [0:3];
+  real bank_re [0:CODES-1][0:3], bank_im [0:CODES-1][0:3];
+  real buffer_re, buffer_im, buffer_gain;
+  real vxg, vxd, vbb, xd_low, xd_high;
+  real noise_xg, noise_xd;
+
+  // state at the present code
+  real f_op, f_run, compression, r_negative, t_grow;
+  real c1_total, c2_total;
+  real amplitude_xg, amplitude_xd, amplitude_resonator, arm_current;
+  real lo_pp, phase_noise_dbc;
+
+  real lx_resonator;
+
+  initial begin
+    read_parameters();
+    lx_resonator = lx / ((1.0 + RESONATOR_PPM * 1.0e-6) ** 2);
+  end
+
+  // parameter file
+  task automatic read_parameters();
+    int fd, count, code, seen_codes;
+    string key;
+    int index;
+    bit [8:0] seen;
+    real values [0:7];
+
+    fd = $fopen(PARAMS, "r");
+    if (fd == 0)
+      $fatal(1, "fbar_osc model: cannot open %s", PARAMS);
+    seen = '0;
+    seen_codes = 0;
+    forever begin
+      count = $fscanf(fd, "%s", key);
+      if (count != 1)
+        break;
+      if (key == "bank") begin
+        count = $fscanf(fd, "%d %f %f %f %f %f %f %f %f\n", code, values[0], values[1],
+                        values[2], values[3], values[4], values[5], values[6], values[7]);
+        if (count != 9 || code < 0 || code >= CODES)
+          $fatal(1, "fbar_osc model: bad bank row in %s", PARAMS);
+        for (int entry = 0; entry < 4; entry++) begin
+          bank_re[code][entry] = values[2 * entry];
+          bank_im[code][entry] = values[2 * entry + 1];
+        end
+        seen_codes++;
+        continue;
+      end
+      index = key_index(key);
+      if (index < 0)
+        $fatal(1, "fbar_osc model: unknown key %s in %s", key, PARAMS);
+      if (seen[index])
+        $fatal(1, "fbar_osc model: %s given twice in %s", key, PARAMS);
+      seen[index] = 1'b1;
+      if (key == "f_ref")
+        count = $fscanf(fd, "%f\n", f_ref) - 1;
+      else if (key == "supply")
+        count = $fscanf(fd, "%f\n", vdd_characterised) - 1;
+      else if (key == "kelvin")
+        count = $fscanf(fd, "%f\n", kelvin) - 1;
+      else if (key == "resonator")
+        count = $fscanf(fd, "%f %f %f %f %f %f %f\n", lx, cx, rs, c0, lwire, rwire, cpad) - 7;
+      else if (key == "wiring")
+        count = $fscanf(fd, "%f %f %f %f %f %f %f\n", r_pad, r_bank, r_buffer, c_pad, c_bank,
+                        c_gd, c_buffer) - 7;
+      else if (key == "amp")
+        count = $fscanf(fd, "%f %f %f %f %f %f %f %f\n", amp_re[0], amp_im[0], amp_re[1],
+                        amp_im[1], amp_re[2], amp_im[2], amp_re[3], amp_im[3]) - 8;
+      else if (key == "amp_op")
+        count = $fscanf(fd, "%f %f %f %f %f\n", vxg, vxd, vbb, xd_low, xd_high) - 5;
+      else if (key == "amp_noise")
+        count = $fscanf(fd, "%f %f\n", noise_xg, noise_xd) - 2;
+      else
+        count = $fscanf(fd, "%f %f %f\n", buffer_re, buffer_im, buffer_gain) - 3;
+      if (count != 0)
+        $fatal(1, "fbar_osc model: short line %s in %s", key, PARAMS);
+    end
+    $fclose(fd);
+
+    if (seen != '1 || seen_codes != CODES)
+      $fatal(1, "fbar_osc model: %s lacks keys (%b) or holds %0d of %0d bank codes", PARAMS,
+             seen, seen_codes, CODES);
+  endtask
+
+  function automatic int key_index(string key);
+    string keys [0:8] = '{"f_ref", "supply", "kelvin", "resonator", "wiring", "amp", "amp_op",
+                          "amp_noise", "buffer"};
+    for (int index = 0; index < 9; index++)
+      if (key == keys[index])
+        return index;
+    return -1;
+  endfunction
+
+  // y = g + jwc from the admittance at f_ref
+  function automatic cplx at(real re, real im, real w);
+    return admittance(re, im / (2.0 * PI * f_ref), w);
+  endfunction
+
+  // die admittance at the pads; k scales the amplifier's non-reciprocal part
+  function automatic matrix2 die(real f, int code, real k);
+    real w = 2.0 * PI * f;
+    cplx zero = new(0.0, 0.0);
+    matrix2 amp, bank, buffer, gd, pads, total;
+    cplx y12, y21, y_buffer;
+
+    amp = new(at(amp_re[0], amp_im[0], w), at(amp_re[1], amp_im[1], w),
+              at(amp_re[2], amp_im[2], w), at(amp_re[3], amp_im[3], w));
+    y12 = amp.a12;
+    y21 = add(y12, scale(sub(amp.a21, y12), k));
+    amp = new(amp.a11, amp.a12, y21, amp.a22);
+
+    bank = new(at(bank_re[code][0], bank_im[code][0], w), at(bank_re[code][1], bank_im[code][1], w),
+               at(bank_re[code][2], bank_im[code][2], w), at(bank_re[code][3], bank_im[code][3], w));
+    bank = madd(bank, diagonal(admittance(0.0, c_bank, w), admittance(0.0, c_bank, w)));
+    bank = behind(bank, r_bank);
+
+    y_buffer = add(at(buffer_re, buffer_im, w), admittance(0.0, c_buffer, w));
+    y_buffer = inv(add(inv(y_buffer), impedance(r_buffer, 0.0, w)));
+    buffer = diagonal(zero, y_buffer);
+
+    gd = new(admittance(0.0, c_gd, w), admittance(0.0, -c_gd, w),
+             admittance(0.0, -c_gd, w), admittance(0.0, c_gd, w));
+
+    total = behind(madd(madd(amp, bank), madd(buffer, gd)), r_pad);
+    pads = diagonal(admittance(0.0, c_pad + cpad, w), admittance(0.0, c_pad + cpad, w));
+    return madd(total, pads);
+  endfunction
+
+  // Zc: the loop seen by the motional arm, through both bondwires and across C0
+  function automatic cplx loop_impedance(real f, int code, real k);
+    real w = 2.0 * PI * f;
+    matrix2 z = minv(die(f, code, k));
+    cplx path = add(scale(impedance(rwire, lwire, w), 2.0),
+                    sub(add(z.a11, z.a22), add(z.a12, z.a21)));
+    return parallel(path, inv(admittance(0.0, c0, w)));
+  endfunction
+
+  function automatic real reactance(real f, int code, real k);
+    real w = 2.0 * PI * f;
+    cplx zc = loop_impedance(f, code, k);
+    return zc.im + w * lx_resonator - 1.0 / (w * cx);
+  endfunction
+
+  // frequency at the operating point: the arm's reactance cancels Im Zc
+  function automatic real operating_frequency(int code);
+    real f0 = f_ref, f1 = f_ref * (1.0 + 1.0e-4);
+    real x0 = reactance(f0, code, 1.0), x1, f2;
+    for (int step = 0; step < 40; step++) begin
+      x1 = reactance(f1, code, 1.0);
+      if (x1 == x0)
+        $fatal(1, "fbar_osc model: flat reactance at code %0d", code);
+      f2 = f1 - x1 * (f1 - f0) / (x1 - x0);
+      f0 = f1;
+      x0 = x1;
+      f1 = f2;
+      if ((f1 - f0) < 1.0e-4 && (f0 - f1) < 1.0e-4)
+        return f1;
+    end
+    $fatal(1, "fbar_osc model: no operating frequency at code %0d", code);
+  endfunction
+
+  // running frequency: gm compressed until -Re Zc equals Rs
+  task automatic running_frequency(input int code, input real f_start, output real f,
+                                   output real k);
+    real df = 1.0e3, dk = 1.0e-4;
+    real r0, x0, rf_, xf, rk, xk, det, step_f, step_k;
+    cplx zc;
+    f = f_start;
+    k = 1.0;
+    for (int step = 0; step < 60; step++) begin
+      zc = loop_impedance(f, code, k);
+      r0 = zc.re + rs;
+      x0 = reactance(f, code, k);
+      zc = loop_impedance(f + df, code, k);
+      rf_ = (zc.re + rs - r0) / df;
+      xf = (reactance(f + df, code, k) - x0) / df;
+      zc = loop_impedance(f, code, k + dk);
+      rk = (zc.re + rs - r0) / dk;
+      xk = (reactance(f, code, k + dk) - x0) / dk;
+      det = rf_ * xk - rk * xf;
+      if (det == 0.0)
+        $fatal(1, "fbar_osc model: singular compression solve at code %0d", code);
+      step_f = (r0 * xk - rk * x0) / det;
+      step_k = (rf_ * x0 - r0 * xf) / det;
+      f = f - step_f;
+      k = k - step_k;
+      if (k <= 0.0 || k > 1.0 + 1.0e-9)
+        $fatal(1, "fbar_osc model: compression %g out of range at code %0d", k, code);
+      if (step_f < 1.0e-3 && step_f > -1.0e-3 && step_k < 1.0e-10 && step_k > -1.0e-10)
+        return;
+    end
+    $fatal(1, "fbar_osc model: no running frequency at code %0d", code);
+  endtask
+
+  // figures of one code
+  task automatic evaluate(input int code);
+    real w, vdd_now, noise_voltage;
+    cplx zc, z_c0, path, gain_g, gain_d, arm_share, y_ext, transfer_g, transfer_d;
+    matrix2 z, z_total;
+
+    f_op = operating_frequency(code);
+    zc = loop_impedance(f_op, code, 1.0);
+    r_negative = -zc.re;
+    running_frequency(code, f_op, f_run, compression);
+
+    // growth from the negative resistance at the operating point
+    if (r_negative <= rs)
+      $fatal(1, "fbar_osc model: no start-up at code %0d", code);
+    t_grow = 2.0 * lx_resonator / (r_negative - rs);
+
+    // headroom-limited swing at XD, carried to XG and the arm by the network
+    w = 2.0 * PI * f_run;
+    z = minv(die(f_run, code, compression));
+    gain_g = sub(z.a11, z.a12);
+    gain_d = sub(z.a21, z.a22);
+    z_c0 = inv(admittance(0.0, c0, w));
+    path = add(scale(impedance(rwire, lwire, w), 2.0), sub(add(z.a11, z.a22), add(z.a12, z.a21)));
+    arm_share = div(add(z_c0, path), z_c0);
+    amplitude_xd = vxd - xd_low;
+    if (xd_high - vxd < amplitude_xd)
+      amplitude_xd = xd_high - vxd;
+    amplitude_xg = amplitude_xd * $sqrt(magsq(gain_g) / magsq(gain_d));
+    amplitude_resonator = amplitude_xg < amplitude_xd ? amplitude_xg : amplitude_xd;
+    arm_current = amplitude_xd * $sqrt(magsq(arm_share) / magsq(gain_d));
+    vdd_now = VDD - VSS;
+    lo_pp = 2.0 * amplitude_xd * buffer_gain;
+    if (lo_pp > vdd_now)
+      lo_pp = vdd_now;
+
+    // node capacitance, for the plate step at a code change
+    z = die(f_run, code, compression);
+    zc = z.a11;
+    c1_total = zc.im / w;
+    zc = z.a22;
+    c2_total = zc.im / w;
+
+    // leeson: open-circuit noise across the arm over the arm current, loaded q of Lx
+    w = 2.0 * PI * f_op;
+    z_c0 = inv(admittance(0.0, c0, w));
+    y_ext = inv(add(scale(impedance(rwire, lwire, w), 2.0), z_c0));
+    z_total = minv(madd(die(f_op, code, 1.0), coupling(y_ext)));
+    transfer_g = mul(mul(z_c0, y_ext), sub(z_total.a11, z_total.a21));
+    transfer_d = mul(mul(z_c0, y_ext), sub(z_total.a12, z_total.a22));
+    noise_voltage = noise_xg * magsq(transfer_g) + noise_xd * magsq(transfer_d)
+                    + 4.0 * BOLTZMANN * kelvin * (rs + 2.0 * rwire);
+    phase_noise_dbc = 10.0 * $log10(noise_voltage
+                      / (arm_current * 4.0 * PI * lx_resonator * OFFSET) ** 2);
+  endtask
+
+  // admittance y between the two ports
+  function automatic matrix2 coupling(cplx y);
+    matrix2 m = new(y, scale(y, -1.0), scale(y, -1.0), y);
+    return m;
+  endfunction
+
+  // timed behaviour
+  real t_enable, t_change, f_from, xg_step, xd_step, settled_at, grown_at;
+  real c1_before, c2_before;
+  bit running = 0;
+
+  function automatic real frequency_now();
+    return f_run + (f_from - f_run) * $exp(-($realtime * 1.0e-12 - t_change) / SETTLE_FREQUENCY);
+  endfunction
+
+  function automatic real envelope_now();
+    real t = $realtime * 1.0e-12 - t_enable - BIAS_DELAY;
+    real ratio;
+    if (t <= 0.0)
+      return 0.0;
+    ratio = (amplitude_resonator / KICK_V) ** 2 - 1.0;
+    return amplitude_resonator / $sqrt(1.0 + ratio * $exp(-2.0 * t / t_grow));
+  endfunction
+
+  always @(EN or CODE) begin
+    if (EN === 1'b1 && !$isunknown(CODE)) begin
+      c1_before = c1_total;
+      c2_before = c2_total;
+      f_from = running ? frequency_now() : 0.0;
+      evaluate(CODE);
+      t_change = $realtime * 1.0e-12;
+      settled_at = $realtime + 20.0 * SETTLE_FREQUENCY * 1.0e12;
+      if (running) begin
+        xg_step = -vbb * (c1_total - c1_before) / c1_total;
+        xd_step = -vbb * (c2_total - c2_before) / c2_total;
+      end else begin
+        t_enable = t_change;
+        grown_at = $realtime + (BIAS_DELAY + 20.0 * t_grow) * 1.0e12;
+        f_from = f_run;
+        xg_step = 0.0;
+        xd_step = 0.0;
+        running = 1;
+      end
+    end else begin
+      running = 0;
+    end
+  end
+
+  // node voltages: operating point plus the recovering step
+  initial begin
+    XG = 0.0;
+    XD = 0.0;
+    forever begin
+      #(10.0e3);
+      if (running) begin
+        XG = vxg + xg_step * $exp(-($realtime * 1.0e-12 - t_change) / SETTLE_XG);
+        XD = vxd + xd_step * $exp(-($realtime * 1.0e-12 - t_change) / SETTLE_XD);
+      end else begin
+        XG = 0.0;
+        XD = 0.0;
+      end
+    end
+  end
+
+  // lo: a square wave about mid-supply with the buffer's swing, low when off; the
+  // half period and swing are computed afresh only while they still move, since lo
+  // makes most of the events of a trim run
+  real t_edge, half_period, swing;
+  bit phase;
+
+  initial begin
+    LO = 0.0;
+    phase = 0;
+    forever begin
+      if (!running) begin
+        LO = 0.0;
+        phase = 0;
+        @(posedge running);
+        t_edge = $realtime;
+      end
+      if ($realtime < settled_at)
+        half_period = 0.5e12 / frequency_now();
+      else
+        half_period = 0.5e12 / f_run;
+      t_edge = t_edge + half_period;
+      #(t_edge - $realtime);
+      if (running) begin
+        phase = !phase;
+        if ($realtime < grown_at)
+          swing = 2.0 * buffer_gain * amplitude_xd * envelope_now() / amplitude_resonator;
+        else
+          swing = lo_pp;
+        if (swing > lo_pp)
+          swing = lo_pp;
+        LO = (VDD + VSS) / 2.0 + (phase ? 0.5 : -0.5) * swing;
+      end
+    end
+  end
+
+endmodule
