@@ -6,9 +6,10 @@ BENCHES := osc negres spur trim pushing drift bias_loop buffer_loop buffer_start
 CROSSINGS := slow_cold,slow_cold_high,fast_hot_low,slow_passives_fast,fast_passives_slow
 CROSSING_BENCHES := negres spur pushing trim bias_loop buffer_loop buffer_start disable
 LAYOUTS := pierce_amp trim_bank
+PLOT_CORNERS := tt,ss_cold,ss_hot,ff_cold
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup test signoff bank layout pex pictures crossings $(BENCHES)
+.PHONY: all setup test signoff bank layout pex pictures plots crossings $(BENCHES)
 
 all: signoff
 
@@ -44,9 +45,16 @@ pictures: $(LAYOUTS:%=doc/%_layout.png)
 doc/%_layout.png: build/gds/%.gds layout/snapshot.py
 	$(PYTHON_EXE) layout/snapshot.py $< $@ 700
 
-# python packages of the measurement program and its tests
+# datasheet plots from runs of their own, outside CI
+plots: setup pex
+	signoff sim bench/plots.toml trim --corner $(PLOT_CORNERS) --samples 0 -j 2 --out build/plots/trim
+	signoff sim bench/plots.toml osc pushing_sweep --corner tt --samples 0 -j 2 --out build/plots/tt
+	python3 tools/plots.py build/plots doc
+
+# python packages of the measurement program, the plots and the tests
 setup:
 	python3 -c 'import numpy' 2>/dev/null || python3 -m pip install --quiet numpy
+	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib
 	python3 -c 'import pytest' 2>/dev/null || python3 -m pip install --quiet pytest
 
 test: setup

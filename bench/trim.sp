@@ -64,6 +64,7 @@ while code < 128
   destroy $curplot
   let code = code + 1
 end
+print fosc > trim_codes.txt
 
 * figures
 let upper = fosc[0,126]

@@ -22,7 +22,7 @@ The motional arm is removed and 1 A of AC current drives its two nodes, so v(ma)
      - at codes 0 and 127, 0.2 to 20 GHz: the series loop impedance (Zc with C0 taken out, plus C0 back in series); at every frequency outside 1.8 to 2.1 GHz where its reactance rises through zero, its resistance; the least is printed
      - margin_ohm
    * - trim
-     - all 128 codes in one run
+     - all 128 codes in one run; the 128 frequencies also go to trim_codes.txt in the run's folder
      - range_ppm, step_max_ppm, reversals
    * - pushing
      - codes 0, 64 and 127 at 1.08 and 1.32 V, with the supply, the load's supply, EN and the code levels all moved
@@ -53,8 +53,10 @@ osc runs the whole macro at code 127 (the most capacitance, the highest gm_crit)
      - peak-to-peak of LO over the last 100 ns, the smallest cycle
    * - lo_cycles
      - rising crossings of LO through the middle of its range in the last 100 ns; about 194 for the FBAR mode
+   * - lo_duty_pct
+     - share of each LO period spent above half the supply, from one rising crossing of that level to the next, averaged over the periods of the last 100 ns. The supply is the corner's VDD (SIGNOFF_VDD), or the final level of EN when the program is run by hand. An LO that completes no period about that level prints the share of the last 100 ns above it, with a note.
 
-The program exits non-zero for a missing, truncated or garbled file, a missing trace, a run shorter than 200 ns after EN and non-finite values. Its tests (``make test``) feed it synthetic waveforms with known answers and one file written by ngspice from tests/cases/ngspice_startup.sp.
+The program exits non-zero for a missing, truncated or garbled file, a missing trace, a run shorter than 200 ns after EN, non-finite values and a SIGNOFF_VDD that is not a positive voltage. Its tests (``make test``) feed it synthetic waveforms with known answers and one file written by ngspice from tests/cases/ngspice_startup.sp.
 
 buffer_start drives lo_buffer alone from a 1.94 GHz sine behind 500 ohm and 0.7 pF, the drain node's impedance, and prints t_settle_ns from EN to a LO swing within 10% of its final value, measured by meas.
 
@@ -124,3 +126,27 @@ Block benches
 -------------
 
 amp_gm belongs to signoff/pierce_amp.toml and holds pierce_amp alone, drawn and extracted. The macro sets VBP with bias_mirror's replica loop, which the block configuration can't simulate, so a bench servo stands in for its error amplifier. RD is sunk by 20 uA, and a controlled source of gain 10^4 behind 1 Mohm and 1 uF drives VBP until RD sits at the level of an NMOS diode of 2.8 um on two fingers at 20 uA, which is M1's current density. VCP comes from a copy of bias_mirror's generator. XG and XD keep their own DC level behind 1 F each, XD is held at AC ground, and XG is driven. The bench prints gm_ms, the real part of the current into XD over the voltage on XG at 100 MHz, and gm_1g94_ms, the same at 1.94 GHz for the record, with the DC levels of XD, RD, VBP and VCP and the block's supply current (idd_ma).
+
+Plot runs
+---------
+
+``make plots`` runs the benches behind the datasheet's plots, outside CI, through bench/plots.toml, which includes signoff/fbar_osc.toml and adds the plot deck bench/pushing_sweep.sp. It runs trim at tt, ss_cold, ss_hot and ff_cold, and osc and pushing_sweep at tt, each with ``signoff sim ... --samples 0 -j 2`` into build/plots, and then tools/plots.py draws these pictures in doc/:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 64
+
+   * - Picture
+     - Contents
+   * - freq_vs_code.png
+     - frequency at every code at the four corners, from trim_codes.txt of the trim runs
+   * - pushing.png
+     - frequency against supply at codes 0, 64 and 127 at tt, from pushing_sweep
+   * - startup.png
+     - envelope of XG, XD and XG - XD from osc.raw at tt (half the peak-to-peak over a sliding carrier period), with the 10% band of tools/oscmeas.py and its t_start_us
+   * - lo_waveform.png
+     - LO and XD over the last 5 ns of the osc run at tt, with half the supply and lo_duty_pct
+
+pushing_sweep takes the frequency by the method of the pushing bench at seven supplies from 1.08 to 1.32 V in 40 mV steps, with the supply, the load's supply, EN and the code levels all moved. It writes each point to pushing_sweep.txt as its offset from 1.94 GHz and prints ppm_code0, ppm_code64 and ppm_code127, the change between the two ends. Each picture names its runs and whether each block came from its reduced extraction or its schematic, which tools/plots.py finds by matching the run's cells.spice against build/pex and circuit/. The script stops with an error when a run or one of its files is missing or garbled, when a run's cells match neither, and when trim_codes.txt or pushing_sweep.txt disagrees with the figures that the same run printed.
+
+The pictures in doc/ come from one ``make plots`` run on the version that introduced them, with pierce_amp and trim_bank extracted and reduced and bias_mirror and lo_buffer as schematics. It took 16.4 minutes with at most two threads, nearly all of it the osc transient on one thread (15.5 minutes), with each trim run taking 10 to 20 s and pushing_sweep 8 s. That osc run gives lo_duty_pct = 47.37 at tt, and pushing_sweep gives 18.3, 11.3 and 5.6 ppm over the supply range at codes 0, 64 and 127.

@@ -15,7 +15,8 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 def run(path, **environment):
     done = subprocess.run([sys.executable, str(PROGRAM), str(path)], capture_output=True, text=True,
-                          env={**{key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}, **environment})
+                          env={**{key: value for key, value in os.environ.items()
+                                  if key not in ("SIGNOFF_DIR", "SIGNOFF_VDD")}, **environment})
     figures, notes = {}, []
     for line in done.stdout.splitlines():
         if line.startswith("note:"):
@@ -26,10 +27,10 @@ def run(path, **environment):
     return done, figures, notes
 
 
-def measure(tmp_path, columns, name="osc.raw"):
-    done, figures, notes = run(write_raw(tmp_path / name, columns))
+def measure(tmp_path, columns, name="osc.raw", **environment):
+    done, figures, notes = run(write_raw(tmp_path / name, columns), **environment)
     assert done.returncode == 0, done.stderr
-    assert set(figures) == {"t_start_us", "res_amp_v", "out_pp_v", "lo_cycles"}
+    assert set(figures) == {"t_start_us", "res_amp_v", "out_pp_v", "lo_cycles", "lo_duty_pct"}
     return figures, notes
 
 
@@ -66,6 +67,7 @@ def test_file_written_by_ngspice(tmp_path):
     assert figures["res_amp_v"] == pytest.approx(0.2, rel=0.01)
     assert figures["out_pp_v"] == pytest.approx(0.9, rel=0.01)
     assert figures["lo_cycles"] == 13
+    assert figures["lo_duty_pct"] == pytest.approx(50, abs=0.5)
 
 
 def test_overshoot_counts_the_last_entry(tmp_path):
@@ -127,6 +129,42 @@ def test_lo_swing_and_cycles_at_the_carrier(tmp_path):
     assert figures["lo_cycles"] in (194, 195)
 
 
+# duty cycle of lo
+
+@pytest.mark.parametrize("duty", [0.3, 0.7])
+def test_lo_duty_cycle(tmp_path, duty):
+    figures, notes = measure(tmp_path, oscillator(exponential(20e-9, BEGIN), stop=600e-9, lo_duty=duty))
+    assert figures["lo_duty_pct"] == pytest.approx(duty * 100, abs=0.2)
+    assert not notes
+
+
+# LO is centred on 0.6 V with 0.45 V amplitude and edges of slope 2 on the triangle, so a
+# threshold of 0.5 V lengthens the high share by (0.1 / 0.45) / (2 * 2)
+DUTY_AT_1V0 = 0.3 + (0.1 / 0.45) / 4
+
+
+def test_duty_threshold_is_half_of_signoff_vdd(tmp_path):
+    columns = oscillator(exponential(20e-9, BEGIN), stop=600e-9, lo_duty=0.3)
+    nominal, _ = measure(tmp_path, columns, "nominal.raw", SIGNOFF_VDD="1.2")
+    low, _ = measure(tmp_path, columns, "low.raw", SIGNOFF_VDD="1.0")
+    assert nominal["lo_duty_pct"] == pytest.approx(30, abs=0.2)
+    assert low["lo_duty_pct"] == pytest.approx(DUTY_AT_1V0 * 100, abs=0.2)
+
+
+def test_duty_threshold_without_signoff_vdd_follows_en(tmp_path):
+    columns = oscillator(exponential(20e-9, BEGIN), stop=600e-9, lo_duty=0.3, en_level=1.0)
+    figures, _ = measure(tmp_path, columns)
+    assert figures["lo_duty_pct"] == pytest.approx(DUTY_AT_1V0 * 100, abs=0.2)
+
+
+@pytest.mark.parametrize("supply, share", [("2.4", 0), ("0.2", 100)])
+def test_lo_that_never_crosses_half_the_supply(tmp_path, supply, share):
+    columns = oscillator(exponential(20e-9, BEGIN), stop=600e-9, lo_duty=0.3)
+    figures, notes = measure(tmp_path, columns, SIGNOFF_VDD=supply)
+    assert figures["lo_duty_pct"] == share
+    assert any("no period about half the supply" in note for note in notes)
+
+
 def test_relative_path_is_read_from_the_run_folder(tmp_path):
     write_raw(tmp_path / "osc.raw", oscillator(exponential(100e-9, BEGIN), stop=1e-6))
     done, figures, _ = run("osc.raw", SIGNOFF_DIR=str(tmp_path))
@@ -141,8 +179,8 @@ def good_file(tmp_path):
     return write_raw(tmp_path / "osc.raw", oscillator(exponential(50e-9, BEGIN), stop=400e-9))
 
 
-def refused(path, reason):
-    done, figures, _ = run(path)
+def refused(path, reason, **environment):
+    done, figures, _ = run(path, **environment)
     assert done.returncode != 0
     assert not figures
     assert reason in done.stderr
@@ -196,3 +234,8 @@ def test_non_finite_value(tmp_path):
     columns = oscillator(exponential(50e-9, BEGIN), stop=400e-9)
     columns["v(xd)"][1234] = np.nan
     refused(write_raw(tmp_path / "osc.raw", columns), "v(xd) holds non-finite")
+
+
+@pytest.mark.parametrize("supply", ["abc", "", "1.2 V", "0", "-1.2", "nan"])
+def test_garbled_supply(good_file, supply):
+    refused(good_file, "SIGNOFF_VDD", SIGNOFF_VDD=supply)

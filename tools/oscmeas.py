@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Start-up time and amplitudes of the oscillator from the osc bench's raw file."""
+"""Start-up time, amplitudes and LO duty cycle of the oscillator from the osc bench's raw file."""
+import math
 import os
 import sys
 
@@ -208,7 +209,34 @@ def settling_time(time, resonator):
     return middles[last] + fraction * (middles[last + 1] - middles[last]), None
 
 
-def measure(path):
+def supply_level(given, time, enable):
+    if given is None:
+        # the osc bench drives EN to the supply through a resistor into gates
+        return time_average(*last_window(time, enable))
+    try:
+        level = float(given)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD is '{given}', not a voltage") from None
+    if not math.isfinite(level) or level <= 0:
+        raise MeasureError(f"SIGNOFF_VDD is '{given}', not a positive voltage")
+    return level
+
+
+def duty_cycle(time, values, threshold):
+    """Mean share of each period above threshold, periods from rising crossing to rising crossing."""
+    offset = values - threshold
+    hysteresis = HYSTERESIS * 0.5 * (values.max() - values.min())
+    rises, _ = crossings(time, offset, hysteresis)
+    falls, _ = crossings(time, -offset, hysteresis)
+    if rises.size < 2:
+        return None
+    following = np.searchsorted(falls, rises[:-1], side="right")
+    if following[-1] >= falls.size or np.any(falls[following] >= rises[1:]):
+        raise MeasureError("v(lo) has rising and falling crossings of half the supply out of turn")
+    return float(np.mean((falls[following] - rises[:-1]) / np.diff(rises)))
+
+
+def measure(path, given_supply=None):
     plot = read_raw(path)
     if "time" not in plot:
         raise MeasureError(f"{path} holds no transient (no time scale)")
@@ -254,10 +282,19 @@ def measure(path):
     half_range = 0.5 * (window.max() - window.min())
     cycles, _ = crossings(window_time, window - middle, HYSTERESIS * half_range)
 
+    # share of each period above half the supply
+    half_supply = 0.5 * supply_level(given_supply, time, traces["en"])
+    duty = duty_cycle(window_time, window, half_supply)
+    if duty is None:
+        duty = time_average(window_time, (window > half_supply).astype(float))
+        notes.append(f"v(lo) completes no period about half the supply ({half_supply:.3f} V) in the last 100 ns, "
+                     "so lo_duty_pct is the share of that time above it")
+
     lines = [f"t_start_us = {start * 1e6:.4f}",
              f"res_amp_v = {min(amplitudes):.4f}",
              f"out_pp_v = {float(swings.min()) if swings.size else 0.0:.4f}",
-             f"lo_cycles = {cycles.size:d}"]
+             f"lo_cycles = {cycles.size:d}",
+             f"lo_duty_pct = {duty * 100:.2f}"]
     return lines + [f"note: {note}" for note in notes]
 
 
@@ -269,7 +306,7 @@ def main(argv):
     if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
         path = os.path.join(os.environ["SIGNOFF_DIR"], path)
     try:
-        lines = measure(path)
+        lines = measure(path, os.environ.get("SIGNOFF_VDD"))
     except MeasureError as error:
         print(f"oscmeas: {error}", file=sys.stderr)
         return 1

@@ -39,11 +39,18 @@ def piecewise(times, levels):
     return lambda time: np.interp(time, times, levels, left=0.0)
 
 
+def square(carrier_phase, duty, sharpness=2.0):
+    """Square-ish wave between -1 and 1 with straight edges, above zero for the share duty of each period."""
+    position = np.mod(carrier_phase / (2 * np.pi), 1.0)
+    triangle = 1 - 4 * np.abs(position - 0.5)
+    return np.clip(sharpness * (triangle - (1 - 2 * duty)), -1, 1)
+
+
 def oscillator(envelope, stop=3e-6, step=0.1e-9, carrier=250e6, en_time=10e-9, xg_amp=0.25, xd_amp=0.35,
-               lo_pp=0.9, lo_ripple=0.0, phase=0.3):
-    """XG and XD swing in antiphase about drifting bias points, and LO is a clipped copy."""
+               lo_pp=0.9, lo_ripple=0.0, phase=0.3, lo_duty=None, en_level=VDD):
+    """XG and XD swing in antiphase about drifting bias points, and LO is a clipped copy about VDD/2."""
     time = np.arange(0, stop + step / 2, step)
-    en = VDD * np.clip((time - en_time) / EDGE, 0, 1)
+    en = en_level * np.clip((time - en_time) / EDGE, 0, 1)
     shape = envelope(time)
     carrier_phase = 2 * np.pi * carrier * time + phase
 
@@ -54,5 +61,9 @@ def oscillator(envelope, stop=3e-6, step=0.1e-9, carrier=250e6, en_time=10e-9, x
 
     # lo swing slowly modulated by lo_ripple
     swing = lo_pp * (1 + lo_ripple * np.sin(2 * np.pi * time / 80e-9))
-    lo = VDD / 2 + 0.5 * swing * shape * np.tanh(3 * np.sin(carrier_phase - 1.0)) / np.tanh(3)
+    if lo_duty is None:
+        wave = np.tanh(3 * np.sin(carrier_phase - 1.0)) / np.tanh(3)
+    else:
+        wave = square(carrier_phase - 1.0, lo_duty)
+    lo = VDD / 2 + 0.5 * swing * shape * wave
     return {"time": time, "v(en)": en, "v(xg)": xg, "v(xd)": xd, "v(lo)": lo}

@@ -95,14 +95,14 @@ The layout fault tests/faults/xd_hold_straps_open.patch, which leaves the straps
 
 ## Running
 
-Two commands do everything on a fresh machine of this kind, from the project's root. The tools ngspice, KLayout with the klayout Python module, the IHP SG13G2 kit under $PDK_ROOT and `signoff`, the project's sign-off command, must be installed; `make` installs the Python packages of the tests when they are missing.
+Two commands do everything on a fresh machine of this kind, from the project's root. The tools ngspice, KLayout with the klayout Python module, the IHP SG13G2 kit under $PDK_ROOT and `signoff`, the project's sign-off command, must be installed; `make` installs the Python packages of the tests and plots when they are missing.
 
 | Command | What it does |
 |---|---|
 | `make signoff` | the main job: draws the layouts (`make layout`), extracts and reduces them (`make pex`), then `signoff run` on every configuration in signoff/: the macro's benches at every corner and mismatch sample with its planted fault, and the two drawn blocks with DRC, LVS, their rows and the layout fault |
 | `make test` | the tests of the waveform measurement program (tools/oscmeas.py) and of the netlist reduction (tools/reduce_netlist.py) |
 
-`make osc CORNER=ss_hot` and the like run one bench at one corner while designing, `make crossings JOBS=2` runs each block's shortest bench once at the crossings of the ranges (outside CI, results in doc/crossings.rst), and `make bank` writes circuit/trim_bank.spice from its generator. `.ci/run` is what CI runs: it checks that the generated bank is current, runs `make layout pex` and `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending.
+`make osc CORNER=ss_hot` and the like run one bench at one corner while designing, `make crossings JOBS=2` runs each block's shortest bench once at the crossings of the ranges (outside CI, results in doc/crossings.rst), `make plots` runs the benches behind the datasheet's plots and draws them into doc/ with tools/plots.py (outside CI, doc/benches.rst), and `make bank` writes circuit/trim_bank.spice from its generator. `.ci/run` is what CI runs: it checks that the generated bank is current, runs `make layout pex` and `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
 `signoff` is the project's sign-off, and only its last line SIGNOFF PASS is signed off. Today the verdict of signoff/fbar_osc.toml is SIGNOFF OPEN: every item that fails stands in signoff/pending with its reason, together with the parts of the specification that are not built yet (the model, the trim controller, its flow, and two of the four planted faults). The planted circuit fault tests/faults/msb_extra_unit.patch writes the unit count of the MSB on XD one too high in the bank's generator, so the drawn and extracted bank gets a 65th unit there, and trim_step catches it. signoff/pierce_amp.toml and signoff/trim_bank.toml end in SIGNOFF PASS.
 
