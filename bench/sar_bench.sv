@@ -27,6 +27,45 @@ module test_divider #(
   end
 endmodule
 
+// the tester's reciprocal count: first and last divided edges inside the gate, each
+// time-stamped on the tester's timebase
+module test_counter #(
+  parameter int RATIO = 64,
+  parameter real GATE = 5.0e-6,
+  parameter real RESOLUTION = 0.5e-12,
+  parameter real TIMEBASE_PPM = 0.0
+) (
+  input logic pin
+);
+  bit gate_open = 0;
+  int edges;
+  real first_edge, last_edge;
+
+  always @(posedge pin)
+    if (gate_open) begin
+      if (edges == 0)
+        first_edge = $realtime;
+      last_edge = $realtime;
+      edges++;
+    end
+
+  function automatic real stamp(real t);
+    return $floor(t * 1.0e-12 * (1.0 + TIMEBASE_PPM * 1.0e-6) / RESOLUTION) * RESOLUTION;
+  endfunction
+
+  // lo frequency, or zero when fewer than two edges arrive
+  task automatic measure(output real frequency);
+    edges = 0;
+    gate_open = 1;
+    #(GATE * 1.0e12);
+    gate_open = 0;
+    if (edges < 2)
+      frequency = 0.0;
+    else
+      frequency = (edges - 1) * RATIO / (stamp(last_edge) - stamp(first_edge));
+  endtask
+endmodule
+
 // one resonator: the macro's model, the controller and the tester with its checks
 module trim_lane #(
   parameter real RESONATOR_PPM = 0.0,
@@ -69,35 +108,8 @@ module trim_lane #(
     $display("check failed: resonator %+.0f ppm: %s at %0t", RESONATOR_PPM, what, $realtime);
   endtask
 
-  // reciprocal count of the test pin inside the gate
-  bit gate_open = 0;
-  int edges;
-  real first_edge, last_edge;
-
-  always @(posedge pin)
-    if (gate_open) begin
-      if (edges == 0)
-        first_edge = $realtime;
-      last_edge = $realtime;
-      edges++;
-    end
-
-  function automatic real stamp(real t);
-    return $floor(t * 1.0e-12 / RESOLUTION) * RESOLUTION * (1.0 + TIMEBASE_PPM * 1.0e-6);
-  endfunction
-
-  task automatic count_frequency(output real frequency);
-    edges = 0;
-    gate_open = 1;
-    #(GATE * 1.0e12);
-    gate_open = 0;
-    if (edges < 2) begin
-      fail("no test-pin edges in the gate");
-      frequency = 0.0;
-    end else begin
-      frequency = (edges - 1) * RATIO / (stamp(last_edge) - stamp(first_edge));
-    end
-  endtask
+  test_counter #(.RATIO(RATIO), .GATE(GATE), .RESOLUTION(RESOLUTION),
+                 .TIMEBASE_PPM(TIMEBASE_PPM)) counter (.pin(pin));
 
   // tester
   real counted;
@@ -118,7 +130,9 @@ module trim_lane #(
       @(posedge clk);
       if (ask !== 1'b1)
         continue;
-      count_frequency(counted);
+      counter.measure(counted);
+      if (counted <= 0.0)
+        fail("no test-pin edges in the gate");
       verdict = counted > TARGET * (1.0 - 0.5 * STEP_PPM * 1.0e-6);
       repeat (REPLY_CLOCKS) @(posedge clk);
       @(negedge clk);

@@ -213,10 +213,15 @@ module fbar_osc #(
         $fatal(1, "fbar_osc model: singular compression solve at code %0d", code);
       step_f = (r0 * xk - rk * x0) / det;
       step_k = (rf_ * x0 - r0 * xf) / det;
+      // the root lies in 0 < k < 1, since the loop starts up at k = 1: halve
+      // the way to either end rather than step past it
       f = f - step_f;
-      k = k - step_k;
-      if (k <= 0.0 || k > 1.0 + 1.0e-9)
-        $fatal(1, "fbar_osc model: compression %g out of range at code %0d", k, code);
+      if (k - step_k <= 0.0)
+        k = 0.5 * k;
+      else if (k - step_k > 1.0)
+        k = 0.5 * (k + 1.0);
+      else
+        k = k - step_k;
       if (step_f < 1.0e-3 && step_f > -1.0e-3 && step_k < 1.0e-10 && step_k > -1.0e-10)
         return;
     end

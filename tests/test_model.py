@@ -1,0 +1,176 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from model_cases import C0, CX, LX, RS, _residual, pulled_frequency, running_point, write_params
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import model_bench  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def simulate(directory, top, sources, *arguments, defines=()):
+    build = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", "run.vvp",
+                            *[f"-D{define}" for define in defines],
+                            *[str(ROOT / source) for source in sources]],
+                           cwd=directory, capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    return subprocess.run(["vvp", "-n", "run.vvp", *arguments], cwd=directory,
+                          capture_output=True, text=True)
+
+
+def model_rows(directory):
+    done = simulate(directory, "model_tb", model_bench.MODEL_SOURCES + ("bench/model_tb.sv",), "+vdd=1.2")
+    return done, (model_bench.model_rows(done.stdout) if done.returncode == 0 else None)
+
+
+def operating_frequency(c1, c2, gm):
+    f0, f1 = pulled_frequency(c1, c2), pulled_frequency(c1, c2) * (1 + 1e-5)
+    for _ in range(50):
+        x0, x1 = _residual(f0, 1.0, c1, c2, gm)[1], _residual(f1, 1.0, c1, c2, gm)[1]
+        f0, f1 = f1, f1 - x1 * (f1 - f0) / (x1 - x0)
+        if abs(f1 - f0) < 1e-4:
+            break
+    return f1
+
+
+def test_capacitive_network_pulls_as_the_formula(tmp_path):
+    write_params(tmp_path / "model.params", c1=0.55e-12, c2=0.50e-12, gm=8e-3)
+    done, rows = model_rows(tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+    expected = operating_frequency(0.55e-12, 0.50e-12, 8e-3)
+    assert rows[64]["f_op"] == pytest.approx(expected, rel=1e-8)
+    # the series pair's negative resistance raises it above the plain pulling formula
+    assert rows[64]["f_op"] > pulled_frequency(0.55e-12, 0.50e-12) * (1 + 1e-4)
+
+
+def test_series_pair_sets_the_frequency_not_its_sum(tmp_path):
+    write_params(tmp_path / "model.params", c1=1.0e-12, c2=0.25e-12, gm=8e-3)
+    done, rows = model_rows(tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert rows[0]["f_op"] == pytest.approx(operating_frequency(1.0e-12, 0.25e-12, 8e-3), rel=1e-8)
+
+
+def test_running_point_compresses_gm_to_the_loss(tmp_path):
+    write_params(tmp_path / "model.params", c1=0.55e-12, c2=0.50e-12, gm=8e-3)
+    done, rows = model_rows(tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+    f, k = running_point(0.55e-12, 0.50e-12, 8e-3)
+    assert rows[127]["f_run"] == pytest.approx(f, rel=1e-8)
+    assert rows[127]["compression"] == pytest.approx(k, rel=1e-5)
+    assert rows[127]["f_run"] < rows[127]["f_op"]
+    w = 2 * math.pi * rows[127]["f_op"]
+    assert rows[127]["t_grow"] == pytest.approx(2 * LX / (rows[127]["r_negative"] - RS), rel=1e-6)
+    assert rows[127]["r_negative"] > RS
+
+
+def test_wrong_sign_of_gm_has_no_start_up(tmp_path):
+    write_params(tmp_path / "model.params", gm=-8e-3)
+    done, _ = model_rows(tmp_path)
+    assert done.returncode != 0 or "FATAL" in done.stdout + done.stderr
+
+
+@pytest.mark.parametrize("fault", [{"skip": ("amp",)}, {"skip": ("bank",)}, {"twice": ("wiring",)},
+                                   {"short": ("resonator",)}])
+def test_incomplete_parameters_fail(tmp_path, fault):
+    write_params(tmp_path / "model.params", gm=8e-3, **fault)
+    done, _ = model_rows(tmp_path)
+    assert "FATAL" in done.stdout + done.stderr
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    done, _ = model_rows(tmp_path)
+    assert "FATAL" in done.stdout + done.stderr
+
+
+@pytest.mark.parametrize("timebase, expected", [(0.0, 0.0), (2.0, -2.0), (-2.0, 2.0)])
+def test_reciprocal_count_of_the_test_pin(tmp_path, timebase, expected):
+    period = 32.987  # ns of the divided pin: lo at 64 / 32.987 ns
+    done = simulate(tmp_path, "counter_tb", ("bench/sar_bench.sv", "tests/cases/counter_tb.sv"),
+                    f"+period={period * 1000}", defines=[f"TIMEBASE_PPM={timebase}"])
+    assert done.returncode == 0, done.stderr
+    measured = float(done.stdout.split("measured = ")[1].split()[0])
+    true = 64 / (period * 1e-9)
+    assert (measured / true - 1) * 1e6 == pytest.approx(expected, abs=0.3)
+
+
+def test_spice_numbers():
+    assert model_bench.spice_number("8f") == pytest.approx(8e-15)
+    assert model_bench.spice_number("0.5n") == pytest.approx(0.5e-9)
+    assert model_bench.spice_number("1.5meg") == pytest.approx(1.5e6)
+    assert model_bench.spice_number("20") == 20.0
+    for text in ("8ff", "", "f", "1..2"):
+        with pytest.raises(model_bench.BenchError):
+            model_bench.spice_number(text)
+
+
+def test_top_level_wiring_is_placed():
+    wiring, bias = model_bench.read_wiring(ROOT / "circuit/fbar_osc.spice")
+    assert wiring["c_pad"] == pytest.approx(8e-15)
+    assert wiring["c_bank"] == pytest.approx(6e-15)
+    assert wiring["c_gd"] == pytest.approx(2e-15)
+    assert wiring["r_pad"] == pytest.approx(0.3)
+    assert wiring["r_buffer"] == pytest.approx(0.5)
+    assert len(bias) == 6
+
+
+def top_level(tmp_path, old, new):
+    text = (ROOT / "circuit/fbar_osc.spice").read_text()
+    assert old in text
+    path = tmp_path / "fbar_osc.spice"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("old, new", [
+    ("xcpd XD VSS cparasitic c=8f", "xcpd XD VSS cparasitic c=9f"),
+    ("xcgd XGA XDA cparasitic c=2f", "* gone"),
+    ("xcf XDF VSS cparasitic c=3f", "xcf XDF VSS cparasitic c=3f\nxcx XDF XG cparasitic c=1f\nxcy XDF VSS cparasitic c=1f"),
+    ("xrwf XDA XDF Rparasitic r=0.5", "xrwf XDA XDF Rparasitic r=0.5\nxrx VBB XDF Rparasitic r=1"),
+    ("xbank XGB XDB", "xbank XGA XDB"),
+    ("xcpg XG VSS cparasitic c=8f", "xcpg XG VSS cparasitic c=8q"),
+])
+def test_wiring_the_model_cannot_place_fails(tmp_path, old, new):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_wiring(top_level(tmp_path, old, new))
+
+
+def test_resonator_values():
+    values = model_bench.read_resonator(ROOT / "bench/resonator.inc")
+    assert values == pytest.approx({"lx": LX, "cx": CX, "rs": RS, "c0": C0, "lwire": 0.5e-9,
+                                    "rwire": 0.2, "cpad": 50e-15})
+
+
+def test_figures_parse_and_refuse():
+    text = "Doing analysis\nvxg = 5.16e-01\nf_code0 = 1.948e9\n"
+    assert model_bench.figures(text, ["vxg", "f_code0"], "deck") == {"vxg": 0.516, "f_code0": 1.948e9}
+    for bad in ("vxg = 5.16e-01\n", "vxg = 0.5\nf_code0 = garbage\n", "vxg = nan\nf_code0 = 1\n"):
+        with pytest.raises(model_bench.BenchError):
+            model_bench.figures(bad, ["vxg", "f_code0"], "deck")
+
+
+def bank_text(codes, width=10):
+    return "\n".join(f"bank {code} " + " ".join(["1e-5"] * (width - 2)) for code in codes)
+
+
+def test_bank_rows():
+    assert len(model_bench.bank_rows(bank_text(range(128)))) == 128
+    for bad in (bank_text(range(127)), bank_text(list(range(128)) + [5]), bank_text(range(128), 9),
+                bank_text(range(128)).replace("bank 9 1e-5", "bank 9 x")):
+        with pytest.raises(model_bench.BenchError):
+            model_bench.bank_rows(bad)
+
+
+def test_agreement_takes_the_worst_code_either_way():
+    transistors = {0: 1948.0e6, 64: 1945.0e6, 127: 1943.0e6}
+    low_first = {0: 1948.0e6 * (1 - 12e-6), 64: 1945.0e6 * (1 + 3e-6), 127: 1943.0e6}
+    high_first = {0: 1948.0e6, 64: 1945.0e6 * (1 - 3e-6), 127: 1943.0e6 * (1 + 12e-6)}
+    assert model_bench.agreement_ppm(low_first, transistors) == pytest.approx(12.0, rel=1e-9)
+    assert model_bench.agreement_ppm(high_first, transistors) == pytest.approx(12.0, rel=1e-9)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.agreement_ppm({0: 1.0, 64: 1.0}, transistors)
