@@ -8,7 +8,7 @@ CROSSING_BENCHES := negres spur pushing trim bias_loop buffer_loop buffer_start 
 LAYOUTS := pierce_amp trim_bank
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup test signoff bank layout pex pictures crossings $(BENCHES)
+.PHONY: all setup test signoff bank layout pex pictures crossings sar_reset sar_flow $(BENCHES)
 
 all: signoff
 
@@ -65,3 +65,10 @@ $(BENCHES): pex
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: pex
 	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
+
+# trim controller: reset test in Icarus, stock flow with its timing at both corners
+sar_reset:
+	bash bench/sar_reset.sh
+
+sar_flow:
+	bash flow/run.sh
