@@ -1,10 +1,11 @@
 current_design trim_sar
 
-set period 20.0
-set io_max [expr {0.2 * $period}]
-set io_min [expr {0.05 * $period}]
+# the platform reads clk_period for the synthesis target
+set clk_period 20.0
+set io_max [expr {0.2 * $clk_period}]
+set io_min [expr {0.05 * $clk_period}]
 
-create_clock -name clk -period $period [get_ports clk]
+create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
