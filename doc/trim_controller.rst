@@ -120,7 +120,7 @@ flow/timing.tcl then times the routed database with one corner loaded at a time.
 Results
 -------
 
-From the routed layout, with the sar_flow bench run by ``signoff sim`` at tt through a configuration that includes signoff/fbar_osc.toml and adds the sar_reset and sar_flow benches (``command = "make -s sar_flow"``), on the sources of the commit that added this controller. The run took 57 s.
+From the routed layout, with the sar_flow bench run by ``signoff sim`` at tt through a configuration that includes signoff/fbar_osc.toml and adds the sar_reset and sar_flow benches (``command = "make -s sar_flow"``), on this version of the sources. The run took 58 s.
 
 .. list-table::
    :header-rows: 1
