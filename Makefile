@@ -9,7 +9,7 @@ LAYOUTS := pierce_amp trim_bank
 PLOT_CORNERS := tt,ss_cold,ss_hot,ff_cold
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup test signoff bank layout pex pictures plots crossings $(BENCHES)
+.PHONY: all setup test signoff bank layout pex pictures plots crossings sar_reset sar_flow $(BENCHES)
 
 all: signoff
 
@@ -73,3 +73,10 @@ $(BENCHES): pex
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: pex
 	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
+
+# trim controller: reset test in Icarus, stock flow with its timing at both corners
+sar_reset:
+	bash bench/sar_reset.sh
+
+sar_flow:
+	bash flow/run.sh
