@@ -90,7 +90,7 @@ module trim_lane #(
   localparam int REPLY_CLOCKS = BEHAVIOUR == LATE ? 300 : 2;
 
   real vss = 0.0, iref = 20.0e-6, xg, xd, lo;
-  logic en = 1'b0, rst_n = 1'b0, start = 1'b0, reply = 1'b0, fast = 1'b0;
+  logic en = 1'b0, rst_n, start = 1'b0, reply = 1'b0, fast = 1'b0;
   logic [6:0] code;
   logic ask, done, pin;
 
@@ -116,6 +116,9 @@ module trim_lane #(
   bit verdict;
 
   initial begin
+    // reset asserted as a procedural edge, so the controller's outputs are known from time 0
+    rst_n = 1'b1;
+    #1 rst_n = 1'b0;
     finished = 0;
     failures = 0;
     error_ppm = 0.0;
