@@ -21,7 +21,7 @@ The plan of the macro was reviewed before any circuit existed, from the specific
      - The load capacitance CT and every frequency budget left out the two 0.5 nH bondwires, which raise the capacitance seen by the resonator by 4 to 7% and move every frequency by 200 to 430 ppm.
      - hides findings 3 and 4, breaks model_agreement
      - every bench evaluates Zc on the network with pads and bondwires; the model must use the same network
-     - trim, negres and pushing benches; model_agreement is open (model not built)
+     - trim, negres and pushing benches; the model evaluates Zc on the same network, and model_agreement holds it within 2.1 ppm of the transistors (doc/model.rst)
    * - 3
      - The largest trim step exceeds 30 ppm at cap wcs, and an MSB carry error of -1.5% gives a reversal at the 63 to 64 step in most mismatch samples.
      - breaks trim_step and trim_monotonic
@@ -41,7 +41,7 @@ The plan of the macro was reviewed before any circuit existed, from the specific
      - A code change during trim steps XG and XD and stops M1 for about 120 ns, and a count started at once loses enough cycles to turn a fast verdict slow.
      - risks after_trim
      - the controller waits 256 clocks after each code change and ignores an unasked verdict; the model steps XG and XD at a code change
-     - *open*: the controller, its bench and the model are not built
+     - sar_bench with early, late and doubled verdicts and the 256-clock check, and the planted short-wait fault on controller_bench; the code_change run of the whole macro (doc/code_change.rst); the model steps XG and XD at a code change
    * - 7
      - The amplitude is limited by headroom, not by the current, and off switches with plates at VDD see more than 1.5 V at ff_cold.
      - reliability
@@ -56,7 +56,7 @@ The plan of the macro was reviewed before any circuit existed, from the specific
      - The tester counts LO for 1 ms per trim step, but LO is the macro's only signal output and is sized for 100 fF of on-die mixer gates. A probe and pad of about 1 pF (82 ohm at 1.94 GHz) cannot be driven to a usable swing, and probing XG or XD pulls the frequency by about 9 ppm per fF.
      - makes the trim procedure impossible on a real die
      - the receiver provides a divider on LO within the 100 fF load, with its output on a test pin, and the tester counts that output; stated in the port table of the README
-     - *open*: the production trim procedure and the model are not built; the rule is carried in signoff/pending
+     - doc/trim_procedure.rst, and the divide-by-64 test pin of sar_bench
 
 Second round
 ------------
@@ -76,17 +76,17 @@ The first circuit was read as built, and its operating-point frequencies were sp
      - A plain count of the divided LO in a 1 ms gate resolves 0.51 N ppm, 33 ppm for a divide-by-64 test pin, which is more than a trim step.
      - breaks after_trim in production
      - the tester times the first and last divided edges inside the gate (reciprocal counting, 0.1 ppm at 100 ps)
-     - *open*: the trim procedure, the model and its trim bench are not built
+     - doc/trim_procedure.rst; sar_bench and the model bench's after_trim count the divided pin by reciprocal timing with a quantization of 0.1 ppm and a timebase off by 1 ppm
    * - 11
      - The rows' frequency, from the admittance at the DC operating point where M1 has its full gm, is not the running frequency. A describing-function solve puts the running frequency 507 to 1147 ppm lower, and no bank gives 2400 ppm of running range with a step under 30 ppm at the operating point.
      - the running range must still cover the resonator spread
      - the rows keep the specification's definition; the model is to compute both and show the running range covering the spread at every corner
-     - *open*: the model is not built
+     - the model bench prints both frequencies; after_trim trims on the running frequency at tt, ss_hot and ff_cold, and every resonator of the spread is reached with about 310 ppm to spare
    * - 12
      - The running estimate leaves out the headroom-limited swing (M1 in triode for part of the cycle), which moves it by 51 to 113 ppm at code 0.
      - accuracy of the estimate only
      - the estimate is to be labelled with this uncertainty
-     - *open*: the model and the datasheet are not built
+     - doc/model.rst and doc/datasheet.rst label the running frequency as an estimate with this uncertainty
    * - 13
      - Supply pushing has two causes of equal size at code 0: gm of M1 (31 to 52 ppm) and the capacitance at XD that follows VDD (47 to 62 ppm).
      - breaks supply_pushing

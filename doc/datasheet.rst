@@ -1,0 +1,313 @@
+fbar_osc datasheet
+==================
+
+fbar_osc is a 1.94 GHz Pierce oscillator macro in IHP SG13G2 for a thin-film bulk acoustic resonator (FBAR) bonded to two pads of the die. It is the local oscillator of a duty-cycled sensor-node receiver, with no PLL or crystal, and drives 100 fF of mixer gates. A 7-bit capacitor bank, split equally between the gate and drain nodes, pulls the frequency over about 2500 ppm. The code is found once on the tester by the trim controller trim_sar and fused (doc/trim_procedure.rst). The macro runs from 1.08 to 1.32 V over -40 to 85 C and draws 1.39 mA at 1.2 V.
+
+::
+
+                VDD
+                 |
+     IREF --> bias_mirror --VBP,VCP--> pierce_amp <-+- XG (pad) --bondwire--+
+     EN   -->      |    <------RD------- |  |        |                       |
+                   VBN,VBS,VBB       XD XG    trim_bank <-- CODE[6:0]      FBAR
+                   |                 |            |                        |
+                   +--> lo_buffer <--+-- XD (pad) --bondwire---------------+
+                           |
+                           LO --> 100 fF of mixer gates, receiver's divider to its test pin
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 60
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+   * - EN
+     - input
+     - enable, CMOS level; low holds the macro off with no bias current and LO low
+   * - CODE6 to CODE0
+     - input
+     - trim code from the fuse latch or trim_sar; code 0 is the least capacitance and the highest frequency
+   * - IREF
+     - input
+     - 20 uA reference current sunk by the macro
+   * - XG, XD
+     - analog
+     - resonator terminals on the amplifier's gate and drain, one bond pad each
+   * - LO
+     - output
+     - LO drive into 100 fF of mixer gates, the receiver's test-pin divider included
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 30
+
+   * - Quantity
+     - Range
+     - Note
+   * - supply VDD
+     - 1.08 to 1.32 V
+     -
+   * - temperature
+     - -40 to 85 C
+     -
+   * - reference current IREF
+     - 20 uA
+     - from a source that stays below VDD when the macro is off
+   * - resonator
+     - Lx 187 nH, Cx 37 fF, Rs 1.87 ohm, C0 0.7 pF
+     - series resonance 1913.37 MHz, Q 1200, spread within 500 ppm
+   * - bond wires
+     - 0.5 nH and 0.2 ohm each
+     - Q 30 at 1.94 GHz
+   * - pad capacitance
+     - 50 fF each
+     - bench estimate, the kit's bond pad has none
+   * - LO load
+     - 100 fF of mixer gates
+     -
+   * - trim
+     - once, at 25 C and 1.2 V
+     - doc/trim_procedure.rst
+
+Characteristics
+---------------
+
+Every transistor figure below comes from the ``signoff run signoff/fbar_osc.toml`` of ``.ci/run`` on a clean clone of this version, at the corners tt (1.2 V, 25 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, capacitors and resistors wcs) and ff_cold (1.32 V, -40 C, bcs). In those runs pierce_amp and trim_bank are their reduced extractions, and bias_mirror and lo_buffer their schematics, with estimated wire loads between the blocks. signoff labels such figures schematic, because two of the four blocks are. Model figures come from the model bench of the same run, with parameters from block simulations at the corner. Frequencies are taken from the small-signal admittance at the DC operating point, as the specification defines them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 12 14 16
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - function_typical (LO swing at tt)
+     - at least 0.4 V
+     - 0.876 V
+     - tt
+     - transistors
+   * - startup_time
+     - at most 2 us
+     - 1.26 us
+     - ss_hot
+     - transistors
+   * - amplitude_resonator (zero-to-peak)
+     - at least 0.1 V
+     - 0.310 V
+     - ss_hot
+     - transistors
+   * - amplitude_output (LO peak-to-peak)
+     - at least 0.4 V
+     - 0.654 V
+     - ss_hot
+     - transistors
+   * - supply_current
+     - at most 2.4 mA
+     - 1.39 mA
+     - tt
+     - transistors
+   * - negative_resistance (ratio to the loss)
+     - at least 3.0
+     - 3.32
+     - ss_hot, sample 8 of 16
+     - transistors
+   * - spurious_mode_margin
+     - at least 0 ohm
+     - 1.17 ohm
+     - ff_cold
+     - transistors
+   * - trim_range
+     - at least 2400 ppm
+     - 2499 ppm
+     - ff_cold
+     - transistors
+   * - trim_step
+     - at most 30 ppm
+     - 28.4 ppm
+     - ss_cold
+     - transistors
+   * - trim_monotonic (reversals)
+     - 0
+     - 0
+     - 16 samples at each corner
+     - transistors
+   * - supply_pushing
+     - at most 50 ppm
+     - 25.4 ppm
+     - ss_cold
+     - transistors
+   * - buffer_loop_stability
+     - at least 45 deg
+     - 67.8 deg
+     - tt
+     - transistors
+   * - buffer_startup
+     - at most 200 ns
+     - 68.7 ns
+     - ss_hot
+     - transistors
+   * - after_trim
+     - at most 30 ppm
+     - 11.0 ppm
+     - ss_hot at 25 C and 1.2 V
+     - model
+   * - model_agreement
+     - at most 15 ppm
+     - 2.04 ppm
+     - ss_hot
+     - model against transistors
+   * - controller_bench (failures)
+     - 0
+     - 0
+     - 41 resonators
+     - model and RTL
+   * - controller_reset (unknown outputs)
+     - 0
+     - 0
+     -
+     - RTL in Icarus
+   * - controller_setup_slack
+     - at least 0 ns
+     - 14.55 ns
+     - slow, 5% derate
+     - routed controller
+   * - controller_hold_slack
+     - at least 0 ns
+     - 0.129 ns
+     - fast, 5% derate
+     - routed controller
+   * - controller_routing (violations)
+     - 0
+     - 0
+     -
+     - routed controller
+   * - phase_noise (stretch), estimate
+     - at most -120 dBc/Hz
+     - -130.2 dBc/Hz
+     - ss_hot
+     - model, from .noise and the loaded Q
+   * - circuit_drift (stretch)
+     - at most 50 ppm
+     - 129 ppm
+     - ff_cold
+     - transistors, unmet
+
+The project's own rows hold the devices and the disabled state. The largest voltage across any sg13_lv terminal pair is 1.43 V (at ff_cold, from enable through steady oscillation) against the kit's 1.5 V. LO falls below 10% of VDD within 1.27 ns of EN falling (ss_hot), and the bias loop settles within 141 ns of EN with 76.1 deg of phase margin at worst.
+
+Frequency
+---------
+
+.. list-table:: Frequency at the operating point, MHz (trim bench)
+   :header-rows: 1
+   :widths: 14 16 16 16 16
+
+   * - Corner
+     - code 0
+     - code 64
+     - code 127
+     - range
+   * - tt
+     - 1948.074
+     - 1945.326
+     - 1943.019
+     - 2602 ppm
+   * - ss_cold
+     - 1947.706
+     - 1944.770
+     - 1942.333
+     - 2767 ppm
+   * - ss_hot
+     - 1947.400
+     - 1944.545
+     - 1942.170
+     - 2693 ppm
+   * - ff_cold
+     - 1948.813
+     - 1946.187
+     - 1943.956
+     - 2499 ppm
+
+The oscillator runs below these frequencies, because in steady state the fundamental transconductance of M1 has compressed and Im Zc carries a term in gm^2. The model estimates the running frequency at 1946.40 MHz at code 0 and 1942.12 MHz at code 127 at tt, 860 to 1030 ppm below the operating point at code 0 and 360 to 600 ppm below at code 127 over the corners, with a running range of 2068 ppm at ff_cold. This is an estimate: it leaves out the drain-side loss of the headroom-limited swing and the amplitude-dependent capacitances, which by hand figures move it by 51 to 113 ppm at code 0. The receiver's target, 1944.40 MHz, is a running frequency, and the trim reaches it for resonators within about 800 ppm of nominal at every process corner at 25 C.
+
+.. figure:: freq_vs_code.png
+
+   Frequency against code at the four corners, trim bench, ``make plots``.
+
+Over the supply range at a fixed code the frequency moves by at most 25.4 ppm (ss_cold), and over temperature at code 64, with the resonator held constant, by 110 to 129 ppm.
+
+.. figure:: pushing.png
+
+   Frequency against supply at codes 0, 64 and 127 at tt, pushing_sweep bench, ``make plots``.
+
+Start-up and LO
+---------------
+
+.. figure:: startup.png
+
+   Start-up envelope at tt, code 127, osc bench, ``make plots``.
+
+.. figure:: lo_waveform.png
+
+   LO and XD at the end of the osc run at tt, ``make plots``.
+
+LO's duty cycle, the share of each period above VDD/2 over the last 100 ns of the osc run at code 127, is DUTY_TT at tt, DUTY_SS_COLD at ss_cold, DUTY_SS_HOT at ss_hot and DUTY_FF_COLD at ff_cold (lo_duty_pct, osc bench). No row bounds it.
+
+Disabled
+--------
+
+With EN low the macro draws only leakage: 0.043 uA at worst over the four corners (ss_hot), and 0.92 uA at ff and 85 C, with the LO load and the IREF source apart. LO is held low.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 18 44
+
+   * - Block
+     - Area
+     - Note
+   * - trim_bank
+     - 57715 um^2
+     - drawn, doc/trim_bank.rst
+   * - pierce_amp
+     - 3264 um^2
+     - drawn, doc/pierce_amp.rst
+   * - bias_mirror, lo_buffer
+     - not drawn
+     - schematic only
+   * - trim_sar
+     - 15656 um^2 die, 2593 um^2 of cells
+     - routed by the stock flow, doc/trim_controller.rst
+
+.. figure:: trim_bank_layout.png
+
+   trim_bank as drawn by layout/trim_bank.py.
+
+.. figure:: pierce_amp_layout.png
+
+   pierce_amp as drawn by layout/pierce_amp.py.
+
+Known limitations
+-----------------
+
+- bias_mirror and lo_buffer are not drawn, so every macro figure is on their schematics with estimated wire loads.
+- Circuit drift is 110 to 129 ppm over -40 to 85 C against the stretch goal of 50 ppm.
+- The running frequency is a model estimate with the uncertainty above. No transient check of it was run.
+- The phase noise is an estimate by Leeson's formula from white .noise and the loaded Q, not a periodic noise analysis, and leaves out flicker noise. The model's headroom amplitude is about 25% above the osc transient's, so the estimate is about 2 dB optimistic.
+- EN rising while the resonator still rings from an earlier enable was not simulated.
+- In the macro's runs each bit's unit switches and weak holds share one mismatch draw. Per-unit mismatch is simulated only on the bank alone.
+- The 3 to 4 carry of the bank is 0.12 LSB large, from plate-to-plate coupling in the middle rows.
+- The macro has a single-ended resonator. A differential version for better supply rejection is later work.

@@ -1,0 +1,230 @@
+Real-number model
+=================
+
+model/fbar_osc.sv is a timed real-number SystemVerilog model of the macro with its ports. It holds the network of the benches around the amplifier: the two pads, both bondwires, C0 and the motional arm of the bonded resonator, the top level's estimated wire loads, the two-port of pierce_amp, the two-port of trim_bank at the present code and the input of lo_buffer. Every parameter of the blocks comes from simulations of the blocks themselves at the corner being judged, which tools/model_bench.py runs and writes to a parameter file. The resonator and wire values come from the bench and top-level netlists, scaled by the kit's own wire-load elements at the corner. model/rf.sv holds the complex and two-port arithmetic. The model runs in Icarus.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 60
+
+   * - Port
+     - Type
+     - Description
+   * - VDD, VSS
+     - input real
+     - supply, volts
+   * - EN
+     - input logic
+     - enable; low holds XG, XD and LO at 0
+   * - CODE[6:0]
+     - input logic
+     - trim code
+   * - IREF
+     - input real
+     - reference current, carried for the port list only
+   * - XG, XD
+     - output real
+     - mean voltage of each node: its operating point, with the step and recovery after a code change
+   * - LO
+     - output real
+     - a square wave about VDD/2 at the running frequency with the estimated swing, growing with the start-up envelope
+
+.. list-table:: Parameters
+   :header-rows: 1
+   :widths: 22 14 60
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - PARAMS
+     - model.params
+     - parameter file written by tools/model_bench.py
+   * - RESONATOR_PPM
+     - 0
+     - offset of the resonator's series resonance, taken on Lx
+   * - KICK_V
+     - 1 mV
+     - amplitude left by the enable edge, the start of the growth
+   * - BIAS_DELAY
+     - 140 ns
+     - enable to the start of growth, the bias_startup figure at ss_hot
+   * - SETTLE_XG, SETTLE_XD
+     - 300 ns, 50 ns
+     - recovery time constants of the mean voltages after a code change
+   * - SETTLE_FREQUENCY
+     - 300 ns
+     - time constant of the frequency's move to the new code
+   * - OFFSET
+     - 100 kHz
+     - offset of the phase-noise estimate
+
+Equations
+---------
+
+Each block's admittance is characterised at f_ref = 1.945 GHz and carried as y = g + jwC, with g and C taken from that point. The frequencies lie within 0.2% of f_ref, where this is exact to well under a ppm for the bank and the buffer.
+
+The die admittance at the pads is built outward from the bank. The bank's two-port Y_B at the code, with the top level's wire capacitance at its nodes, sits behind the bank wires r_bank. The buffer's input admittance with its wire capacitance sits behind r_buffer on the drain side. The amplifier's two-port, the bank, the buffer and the wire capacitance from XG to XD add in parallel, all behind the pad wires r_pad, and the pad capacitance (the top level's wire and the bench's 50 fF pad) is added at XG and XD. With Z = Y_die^-1, the bondwire impedance Zw = Rw + jwLw and C0 across the arm's nodes, the loop seen by the arm is
+
+   Zc = (2 Zw + Z11 + Z22 - Z12 - Z21) || 1/(jwC0)
+
+The operating-point frequency f_op is the root of Im Zc + w Lx - 1/(w Cx) = 0, with Lx taken as Lx / (1 + RESONATOR_PPM 10^-6)^2, solved by secant steps to 0.1 mHz. This is the frequency that the rows define, and it is the one compared with the transistors.
+
+The running frequency f_run is an estimate. In steady oscillation the fundamental transconductance of M1 has compressed until -Re Zc equals Rs. The model scales the non-reciprocal part of the amplifier, y21 = y12 + k (y21 - y12), and solves Re Zc + Rs = 0 and Im Zc + w Lx - 1/(w Cx) = 0 for f and k together by Newton steps. The root lies between k = 0 and the start-up point k = 1 and is unique there, and each step that would leave that interval is halved instead. At k = 1 the solve gives f_op again.
+
+The growth time constant is 2 Lx / (R_neg - Rs), with R_neg = -Re Zc at the operating point. The envelope grows logistically from KICK_V after BIAS_DELAY to the limiting amplitude.
+
+The amplitude is limited by headroom. The amplifier characterisation sweeps the drain of a second copy of pierce_amp with its gate held at the operating point and finds where the drain's incremental conductance rises to three times its operating-point value, once where M1 enters triode and once where the load stack drops out. The smaller distance from the operating point is the zero-to-peak swing at XD. The network at the running point carries it to XG and to the arm current. LO's swing is twice the swing at XD times the small-signal gain of lo_buffer into 100 fF of mixer gates, clipped at the supply.
+
+The phase noise is Leeson's estimate at OFFSET, from white noise only. The amplifier characterisation gives the short-circuit noise current of each port from .noise. Each current is carried to the open-circuit voltage across the arm through the die network with the external path (both bondwires and C0) across it, and the thermal noise of Rs and both bondwire resistors is added. With e_n^2 that voltage's density and I the arm current,
+
+   L(df) = e_n^2 / (I 4 pi Lx df)^2
+
+which is the form (2 F k T / Ps) (f / 2 Q df)^2 with the loaded Q of Lx. The two port currents are taken as uncorrelated. The rppd damping resistors of pierce_amp make noise in that .noise (about 85% of the XG port's noise power at tt and 2% of the XD port's, printed as rppd_noise_xg_pct and rppd_noise_xd_pct), and the bench fails if they make none. It is an estimate from .noise and the loaded Q, not a periodic noise analysis.
+
+Timed behaviour
+---------------
+
+A change of EN or CODE re-solves the network at the new code in zero time. LO toggles at the present frequency, with every edge placed on an absolute time that accumulates the half periods, so the rounding of each delay to 1 fs does not accumulate. At a code change the frequency moves from its old value to the new running frequency with SETTLE_FREQUENCY, and XG and XD step by -VBB dC/C at the node (dC the change of the node's capacitance, VBB from the amplifier characterisation) and recover with SETTLE_XG and SETTLE_XD. With EN low, XG, XD and LO are 0.
+
+Characterisation
+----------------
+
+tools/model_bench.py is the command of the model bench. It writes each deck below into signoff's run folder behind $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the blocks are the ones signoff gives the run (pierce_amp and trim_bank from their reduced extractions), and runs each on one thread.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 50
+
+   * - Deck
+     - Blocks
+     - Gives
+   * - model_wiring
+     - the kit's cparasitic and Rparasitic
+     - their scale at the corner, applied to every wire load and pad
+   * - model_amp
+     - bias_mirror, pierce_amp
+     - DC levels of XG, XD and VBB, the two-port at f_ref, the port noise currents and the headroom
+   * - model_bank
+     - bias_mirror, pierce_amp, two copies of trim_bank
+     - the bank's two-port at every code, plates at the amplifier's DC levels, VBB from bias_mirror
+   * - model_buffer
+     - bias_mirror, pierce_amp, lo_buffer
+     - input admittance and gain at the drain's DC level, into the bench's mixer gates
+   * - model_macro
+     - the whole macro
+     - f_op on transistors at codes 0, 64 and 127, by the method of the trim bench
+
+The blocks that hold bias_mirror also carry the top level's bias-line capacitances. The script reads the top level's wire loads by the nets they join, and stops when an element sits where the model does not place one, when the two sides differ, or when a block is on other nets. It then compiles the model with bench/model_tb.sv and bench/sar_bench.sv and prints:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 60
+
+   * - Figure
+     - Definition
+   * - agree_ppm
+     - largest of abs(f_op model / f_op transistors - 1) over codes 0, 64 and 127
+   * - trim_error_ppm
+     - largest abs(f_run at the trimmed code / target - 1) over the 41 resonators of sar_bench, trimmed by rtl/trim_sar.sv on the model's running frequency
+   * - phase_noise_dbc
+     - the highest of the three codes' estimates at 100 kHz
+   * - f_op, f_run, transistors at each code
+     - the frequencies behind agree_ppm, and the running estimate
+   * - running_range_ppm
+     - f_run at code 0 over f_run at code 127
+   * - trim_misses, trim_check_failures
+     - resonators trimmed more than 30 ppm from the target, and every failed check of the controller bench
+
+Its tests (tests/test_model.py) run the model on networks with closed-form answers: a capacitive loop whose frequency is the pulling of the series pair and C0 with the series pair's negative resistance, a network with C1 four times C2, and the compressed point of a pure transconductance, each to 10^-8. They also check that an amplifier of the wrong sign stops the model, that a missing, repeated or short entry of the parameter file stops it, and the reading of the top level, the decks' figures and the bank's rows, and the worst-code choice of agree_ppm in both orders.
+
+Figures
+-------
+
+From ``signoff sim signoff/fbar_osc.toml model --corner tt,ss_cold,ss_hot,ff_cold --samples 0`` on the version that introduced the model, pierce_amp and trim_bank extracted and reduced, bias_mirror and lo_buffer schematic. Frequencies in MHz. The transistor column is the whole macro at the operating point; the model's f_op is compared with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 16 16 14 12
+
+   * - Corner
+     - Code
+     - transistors
+     - model f_op
+     - model f_run (estimate)
+     - agreement
+   * - tt
+     - 0
+     - 1948.074105
+     - 1948.075527
+     - 1946.398928
+     - 0.73 ppm
+   * - tt
+     - 64
+     - 1945.326188
+     - 1945.327562
+     - 1944.103968
+     - 0.71 ppm
+   * - tt
+     - 127
+     - 1943.018577
+     - 1943.020190
+     - 1942.116567
+     - 0.83 ppm
+   * - ss_cold
+     - 0
+     - 1947.706402
+     - 1947.708943
+     - 1945.926022
+     - 1.30 ppm
+   * - ss_cold
+     - 127
+     - 1942.332936
+     - 1942.335590
+     - 1941.408894
+     - 1.37 ppm
+   * - ss_hot
+     - 0
+     - 1947.399858
+     - 1947.403826
+     - 1945.987027
+     - 2.04 ppm
+   * - ss_hot
+     - 127
+     - 1942.170205
+     - 1942.173792
+     - 1941.468650
+     - 1.85 ppm
+   * - ff_cold
+     - 0
+     - 1948.813093
+     - 1948.814543
+     - 1946.810918
+     - 0.74 ppm
+   * - ff_cold
+     - 127
+     - 1943.955888
+     - 1943.957535
+     - 1942.794157
+     - 0.85 ppm
+
+The model reads 0.7 to 2.0 ppm high at every code and corner. Its running estimate lies 860 to 1030 ppm below the operating point at code 0 and 360 to 600 ppm below at code 127, and its running range is 2205 ppm at tt, 2327 ppm at ss_cold and ss_hot and 2068 ppm at ff_cold. The phase-noise estimate is -130.2 to -132.5 dBc/Hz at 100 kHz over the corners.
+
+The running estimate carries the uncertainty of the describing-function solve, which leaves out the drain-side loss of the headroom-limited swing and the amplitude-dependent capacitances. By the design review's hand figures these move it by 51 to 113 ppm at code 0, and 10% more amplitude moves it by 15 to 22 ppm. No transient check of the running frequency was run.
+
+The headroom amplitude reads high. At tt it gives 0.42 V zero-to-peak at the resonator against 0.33 V at XG and 0.345 V at XD in the osc transient (``make plots``), so the arm current and the phase-noise estimate are optimistic by about 2 dB. lo_buffer's small-signal gain (0.56 at tt) also leaves the model's LO swing below the osc bench's 0.876 V at tt. The model's LO serves the divider of sar_bench only, and the datasheet takes amplitudes from the transistors.
+
+Controller bench
+----------------
+
+bench/sar_bench.sv runs 41 lanes at once, one resonator each, spread evenly over -500 to +500 ppm. A lane holds the model, rtl/trim_sar.sv, the receiver's divide-by-64 on LO (with 100 mV of hysteresis about VDD/2) and the tester. The tester enables the macro, resets the controller, waits 250 clocks and raises start. Each time ask is high it counts the divided pin by reciprocal timing: it time-stamps the first and last divided edges inside its gate on its own timebase, and the frequency is the number of periods between them times 64 over the interval. It answers fast when that frequency is above the target less half a nominal step. The gate is 5 us with a 0.5 ps timebase step rather than the trim procedure's 1 ms with 100 ps, because the 1 ms gate would take about 15 minutes of Icarus for each resonator. Both give the same relative quantization of about 0.1 ppm. The timebase is off by +1 ppm on even lanes and -1 ppm on odd ones.
+
+Lanes take the tester's behaviours in turn: a reply two clocks after the gate, a reply 300 clocks late, an unasked reply of the opposite verdict 100 clocks after each code change, and a second reply of the opposite verdict one clock after the first. Every lane checks, clock by clock, that no output is unknown after reset, that ask rises no sooner than 256 clocks after a code change, that the code never moves while a verdict is asked and not yet taken or after done, that each trial code is the kept bits plus the bit under trial, and that done comes after exactly seven verdicts with the code that those verdicts give. A lane that trims more than 30 ppm from the target is printed as a miss and counted as a failure, and a lane that is not done after 12000 clocks fails. sar_bench prints each resonator's code and error, every failed check, and failures and misses.
+
+The target is 1944.40 MHz and the nominal step 17.4 ppm, the mean running step at tt (2205 ppm over 127 steps). The target is the middle of the running frequencies that every resonator of the spread can reach at tt, ss_hot and ff_cold at 25 C and 1.2 V, which by the runs above is 1943.795 to 1945.002 MHz, about 310 ppm of margin at each end.
+
+The tests of the tester's count (tests/test_model.py) feed it a pin of known period, timebase exact and off by 2 ppm either way, and check the reading to 0.3 ppm and its sign.
+
+In the runs above, every resonator trimmed within 9.4 to 12.6 ppm, and sar_bench at tt (``signoff sim``, characterised at tt) gave failures = 0 and misses = 0 with errors from -8.8 to +10.6 ppm. With the planted fault tests/faults/sar_short_wait.patch applied to a copy of the RTL, every ask of every lane failed the wait check (287 failures).

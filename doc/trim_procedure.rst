@@ -1,0 +1,65 @@
+Production trim
+===============
+
+Each part is trimmed once on the tester, at 25 C and 1.2 V, by the trim controller trim_sar (doc/trim_controller.rst), which the tester clocks at 50 MHz. The controller sets the seven bits of CODE from the MSB down and asks the tester for one verdict per bit. The tester counts the oscillator, answers fast or slow against a fixed threshold, and fuses the code that the controller latches. The whole trim takes about 7 ms.
+
+The count is taken on the receiver's test pin, never on the macro. A 1 pF pad and probe is about 82 ohm at 1.94 GHz, which lo_buffer cannot drive, and a probe on XG or XD pulls the frequency by about 9 ppm per fF. The receiver therefore places a frequency divider on LO, inside LO's 100 fF of load, and brings its output to a test pin. The division N must be a power of two no greater than 64.
+
+Constants
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 20 44
+
+   * - Quantity
+     - Value
+     - Note
+   * - target frequency T
+     - 1944.40 MHz
+     - the receiver's LO, running frequency
+   * - nominal step s
+     - 17.4 ppm
+     - mean running step at tt, 2205 ppm over 127 steps
+   * - verdict threshold
+     - T (1 - s/2) = 1944.3831 MHz
+     - fast above it
+   * - counting gate
+     - 1 ms
+     - one per verdict
+   * - time-stamp resolution
+     - 100 ps or finer
+     - 0.1 ppm over the gate
+   * - timebase accuracy
+     - within 1 ppm
+     - adds directly to the trimmed error
+   * - settling wait after a code change
+     - 256 clocks, 5.12 us
+     - counted by the controller
+   * - final acceptance
+     - within 25 ppm of T
+     - 30 ppm less the timebase and a margin for the count
+
+Steps
+-----
+
+1. Hold the part at 25 C, apply 1.2 V and the 20 uA reference current, and raise EN. Wait at least 5 us, against the 2 us start-up limit.
+2. Start the tester's 50 MHz clock on the controller, pull rst_n low for at least two clocks and release it, then raise start and hold it until ask rises.
+3. Each time ask rises, count the test pin by reciprocal timing. Open a 1 ms gate, time-stamp the first and the last rising edge of the pin inside it, and count the pin periods n between them. The counted frequency is n N / (t_last - t_first). A plain count of pin edges in the gate would resolve only 0.51 N ppm (33 ppm at N = 64), more than the step, so the two time stamps are required.
+4. Answer fast when the counted frequency is above the threshold, slow otherwise, by a one-clock strobe on reply with the verdict on fast. Answer only while ask is high, and only once. The controller ignores any other strobe, but a tester that strobes early has taken its count during the settling wait.
+5. After the seventh verdict the controller raises done and holds the code. Read CODE, count the pin once more over a 1 ms gate at that code, and check it against the final acceptance window.
+6. Fuse the code into the receiver's fuse latch, which then drives CODE in the field. Lower EN.
+
+The controller waits 256 clocks after every code change before it asks. Switching a bit moves its bottom plates between VSS and VBB and steps XG and XD, and M1 can stop for tens of nanoseconds, so a count that overlaps the recovery reads wrong (design review finding 6). The tester must not open its gate before ask rises.
+
+Because the threshold lies half a nominal step below the target, the search ends on the code whose frequency is nearest the target rather than the last code above it, and the trimmed error is about half a step, 9 to 13 ppm in the model's runs over the corners (doc/model.rst).
+
+Parts out of range
+------------------
+
+The trim range covers resonators within about 800 ppm of nominal at every process corner at 25 C, against the specified spread of 500 ppm. A part whose resonator lies outside it ends at code 0 (still slow at the least capacitance) or code 127 (still fast at the most) and fails the final acceptance window. Such a part is rejected and binned by the sign of its error, which tells a resonator that is high from one that is low, and is never fused.
+
+Verification
+------------
+
+sar_bench models this procedure around the real-number model with the divider at N = 64, with the gate and the time-stamp step both scaled down twenty times (5 us at 0.5 ps), which keeps the quantization of the count at 0.1 ppm, and with the timebase off by 1 ppm either way. It includes testers that answer late, early and twice. In the CI run it trims every one of its 41 resonators within the limit at the typical corner, and the model bench trims the same spread at tt, ss_hot and ff_cold at 25 C and 1.2 V (after_trim). The tester program itself, the fuse latch and the receiver's divider are outside this project and were not simulated.

@@ -62,9 +62,15 @@ The figures below come from the `signoff run signoff/fbar_osc.toml` of `.ci/run`
 | supply_pushing | at most 50 ppm | 25.4 ppm | ss_cold | met |
 | buffer_loop_stability | at least 45 deg | 67.8 deg | tt | met |
 | buffer_startup | at most 200 ns | 68.7 ns | ss_hot | met |
+| after_trim (model) | at most 30 ppm | 11.0 ppm | ss_hot at 25 C and 1.2 V | met |
+| model_agreement (model against transistors) | at most 15 ppm | 2.04 ppm | ss_hot | met |
+| controller_bench | 0 failures | 0 | 41 resonators | met |
+| controller_reset | 0 unknown outputs | 0 | | met |
+| controller_setup_slack | at least 0 ns | 14.55 ns | slow, 5% derate | met |
+| controller_hold_slack | at least 0 ns | 0.129 ns | fast, 5% derate | met |
+| controller_routing | 0 violations | 0 | | met |
+| phase_noise (stretch, model estimate) | at most -120 dBc/Hz | -130.2 dBc/Hz | ss_hot | met |
 | circuit_drift (stretch) | at most 50 ppm | 129 ppm | ff_cold | open |
-| after_trim, model_agreement, phase_noise | | | | model not built |
-| controller rows | | | | controller not built |
 
 The project's own rows, in signoff/fbar_osc.toml:
 
@@ -81,6 +87,12 @@ The project's own rows, in signoff/fbar_osc.toml:
 Frequencies come from the small-signal loop impedance Zc at the operating point, with the motional arm removed and the pads and bondwires in place, never from a transient period. The trim bench gives 1948.07, 1945.33 and 1943.02 MHz at codes 0, 64 and 127 at tt.
 
 At tt the macro starts in 1.01 us from EN at code 127, swings 0.328 V zero-to-peak at the resonator and 0.876 V peak-to-peak at LO, draws 1.39 mA and counts 194 LO cycles in the last 100 ns, the FBAR mode (osc bench, with tools/oscmeas.py). The crossings of the corners' ranges were run once outside CI with the same extracted blocks (doc/crossings.rst), and every row held there.
+
+## Model, controller and trim
+
+model/fbar_osc.sv is a timed real-number SystemVerilog model of the macro (doc/model.rst). It evaluates the benches' network around the two-ports of pierce_amp and trim_bank and the input of lo_buffer, each simulated alone at the corner by tools/model_bench.py through signoff's netlists, and gives the frequency at the operating point, which the rows use, and the running frequency at the compressed transconductance, an estimate. It agrees with the whole macro on transistors within 2.1 ppm at codes 0, 64 and 127 at every corner.
+
+rtl/trim_sar.sv is the successive-approximation trim controller, clocked by the tester at 50 MHz (doc/trim_controller.rst). bench/sar_bench.sv runs it against the model for 41 resonators over -500 to +500 ppm, with the receiver's divide-by-64 test pin and a tester that counts it by reciprocal timing, and checks every step of the sequence. flow/run.sh takes it through the kit's stock OpenROAD flow. The production trim is doc/trim_procedure.rst, and doc/datasheet.rst collects the macro's figures, plots and limitations.
 
 ## Layouts
 
@@ -100,10 +112,10 @@ Two commands do everything on a fresh machine of this kind, from the project's r
 | Command | What it does |
 |---|---|
 | `make signoff` | the main job: draws the layouts (`make layout`), extracts and reduces them (`make pex`), then `signoff run` on every configuration in signoff/: the macro's benches at every corner and mismatch sample with its planted fault, and the two drawn blocks with DRC, LVS, their rows and the layout fault |
-| `make test` | the tests of the waveform measurement program (tools/oscmeas.py) and of the netlist reduction (tools/reduce_netlist.py) |
+| `make test` | the tests of the project's own measurement and script code: the waveform measurement (tools/oscmeas.py), the netlist reduction (tools/reduce_netlist.py), the model and its characterisation (tools/model_bench.py), the tester's count, the plots, the flow's figures and the controller's reset test |
 
-`make osc CORNER=ss_hot` and the like run one bench at one corner while designing, `make crossings JOBS=2` runs each block's shortest bench once at the crossings of the ranges (outside CI, results in doc/crossings.rst), `make plots` runs the benches behind the datasheet's plots and draws them into doc/ with tools/plots.py (outside CI, doc/benches.rst), and `make bank` writes circuit/trim_bank.spice from its generator. `.ci/run` is what CI runs: it checks that the generated bank is current, runs `make layout pex` and `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending.
+`make osc CORNER=ss_hot` and the like run one bench at one corner while designing (`make model`, `make sar_reset` and `make sar_flow` among them), `make crossings JOBS=2` runs each block's shortest bench once at the crossings of the ranges (outside CI, results in doc/crossings.rst), `make plots` runs the benches behind the datasheet's plots and draws them into doc/ with tools/plots.py (outside CI, doc/benches.rst), `make code_change` runs the whole macro through an MSB change while it oscillates (outside CI, doc/code_change.rst), and `make bank` writes circuit/trim_bank.spice from its generator. `.ci/run` is what CI runs: it checks that the generated bank is current, runs `make layout pex` and `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
-`signoff` is the project's sign-off, and only its last line SIGNOFF PASS is signed off. Today the verdict of signoff/fbar_osc.toml is SIGNOFF OPEN: every item that fails stands in signoff/pending with its reason, together with the parts of the specification that are not built yet (the model, the trim controller, its flow, and two of the four planted faults). The planted circuit fault tests/faults/msb_extra_unit.patch writes the unit count of the MSB on XD one too high in the bank's generator, so the drawn and extracted bank gets a 65th unit there, and trim_step catches it. signoff/pierce_amp.toml and signoff/trim_bank.toml end in SIGNOFF PASS.
+`signoff` is the project's sign-off, and only its last line SIGNOFF PASS is signed off. signoff/pending lists what is still open, with its reason. Three planted faults belong to signoff/fbar_osc.toml. tests/faults/msb_extra_unit.patch writes the unit count of the MSB on XD one too high in the bank's generator, so the drawn and extracted bank gets a 65th unit there, and trim_step catches it. tests/faults/xd_fixed_stale.patch leaves the XD fixed capacitor of the bank at its size from before the bank was set against its extraction, which unbalances C1 and C2 and lowers every frequency by about 670 ppm, and after_trim catches it in the model. tests/faults/sar_short_wait.patch ends the controller's settling count one clock early, and controller_bench catches it. signoff/pierce_amp.toml and signoff/trim_bank.toml end in SIGNOFF PASS.
 
 CI wall time: 26.8 minutes on 8 cores for the whole of `.ci/run` on a clean clone, with an empty HOME (measured on the version that introduced these figures; the osc transient takes about 19 minutes of one thread there, at each corner).
