@@ -127,6 +127,13 @@ Block benches
 
 amp_gm belongs to signoff/pierce_amp.toml and holds pierce_amp alone, drawn and extracted. The macro sets VBP with bias_mirror's replica loop, which the block configuration can't simulate, so a bench servo stands in for its error amplifier. RD is sunk by 20 uA, and a controlled source of gain 10^4 behind 1 Mohm and 1 uF drives VBP until RD sits at the level of an NMOS diode of 2.8 um on two fingers at 20 uA, which is M1's current density. VCP comes from a copy of bias_mirror's generator. XG and XD keep their own DC level behind 1 F each, XD is held at AC ground, and XG is driven. The bench prints gm_ms, the real part of the current into XD over the voltage on XG at 100 MHz, and gm_1g94_ms, the same at 1.94 GHz for the record, with the DC levels of XD, RD, VBP and VCP and the block's supply current (idd_ma).
 
+Command benches
+---------------
+
+model and sar_bench are commands of tools/model_bench.py, which simulates pierce_amp, trim_bank and lo_buffer alone with bias_mirror through signoff's header and netlist, writes the model's parameters and runs the model in Icarus (doc/model.rst). model runs at every corner and also simulates the whole macro at codes 0, 64 and 127 for agree_ppm, then trims 41 resonators with the controller for trim_error_ppm. It takes about 75 s of one thread for each corner. sar_bench has no corners. It characterises the blocks at tt and runs bench/sar_bench.sv, the controller's self-checking bench, printing failures and misses with every resonator's code and error (about 80 s).
+
+sar_reset (bench/sar_reset.sh) is the controller's reset test in Icarus, and sar_flow (flow/run.sh) takes the controller through the kit's stock OpenROAD flow and times it at the slow and fast corners (about a minute). Both are described in doc/trim_controller.rst.
+
 Plot runs
 ---------
 
