@@ -262,12 +262,12 @@ Start-up and LO
 
    LO and XD at the end of the osc run at tt, ``make plots``.
 
-LO's duty cycle, the share of each period above VDD/2 over the last 100 ns of the osc run at code 127, is DUTY_TT at tt, DUTY_SS_COLD at ss_cold, DUTY_SS_HOT at ss_hot and DUTY_FF_COLD at ff_cold (lo_duty_pct, osc bench). No row bounds it.
+LO's duty cycle, the share of each period above VDD/2 over the last 100 ns of the osc run at code 127, is 47.4% at tt, 57.0% at ss_cold, 53.7% at ss_hot and 43.8% at ff_cold (lo_duty_pct of the osc bench, the tt figure from ``make plots`` and the others from ``signoff sim`` of the osc bench at those corners, on the same netlists). No row bounds it. A receiver that needs a 50% duty cycle divides LO by two.
 
 Disabled
 --------
 
-With EN low the macro draws only leakage: 0.043 uA at worst over the four corners (ss_hot), and 0.92 uA at ff and 85 C, with the LO load and the IREF source apart. LO is held low.
+With EN low the macro draws only leakage, 0.043 uA at worst over the four corners (ss_hot, disable bench), with the LO load and the IREF source apart. At ff and 85 C, outside the four corners, the disable bench gave 0.92 uA in the crossing runs (doc/crossings.rst). LO is held low.
 
 Area
 ----
