@@ -267,7 +267,7 @@ LO's duty cycle, the share of each period above VDD/2 over the last 100 ns of th
 Disabled
 --------
 
-With EN low the macro draws only leakage, 0.043 uA at worst over the four corners (ss_hot, disable bench), with the LO load and the IREF source apart. At ff and 85 C, outside the four corners, the disable bench gave 0.92 uA in the crossing runs (doc/crossings.rst). LO is held low.
+With EN low the macro draws only leakage, 0.043 uA at worst over the four corners (ss_hot, disable bench), with the LO load and the IREF source apart. At ff and 85 C, outside the four corners, the disable bench gave 0.97 uA at 1.08 V in the crossing runs (doc/crossings.rst). LO is held low.
 
 Area
 ----
