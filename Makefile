@@ -8,7 +8,7 @@ CROSSING_BENCHES := negres spur pushing trim bias_loop buffer_loop buffer_start 
 LAYOUTS := pierce_amp trim_bank
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup test signoff bank layout pex pictures crossings $(BENCHES)
+.PHONY: all setup test signoff bank layout pex pictures crossings code_change $(BENCHES)
 
 all: signoff
 
@@ -65,3 +65,7 @@ $(BENCHES): pex
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: pex
 	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
+
+# msb set while running, settling against the controller's wait, outside CI
+code_change: pex
+	signoff sim bench/code_change.toml code_change --corner tt --samples 0 --out build/code_change

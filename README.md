@@ -28,7 +28,7 @@ The design follows resonator-circuit codesign. The critical transconductance of 
 
 The macro's benches simulate pierce_amp and trim_bank as drawn: signoff's extraction of each layout, reduced by tools/reduce_netlist.py (`make pex`) so that the osc transient fits CI. The reduction joins the plates of the units of a bit and joins parallel fingers of one size into one kit instance with m, and keeps every capacitor and wiring capacitance of the extraction. bias_mirror and lo_buffer are simulated as schematics.
 
-The reference sections are doc/pierce_amp.rst (amplifier, bias loop, layout and the gm_crit comparison), doc/trim_bank.rst, doc/lo_buffer.rst, doc/benches.rst and doc/crossings.rst. doc/design_review.rst holds the review of the plan, and doc/failures/ a note for each design failure met so far.
+The reference sections are doc/pierce_amp.rst (amplifier, bias loop, layout and the gm_crit comparison), doc/trim_bank.rst, doc/lo_buffer.rst, doc/benches.rst, doc/crossings.rst and doc/code_change.rst (settling after a code change while running). doc/design_review.rst holds the review of the plan, and doc/failures/ a note for each design failure met so far.
 
 ## Ports
 
@@ -100,9 +100,9 @@ Two commands do everything on a fresh machine of this kind, from the project's r
 | Command | What it does |
 |---|---|
 | `make signoff` | the main job: draws the layouts (`make layout`), extracts and reduces them (`make pex`), then `signoff run` on every configuration in signoff/: the macro's benches at every corner and mismatch sample with its planted fault, and the two drawn blocks with DRC, LVS, their rows and the layout fault |
-| `make test` | the tests of the waveform measurement program (tools/oscmeas.py) and of the netlist reduction (tools/reduce_netlist.py) |
+| `make test` | the tests of the waveform measurement programs (tools/oscmeas.py, tools/settle.py) and of the netlist reduction (tools/reduce_netlist.py) |
 
-`make osc CORNER=ss_hot` and the like run one bench at one corner while designing, `make crossings JOBS=2` runs each block's shortest bench once at the crossings of the ranges (outside CI, results in doc/crossings.rst), and `make bank` writes circuit/trim_bank.spice from its generator. `.ci/run` is what CI runs: it checks that the generated bank is current, runs `make layout pex` and `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending.
+`make osc CORNER=ss_hot` and the like run one bench at one corner while designing, `make crossings JOBS=2` runs each block's shortest bench once at the crossings of the ranges (outside CI, results in doc/crossings.rst), `make code_change` runs the macro through the change from code 0 to 64 at tt (outside CI, results in doc/code_change.rst), and `make bank` writes circuit/trim_bank.spice from its generator. `.ci/run` is what CI runs: it checks that the generated bank is current, runs `make layout pex` and `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
 `signoff` is the project's sign-off, and only its last line SIGNOFF PASS is signed off. Today the verdict of signoff/fbar_osc.toml is SIGNOFF OPEN: every item that fails stands in signoff/pending with its reason, together with the parts of the specification that are not built yet (the model, the trim controller, its flow, and two of the four planted faults). The planted circuit fault tests/faults/msb_extra_unit.patch writes the unit count of the MSB on XD one too high in the bank's generator, so the drawn and extracted bank gets a 65th unit there, and trim_step catches it. signoff/pierce_amp.toml and signoff/trim_bank.toml end in SIGNOFF PASS.
 
