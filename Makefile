@@ -9,7 +9,7 @@ LAYOUTS := pierce_amp trim_bank
 PLOT_CORNERS := tt,ss_cold,ss_hot,ff_cold
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup test signoff bank layout pex pictures plots crossings sar_reset sar_flow $(BENCHES)
+.PHONY: all setup test signoff bank layout pex pictures plots crossings code_change sar_reset sar_flow $(BENCHES)
 
 all: signoff
 
@@ -80,3 +80,7 @@ sar_reset:
 
 sar_flow:
 	bash flow/run.sh
+
+# msb set while running, settling against the controller's wait, outside CI
+code_change: pex
+	signoff sim bench/code_change.toml code_change --corner tt --samples 0 --out build/code_change

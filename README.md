@@ -28,7 +28,7 @@ The design follows resonator-circuit codesign. The critical transconductance of 
 
 The macro's benches simulate pierce_amp and trim_bank as drawn: signoff's extraction of each layout, reduced by tools/reduce_netlist.py (`make pex`) so that the osc transient fits CI. The reduction joins the plates of the units of a bit and joins parallel fingers of one size into one kit instance with m, and keeps every capacitor and wiring capacitance of the extraction. bias_mirror and lo_buffer are simulated as schematics.
 
-The reference sections are doc/pierce_amp.rst (amplifier, bias loop, layout and the gm_crit comparison), doc/trim_bank.rst, doc/lo_buffer.rst, doc/benches.rst and doc/crossings.rst. doc/design_review.rst holds the review of the plan, and doc/failures/ a note for each design failure met so far.
+The reference sections are doc/pierce_amp.rst (amplifier, bias loop, layout and the gm_crit comparison), doc/trim_bank.rst, doc/lo_buffer.rst, doc/benches.rst, doc/crossings.rst and doc/code_change.rst (settling after a code change while running). doc/design_review.rst holds the review of the plan, and doc/failures/ a note for each design failure met so far.
 
 ## Ports
 
@@ -112,7 +112,7 @@ Two commands do everything on a fresh machine of this kind, from the project's r
 | Command | What it does |
 |---|---|
 | `make signoff` | the main job: draws the layouts (`make layout`), extracts and reduces them (`make pex`), then `signoff run` on every configuration in signoff/: the macro's benches at every corner and mismatch sample with its planted fault, and the two drawn blocks with DRC, LVS, their rows and the layout fault |
-| `make test` | the tests of the project's own measurement and script code: the waveform measurement (tools/oscmeas.py), the netlist reduction (tools/reduce_netlist.py), the model and its characterisation (tools/model_bench.py), the tester's count, the plots, the flow's figures and the controller's reset test |
+| `make test` | the tests of the project's own measurement and script code: the waveform measurements (tools/oscmeas.py, tools/settle.py), the netlist reduction (tools/reduce_netlist.py), the model and its characterisation (tools/model_bench.py), the tester's count, the plots, the flow's figures and the controller's reset test |
 
 `make osc CORNER=ss_hot` and the like run one bench at one corner while designing (`make model`, `make sar_reset` and `make sar_flow` among them), `make crossings JOBS=2` runs each block's shortest bench once at the crossings of the ranges (outside CI, results in doc/crossings.rst), `make plots` runs the benches behind the datasheet's plots and draws them into doc/ with tools/plots.py (outside CI, doc/benches.rst), `make code_change` runs the whole macro through an MSB change while it oscillates (outside CI, doc/code_change.rst), and `make bank` writes circuit/trim_bank.spice from its generator. `.ci/run` is what CI runs: it checks that the generated bank is current, runs `make layout pex` and `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
