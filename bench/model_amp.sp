@@ -14,9 +14,9 @@ xbias irefp en vbp vcp rd vbn vbs vbb vdd 0 bias_mirror
 xamp xg xd vbp vcp rd vdd 0 pierce_amp
 
 * ports free at dc, driven and shorted at the carrier
-cg xg pg 1
+cg xg pg 1u
 vg pg 0 dc 0 ac 1
-cd xd pd 1
+cd xd pd 1u
 vd pd 0 dc 0 ac 0
 hg ng 0 vg 1
 hd nd 0 vd 1

@@ -113,7 +113,7 @@ module trim_lane #(
 
   // tester
   real counted;
-  bit verdict;
+  bit verdict, answering = 0;
 
   initial begin
     // reset asserted as a procedural edge, so the controller's outputs are known from time 0
@@ -138,12 +138,14 @@ module trim_lane #(
         fail("no test-pin edges in the gate");
       verdict = counted > TARGET * (1.0 - 0.5 * STEP_PPM * 1.0e-6);
       repeat (REPLY_CLOCKS) @(posedge clk);
+      answering = 1;
       @(negedge clk);
       reply = 1'b1;
       fast = verdict;
       @(negedge clk);
       reply = 1'b0;
       wait (ask !== 1'b1);
+      answering = 0;
       if (BEHAVIOUR == TWICE) begin
         @(negedge clk);
         reply = 1'b1;
@@ -162,24 +164,26 @@ module trim_lane #(
     finished = 1;
   end
 
-  // unasked verdicts during each wait, the wrong way round
+  bit early_strobe = 0;
+
+  // unasked verdicts on every clock of each wait, the wrong way round
   initial
     if (BEHAVIOUR == EARLY)
       forever begin
-        @(code);
-        repeat (100) @(posedge clk);
         @(negedge clk);
-        if (ask !== 1'b1) begin
+        if (start === 1'b1 && ask !== 1'b1 && done !== 1'b1 && !answering) begin
           reply = 1'b1;
           fast = !fast;
-          @(negedge clk);
+          early_strobe = 1;
+        end else if (early_strobe) begin
           reply = 1'b0;
+          early_strobe = 0;
         end
       end
 
   // checks of the controller against the sequence
   logic [6:0] previous_code = 7'd0, kept = 7'd0;
-  logic previous_ask = 1'b0, previous_taken = 1'b0, previous_done = 1'b0;
+  logic previous_ask = 1'b0, previous_taken = 1'b0, previous_taken_last = 1'b0, previous_done = 1'b0;
   int cycle = 0, last_change = 0, verdicts = 0;
 
   always @(posedge clk) begin
@@ -204,6 +208,8 @@ module trim_lane #(
         kept = kept | (7'd1 << (6 - verdicts));
       verdicts++;
     end
+    if (verdicts == 7 && previous_taken_last && done !== 1'b1)
+      fail("done not raised on the edge that took the last verdict");
     if (done === 1'b1 && !previous_done) begin
       if (verdicts != 7)
         fail($sformatf("done after %0d verdicts", verdicts));
@@ -214,6 +220,7 @@ module trim_lane #(
       fail("asked after done");
     previous_code = code;
     previous_taken = ask === 1'b1 && reply === 1'b1;
+    previous_taken_last = previous_taken && verdicts == 7;
     previous_ask = ask;
     previous_done = done;
   end

@@ -51,12 +51,15 @@ Ports
    * - BIAS_DELAY
      - 140 ns
      - enable to the start of growth, the bias_startup figure at ss_hot
+   * - STEP_XG, STEP_XD, STEP_FREQUENCY_PPM
+     - -26.8 mV, +18.7 mV, -18.86 ppm
+     - steps after setting the MSB from code 0, fitted in the code_change run at tt (doc/code_change.rst); other changes scale with their share of that capacitance change
    * - SETTLE_XG, SETTLE_XD
-     - 300 ns, 50 ns
-     - recovery time constants of the mean voltages after a code change
+     - 41.6 ns, 41.8 ns
+     - recovery time constants of the mean voltages, same run
    * - SETTLE_FREQUENCY
-     - 300 ns
-     - time constant of the frequency's move to the new code
+     - 191 ns
+     - the single exponential that reaches 1 ppm at the run's 562 ns
    * - OFFSET
      - 100 kHz
      - offset of the phase-noise estimate
@@ -87,7 +90,7 @@ which is the form (2 F k T / Ps) (f / 2 Q df)^2 with the loaded Q of Lx. The two
 Timed behaviour
 ---------------
 
-A change of EN or CODE re-solves the network at the new code in zero time. LO toggles at the present frequency, with every edge placed on an absolute time that accumulates the half periods, so the rounding of each delay to 1 fs does not accumulate. At a code change the frequency moves from its old value to the new running frequency with SETTLE_FREQUENCY, and XG and XD step by -VBB dC/C at the node (dC the change of the node's capacitance, VBB from the amplifier characterisation) and recover with SETTLE_XG and SETTLE_XD. With EN low, XG, XD and LO are 0.
+A change of EN or CODE re-solves the network at the new code in zero time. LO toggles at the present frequency, with every edge placed on an absolute time that accumulates the half periods, so the rounding of each delay to 1 fs does not accumulate. At a code change the frequency jumps to the new running frequency less STEP_FREQUENCY_PPM and recovers with SETTLE_FREQUENCY, and XG and XD step by STEP_XG and STEP_XD and recover with their time constants, each scaled by the change of the bank's capacitance over that of the MSB from code 0. With EN low, XG, XD and LO are 0.
 
 Characterisation
 ----------------
@@ -219,12 +222,12 @@ The headroom amplitude reads high. At tt it gives 0.42 V zero-to-peak at the res
 Controller bench
 ----------------
 
-bench/sar_bench.sv runs 41 lanes at once, one resonator each, spread evenly over -500 to +500 ppm. A lane holds the model, rtl/trim_sar.sv, the receiver's divide-by-64 on LO (with 100 mV of hysteresis about VDD/2) and the tester. The tester enables the macro, resets the controller, waits 250 clocks and raises start. Each time ask is high it counts the divided pin by reciprocal timing: it time-stamps the first and last divided edges inside its gate on its own timebase, and the frequency is the number of periods between them times 64 over the interval. It answers fast when that frequency is above the target less half a nominal step. The gate is 5 us with a 0.5 ps timebase step rather than the trim procedure's 1 ms with 100 ps, because the 1 ms gate would take about 15 minutes of Icarus for each resonator. Both give the same relative quantization of about 0.1 ppm. The timebase is off by +1 ppm on even lanes and -1 ppm on odd ones.
+bench/sar_bench.sv runs 41 lanes at once, one resonator each, spread evenly over -500 to +500 ppm. A lane holds the model, rtl/trim_sar.sv, the receiver's divide-by-64 on LO (with 100 mV of hysteresis about VDD/2) and the tester. The tester enables the macro, resets the controller, waits 250 clocks and raises start. Each time ask is high it counts the divided pin by reciprocal timing: it time-stamps the first and last divided edges inside its gate on its own timebase, and the frequency is the number of periods between them times 64 over the interval. It answers fast when that frequency is above the target less half a nominal step. The gate is 5 us with a 0.5 ps timebase step rather than the trim procedure's 1 ms with 100 ps, because the 1 ms gate would take about 1.4 minutes of Icarus for each resonator, an hour for the spread. Both give the same relative quantization of about 0.1 ppm. The timebase is off by +1 ppm on even lanes and -1 ppm on odd ones.
 
 Lanes take the tester's behaviours in turn: a reply two clocks after the gate, a reply 300 clocks late, an unasked reply of the opposite verdict 100 clocks after each code change, and a second reply of the opposite verdict one clock after the first. Every lane checks, clock by clock, that no output is unknown after reset, that ask rises no sooner than 256 clocks after a code change, that the code never moves while a verdict is asked and not yet taken or after done, that each trial code is the kept bits plus the bit under trial, and that done comes after exactly seven verdicts with the code that those verdicts give. A lane that trims more than 30 ppm from the target is printed as a miss and counted as a failure, and a lane that is not done after 12000 clocks fails. sar_bench prints each resonator's code and error, every failed check, and failures and misses.
 
-The target is 1944.40 MHz and the nominal step 17.4 ppm, the mean running step at tt (2205 ppm over 127 steps). The target is the middle of the running frequencies that every resonator of the spread can reach at tt, ss_hot and ff_cold at 25 C and 1.2 V, which by the runs above is 1943.795 to 1945.002 MHz, about 310 ppm of margin at each end.
+The target is 1944.40 MHz and the nominal step 17.4 ppm, the mean running step at tt (2205 ppm over 127 steps). The target is the middle of the running frequencies that every resonator of the spread can reach at tt, ss_hot and ff_cold at 25 C and 1.2 V, which by the model runs at those corners at 25 C and 1.2 V is 1943.795 to 1945.002 MHz, about 310 ppm of margin at each end.
 
-The tests of the tester's count (tests/test_model.py) feed it a pin of known period, timebase exact and off by 2 ppm either way, and check the reading to 0.3 ppm and its sign.
+Early lanes strobe an unasked, opposite verdict on every clock of each wait, and every lane checks that done rises on the edge that takes the seventh verdict. The tests of the tester's count (tests/test_model.py) feed it a pin of known period, timebase exact and off by 2 ppm either way, and check the reading to 0.3 ppm and its sign.
 
 In the runs above, every resonator trimmed within 9.4 to 12.6 ppm, and sar_bench at tt (``signoff sim``, characterised at tt) gave failures = 0 and misses = 0 with errors from -8.8 to +10.6 ppm. With the planted fault tests/faults/sar_short_wait.patch applied to a copy of the RTL, every ask of every lane failed the wait check (287 failures).

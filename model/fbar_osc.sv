@@ -6,10 +6,14 @@ module fbar_osc #(
   // enable kick and bias settling ahead of the growth
   parameter real KICK_V = 1.0e-3,
   parameter real BIAS_DELAY = 140.0e-9,
-  // recovery after a code change, from the code_change run
-  parameter real SETTLE_XG = 300.0e-9,
-  parameter real SETTLE_XD = 50.0e-9,
-  parameter real SETTLE_FREQUENCY = 300.0e-9,
+  // step and recovery after setting the msb from code 0, from the code_change run at tt;
+  // other changes scale with their share of that capacitance change
+  parameter real STEP_XG = -0.0268,
+  parameter real STEP_XD = 0.0187,
+  parameter real STEP_FREQUENCY_PPM = -18.86,
+  parameter real SETTLE_XG = 41.6e-9,
+  parameter real SETTLE_XD = 41.8e-9,
+  parameter real SETTLE_FREQUENCY = 191.0e-9,
   parameter real OFFSET = 100.0e3
 ) (
   input  real        VDD,
@@ -37,7 +41,6 @@ module fbar_osc #(
 
   // state at the present code
   real f_op, f_run, compression, r_negative, t_grow;
-  real c1_total, c2_total;
   real amplitude_xg, amplitude_xd, amplitude_resonator, arm_current;
   real lo_pp, phase_noise_dbc;
 
@@ -54,12 +57,14 @@ module fbar_osc #(
     string key;
     int index;
     bit [8:0] seen;
+    bit [CODES-1:0] codes_seen;
     real values [0:7];
 
     fd = $fopen(PARAMS, "r");
     if (fd == 0)
       $fatal(1, "fbar_osc model: cannot open %s", PARAMS);
     seen = '0;
+    codes_seen = '0;
     seen_codes = 0;
     forever begin
       count = $fscanf(fd, "%s", key);
@@ -68,8 +73,9 @@ module fbar_osc #(
       if (key == "bank") begin
         count = $fscanf(fd, "%d %f %f %f %f %f %f %f %f\n", code, values[0], values[1],
                         values[2], values[3], values[4], values[5], values[6], values[7]);
-        if (count != 9 || code < 0 || code >= CODES)
-          $fatal(1, "fbar_osc model: bad bank row in %s", PARAMS);
+        if (count != 9 || code < 0 || code >= CODES || codes_seen[code])
+          $fatal(1, "fbar_osc model: bad or repeated bank row in %s", PARAMS);
+        codes_seen[code] = 1'b1;
         for (int entry = 0; entry < 4; entry++) begin
           bank_re[code][entry] = values[2 * entry];
           bank_im[code][entry] = values[2 * entry + 1];
@@ -263,13 +269,6 @@ module fbar_osc #(
     if (lo_pp > vdd_now)
       lo_pp = vdd_now;
 
-    // node capacitance, for the plate step at a code change
-    z = die(f_run, code, compression);
-    zc = z.a11;
-    c1_total = zc.im / w;
-    zc = z.a22;
-    c2_total = zc.im / w;
-
     // leeson: open-circuit noise across the arm over the arm current, loaded q of Lx
     w = 2.0 * PI * f_op;
     z_c0 = inv(admittance(0.0, c0, w));
@@ -290,12 +289,21 @@ module fbar_osc #(
   endfunction
 
   // timed behaviour
-  real t_enable, t_change, f_from, xg_step, xd_step, settled_at, grown_at;
-  real c1_before, c2_before;
+  real t_enable, t_change, step_share, xg_step, xd_step, settled_at, grown_at;
+  int code_before;
   bit running = 0;
 
   function automatic real frequency_now();
-    return f_run + (f_from - f_run) * $exp(-($realtime * 1.0e-12 - t_change) / SETTLE_FREQUENCY);
+    return f_run * (1.0 + step_share * STEP_FREQUENCY_PPM * 1.0e-6
+                    * $exp(-($realtime * 1.0e-12 - t_change) / SETTLE_FREQUENCY));
+  endfunction
+
+  // change of the bank's capacitance on XG and XD, as a share of the msb's from code 0
+  function automatic real capacitance_share(int from, int to);
+    real msb = bank_im[64][0] + bank_im[64][3] - bank_im[0][0] - bank_im[0][3];
+    if (msb == 0.0)
+      return 0.0;
+    return (bank_im[to][0] + bank_im[to][3] - bank_im[from][0] - bank_im[from][3]) / msb;
   endfunction
 
   function automatic real envelope_now();
@@ -309,23 +317,20 @@ module fbar_osc #(
 
   always @(EN or CODE) begin
     if (EN === 1'b1 && !$isunknown(CODE)) begin
-      c1_before = c1_total;
-      c2_before = c2_total;
-      f_from = running ? frequency_now() : 0.0;
       evaluate(CODE);
       t_change = $realtime * 1.0e-12;
       settled_at = $realtime + 20.0 * SETTLE_FREQUENCY * 1.0e12;
       if (running) begin
-        xg_step = -vbb * (c1_total - c1_before) / c1_total;
-        xd_step = -vbb * (c2_total - c2_before) / c2_total;
+        step_share = capacitance_share(code_before, CODE);
       end else begin
         t_enable = t_change;
         grown_at = $realtime + (BIAS_DELAY + 20.0 * t_grow) * 1.0e12;
-        f_from = f_run;
-        xg_step = 0.0;
-        xd_step = 0.0;
+        step_share = 0.0;
         running = 1;
       end
+      xg_step = STEP_XG * step_share;
+      xd_step = STEP_XD * step_share;
+      code_before = CODE;
     end else begin
       running = 0;
     end
