@@ -20,8 +20,11 @@ bank:
 # layouts drawn from the schematics' sizes
 layout: $(LAYOUTS:%=build/gds/%.gds)
 
+# the kit's pcells write their preprocessed code to the temporary folder, so each
+# drawing gets its own to let two builds run at once
 build/gds/%.gds: layout/%.py circuit/%.spice
-	$(PYTHON_EXE) layout/$*.py
+	mkdir -p build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* $(PYTHON_EXE) layout/$*.py
 
 # the bank is drawn from its per-unit form
 build/trim_bank_units.spice: tools/gen_trim_bank.py
@@ -30,7 +33,8 @@ build/trim_bank_units.spice: tools/gen_trim_bank.py
 
 build/gds/trim_bank.gds: layout/trim_bank.py build/trim_bank_units.spice
 	mkdir -p build/gds
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/trim_bank.py
+	mkdir -p build/tmp/trim_bank
+	TMPDIR=$(CURDIR)/build/tmp/trim_bank KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/trim_bank.py
 
 # extracted by signoff, reduced for the macro's runs
 pex: $(LAYOUTS:%=build/pex/%.spice)
