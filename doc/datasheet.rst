@@ -160,12 +160,12 @@ Every transistor figure below comes from the ``signoff run signoff/fbar_osc.toml
      - transistors
    * - after_trim
      - at most 30 ppm
-     - 11.0 ppm
+     - 11.3 ppm
      - ss_hot at 25 C and 1.2 V
      - model
    * - model_agreement
      - at most 15 ppm
-     - 2.04 ppm
+     - 1.71 ppm
      - ss_hot
      - model against transistors
    * - controller_bench (failures)

@@ -21,7 +21,7 @@ The plan of the macro was reviewed before any circuit existed, from the specific
      - The load capacitance CT and every frequency budget left out the two 0.5 nH bondwires, which raise the capacitance seen by the resonator by 4 to 7% and move every frequency by 200 to 430 ppm.
      - hides findings 3 and 4, breaks model_agreement
      - every bench evaluates Zc on the network with pads and bondwires; the model must use the same network
-     - trim, negres and pushing benches; the model evaluates Zc on the same network, and model_agreement holds it within 2.1 ppm of the transistors (doc/model.rst)
+     - trim, negres and pushing benches; the model evaluates Zc on the same network, and model_agreement holds it within 1.71 ppm of the transistors in the CI run (doc/model.rst)
    * - 3
      - The largest trim step exceeds 30 ppm at cap wcs, and an MSB carry error of -1.5% gives a reversal at the 63 to 64 step in most mismatch samples.
      - breaks trim_step and trim_monotonic

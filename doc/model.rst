@@ -213,7 +213,7 @@ From ``signoff sim signoff/fbar_osc.toml model --corner tt,ss_cold,ss_hot,ff_col
      - 1942.794157
      - 0.85 ppm
 
-The model reads 0.7 to 2.0 ppm high at every code and corner. Its running estimate lies 860 to 1030 ppm below the operating point at code 0 and 360 to 600 ppm below at code 127, and its running range is 2205 ppm at tt, 2327 ppm at ss_cold and ss_hot and 2068 ppm at ff_cold. The phase-noise estimate is -130.2 to -132.5 dBc/Hz at 100 kHz over the corners.
+The model reads 0.7 to 2.0 ppm high at every code and corner in these runs. With the amplifier's ports behind 1 uF rather than 1 F, which removes a rounding of its admittance, the CI run gives 0.68 to 1.71 ppm over the corners and after_trim 9.5 to 11.3 ppm. Its running estimate lies 860 to 1030 ppm below the operating point at code 0 and 360 to 600 ppm below at code 127, and its running range is 2205 ppm at tt, 2327 ppm at ss_cold and ss_hot and 2068 ppm at ff_cold. The phase-noise estimate is -130.2 to -132.5 dBc/Hz at 100 kHz over the corners.
 
 The running estimate carries the uncertainty of the describing-function solve, which leaves out the drain-side loss of the headroom-limited swing and the amplitude-dependent capacitances. By the design review's hand figures these move it by 51 to 113 ppm at code 0, and 10% more amplitude moves it by 15 to 22 ppm. No transient check of the running frequency was run.
 

@@ -62,8 +62,8 @@ The figures below come from the `signoff run signoff/fbar_osc.toml` of `.ci/run`
 | supply_pushing | at most 50 ppm | 25.4 ppm | ss_cold | met |
 | buffer_loop_stability | at least 45 deg | 67.8 deg | tt | met |
 | buffer_startup | at most 200 ns | 68.7 ns | ss_hot | met |
-| after_trim (model) | at most 30 ppm | 11.0 ppm | ss_hot at 25 C and 1.2 V | met |
-| model_agreement (model against transistors) | at most 15 ppm | 2.04 ppm | ss_hot | met |
+| after_trim (model) | at most 30 ppm | 11.3 ppm | ss_hot at 25 C and 1.2 V | met |
+| model_agreement (model against transistors) | at most 15 ppm | 1.71 ppm | ss_hot | met |
 | controller_bench | 0 failures | 0 | 41 resonators | met |
 | controller_reset | 0 unknown outputs | 0 | | met |
 | controller_setup_slack | at least 0 ns | 14.55 ns | slow, 5% derate | met |
@@ -90,7 +90,7 @@ At tt the macro starts in 1.01 us from EN at code 127, swings 0.328 V zero-to-pe
 
 ## Model, controller and trim
 
-model/fbar_osc.sv is a timed real-number SystemVerilog model of the macro (doc/model.rst). It evaluates the benches' network around the two-ports of pierce_amp and trim_bank and the input of lo_buffer, each simulated alone at the corner by tools/model_bench.py through signoff's netlists, and gives the frequency at the operating point, which the rows use, and the running frequency at the compressed transconductance, an estimate. It agrees with the whole macro on transistors within 2.1 ppm at codes 0, 64 and 127 at every corner.
+model/fbar_osc.sv is a timed real-number SystemVerilog model of the macro (doc/model.rst). It evaluates the benches' network around the two-ports of pierce_amp and trim_bank and the input of lo_buffer, each simulated alone at the corner by tools/model_bench.py through signoff's netlists, and gives the frequency at the operating point, which the rows use, and the running frequency at the compressed transconductance, an estimate. In the CI run it agrees with the whole macro on transistors within 0.68 to 1.71 ppm at codes 0, 64 and 127 over the corners.
 
 rtl/trim_sar.sv is the successive-approximation trim controller, clocked by the tester at 50 MHz (doc/trim_controller.rst). bench/sar_bench.sv runs it against the model for 41 resonators over -500 to +500 ppm, with the receiver's divide-by-64 test pin and a tester that counts it by reciprocal timing, and checks every step of the sequence. flow/run.sh takes it through the kit's stock OpenROAD flow. The production trim is doc/trim_procedure.rst, and doc/datasheet.rst collects the macro's figures, plots and limitations.
 
@@ -118,4 +118,4 @@ Two commands do everything on a fresh machine of this kind, from the project's r
 
 `signoff` is the project's sign-off, and only its last line SIGNOFF PASS is signed off. signoff/pending lists what is still open, with its reason. Three planted faults belong to signoff/fbar_osc.toml. tests/faults/msb_extra_unit.patch writes the unit count of the MSB on XD one too high in the bank's generator, so the drawn and extracted bank gets a 65th unit there, and trim_step catches it. tests/faults/xd_fixed_stale.patch leaves the XD fixed capacitor of the bank at its size from before the bank was set against its extraction, which unbalances C1 and C2 and lowers every frequency by about 670 ppm, and after_trim catches it in the model. tests/faults/sar_short_wait.patch ends the controller's settling count one clock early, and controller_bench catches it. signoff/pierce_amp.toml and signoff/trim_bank.toml end in SIGNOFF PASS.
 
-CI wall time: 26.8 minutes on 8 cores for the whole of `.ci/run` on a clean clone, with an empty HOME (measured on the version that introduced these figures; the osc transient takes about 19 minutes of one thread there, at each corner).
+CI wall time: 25.4 minutes on 8 cores for the whole of `.ci/run` on a clean clone, with an empty HOME, measured on the version that added the model and controller benches and the last two planted faults (the osc transient takes about 19 minutes of one thread at each corner). That run met every row and failed the faults check on a build race between two fault copies, since fixed (doc/failures/fault_build_race.rst).
