@@ -118,4 +118,4 @@ Two commands do everything on a fresh machine of this kind, from the project's r
 
 `signoff` is the project's sign-off, and only its last line SIGNOFF PASS is signed off. signoff/pending lists what is still open, with its reason. Three planted faults belong to signoff/fbar_osc.toml. tests/faults/msb_extra_unit.patch writes the unit count of the MSB on XD one too high in the bank's generator, so the drawn and extracted bank gets a 65th unit there, and trim_step catches it. tests/faults/xd_fixed_stale.patch leaves the XD fixed capacitor of the bank at its size from before the bank was set against its extraction, which unbalances C1 and C2 and lowers every frequency by about 670 ppm, and after_trim catches it in the model. tests/faults/sar_short_wait.patch ends the controller's settling count one clock early, and controller_bench catches it. signoff/pierce_amp.toml and signoff/trim_bank.toml end in SIGNOFF PASS.
 
-CI wall time: 25.4 minutes on 8 cores for the whole of `.ci/run` on a clean clone, with an empty HOME, measured on the version that added the model and controller benches and the last two planted faults (the osc transient takes about 19 minutes of one thread at each corner). That run met every row and failed the faults check on a build race between two fault copies, since fixed (doc/failures/fault_build_race.rst).
+CI wall time: 28.4 minutes on 8 cores for the whole of `.ci/run` on a clean clone, with CI=true and an empty HOME, on the version that fixed the fault builds' shared temporary file (doc/failures/fault_build_race.rst); the osc transient takes about 19 minutes of one thread at each corner. The figures above are from that run and the one before it, which gave the same values.
