@@ -11,4 +11,4 @@ The kit's PCell library writes its preprocessed via-stack code to a file of a fi
 
 Fix
 ---
-The Makefile gives each drawing its own temporary folder under build/tmp (TMPDIR), so builds in two copies of the project no longer share the file. This fix was not run through ``.ci/run`` again.
+The Makefile gives each drawing its own temporary folder under build/tmp (TMPDIR), so builds in two copies of the project no longer share the file. The next ``.ci/run``, on a clean clone, built both bank faults at once and caught all three faults.
