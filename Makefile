@@ -4,12 +4,16 @@ JOBS ?= 8
 PYTHON_EXE ?= python3
 BENCHES := osc negres spur trim pushing drift bias_loop buffer_loop buffer_start disable model
 CROSSINGS := slow_cold,slow_cold_high,fast_hot_low,slow_passives_fast,fast_passives_slow
-CROSSING_BENCHES := negres spur pushing trim bias_loop buffer_loop buffer_start disable
+CROSSING_BENCHES := osc negres spur pushing trim bias_loop buffer_loop buffer_start disable
 LAYOUTS := pierce_amp trim_bank
 PLOT_CORNERS := tt,ss_cold,ss_hot,ff_cold
+RUNNING_CASES := tt_code0 tt_code127 ss_code0 ss_code127 ff_code0 ff_code127
+comma := ,
+empty :=
+space := $(empty) $(empty)
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup test signoff bank layout pex pictures plots crossings code_change sar_reset sar_flow $(BENCHES)
+.PHONY: all setup test signoff bank layout pex pictures plots crossings code_change running sar_reset sar_flow $(BENCHES)
 
 all: signoff
 
@@ -88,3 +92,13 @@ sar_flow:
 # msb set while running, settling against the controller's wait, outside CI
 code_change: pex
 	signoff sim bench/code_change.toml code_change --corner tt --samples 0 --out build/code_change
+
+# running frequency on transistors at two steps, extrapolated to zero step, outside CI
+running: pex
+	signoff sim bench/running.toml running --samples 0 -j $(JOBS) --out build/running \
+	    --corner $(subst $(space),$(comma),$(foreach case,$(RUNNING_CASES),$(case)_5ps $(case)_2p5ps))
+	for case in $(RUNNING_CASES); do \
+	    echo "case = $$case"; \
+	    python3 tools/runfreq.py build/running/spec/running/$${case}_5ps/running.raw 5e-12 \
+	        build/running/spec/running/$${case}_2p5ps/running.raw 2.5e-12 || exit 1; \
+	done | tee build/running/figures.txt

@@ -11,12 +11,15 @@ osc: whole macro from enable
 ven enr 0 pwl(0 0 10n 0 10.1n {vdd})
 ren enr en 200
 
-xdut vdd 0 en c6 c5 c4 c3 c2 c1 c0 irefp xg xd lo fbar_osc
+* iref pin current, counted in the supply current
+viref irefp irefm dc 0
+
+xdut vdd 0 en c6 c5 c4 c3 c2 c1 c0 irefm xg xd lo fbar_osc
 xres xg xd ma mb 0 fbar_load
 xarm ma mb fbar_arm
 
 .options method=trap
-.save v(en) v(xg) v(xd) v(lo) i(vdd) v(vdd)
+.save v(en) v(xg) v(xd) v(lo) i(vdd) i(viref) v(vdd)
 .save v(xdut.vbp) v(xdut.vbb) v(xdut.xbank.gw) v(xdut.vcp) v(xdut.xamp.nl)
 .save v(xdut.xbank.pg0) v(xdut.xbank.pg6) v(xdut.xbank.pd0) v(xdut.xbank.pd6)
 .save v(xdut.xbank.w0) v(xdut.xbank.w6)
@@ -27,10 +30,13 @@ set num_threads=1
 set filetype=binary
 tran 5p 2.5u 0 5p
 
-* steady supply current, bias and buffer included
+* steady supply current, bias, buffer and the iref branch included
 meas tran idd avg i(vdd) from=2u to=2.5u
-let idd_ma = -idd*1000
+meas tran ipin avg i(viref) from=2u to=2.5u
+let idd_ma = (ipin - idd)*1000
+let iref_ua = ipin*1e6
 echo "idd_ma = $&idd_ma"
+echo "iref_ua = $&iref_ua"
 
 * largest voltage across a terminal pair of any sg13_lv device on a swinging node
 let v0 = v(vdd)
