@@ -9,7 +9,7 @@ LAYOUTS := pierce_amp trim_bank
 PLOT_CORNERS := tt,ss_cold,ss_hot,ff_cold
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup test signoff bank layout pex pictures plots crossings code_change sar_reset sar_flow $(BENCHES)
+.PHONY: all setup test signoff results bank layout pex pictures plots crossings code_change sar_reset sar_flow $(BENCHES)
 
 all: signoff
 
@@ -65,10 +65,25 @@ test: setup
 	python3 -m pytest -q tests
 
 signoff: setup pex
+	mkdir -p build/results
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
-	    signoff run $$config -j $(JOBS) || exit 1; \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config -j $(JOBS) --out build/signoff/$$name || exit 1; \
+	    cp build/signoff/$$name/spec/values.csv build/results/$$name.csv; \
+	    cp build/signoff/$$name/spec/table.md build/results/$$name.md; \
 	done
+
+# row tables of the README and the datasheet from one run's signoff tables,
+# e.g. make results RUN="the CI run of 1234abc"
+results:
+	@test -n "$(RUN)" || { echo 'make results needs RUN, the run that gave build/results' >&2; exit 1; }
+	ls build/results/*.csv >/dev/null
+	rm -f doc/results/*.csv
+	mkdir -p doc/results
+	cp build/results/*.csv doc/results/
+	printf '%s\n' "$(RUN)" > doc/results/run.txt
+	python3 tools/results.py doc/results "$(RUN)" README.md doc/datasheet.rst
 
 # one bench at one corner while designing, e.g. make osc CORNER=ss_hot
 $(BENCHES): pex

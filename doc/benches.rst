@@ -62,7 +62,7 @@ buffer_start drives lo_buffer alone from a 1.94 GHz sine behind 500 ohm and 0.7 
 
 bias_loop holds bias_mirror and pierce_amp, the latter on a supply of its own, with 0.7 pF on XG and XD for the bank. A transient from an EN edge at 10 ns (100 ps through 200 ohm) runs for 1.5 us, and t_bias_ns runs from the 50% point of EN to the last time that the amplifier's supply current leaves 1% of its mean over the last 200 ns. The AC run then opens the load-bias loop at RD by current injection: a 0 V source joins the replica's drain (the pierce_amp side) to bias_mirror's side, and 1 A of AC current enters the bias_mirror side. The return ratio is T = -i / (1 + i), with i the current through the 0 V source toward bias_mirror, which is the loop gain because the replica's cascode output is far higher in impedance than the 10 kohm to VT on the other side. bias_margin_deg is 180 deg plus the phase of T where its magnitude falls through 1, and the bench also prints the DC loop gain and the crossover.
 
-disable runs the whole macro at code 0 through an enable, steady oscillation and a disable. Code 0 has the least capacitance on XG and XD, so it swings most (0.47 V zero-to-peak at XG at tt, against 0.415 V at code 127 in the osc bench), and every off plate of the bank rides on the pads at VBB. EN rises at 5 ns and falls at 330 ns, each with a 100 ps edge through 200 ohm, and the run ends at 500 ns, with the trapezoidal method and a 5 ps largest step. The resonator starts at rest, as it does in the macro, so the enable window shows the bias coming up before XD swings. At 80 ns, with the bias settled, eight cycles of 1 V at 1.945 GHz in series with the motional arm, ended by a second source in antiphase, bring Cx to about 25 V, the steady amplitude at tt, and leave no charge on C0. The figures are:
+disable runs the whole macro at code 0 through an enable, steady oscillation and a disable. Code 0 has the least capacitance on XG and XD, so it swings more than code 127 (where the osc bench of the CI run of d889d1d gives 0.328 V zero-to-peak at tt, the smaller of XG and XD), and every off plate of the bank rides on the pads at VBB. EN rises at 5 ns and falls at 330 ns, each with a 100 ps edge through 200 ohm, and the run ends at 500 ns, with the trapezoidal method and a 5 ps largest step. The resonator starts at rest, as it does in the macro, so the enable window shows the bias coming up before XD swings. At 80 ns, with the bias settled, eight cycles of 1 V at 1.945 GHz in series with the motional arm, ended by a second source in antiphase, bring Cx to about 25 V, the steady amplitude at tt, and leave no charge on C0. The figures are:
 
 .. list-table::
    :header-rows: 1
@@ -83,7 +83,7 @@ disable runs the whole macro at code 0 through an enable, steady oscillation and
 
 The off current comes from the second run because the ring-down carries about 100 uA of carrier current through VDD, and its mean over the last 80 ns of the first run moves by about 0.5 uA either way, which hides the leakage.
 
-The limit of disable_lo_low is 10 ns, the lower end of the 10 to 30 ns that the design review estimated. LO is pulled down by lo_buffer's own xmoff one gate delay after EN falls, in 0.4 to 1.5 ns over the corners and crossings, so a loss of that pull-down, which leaves LO to drift down with the collapsing bias over some tens of nanoseconds, fails the row. The limit of disable_current is 2 uA. The disabled macro draws only junction and channel leakage, 22 nA at ff_cold and 0.92 uA at ff and 85 C (the fast_hot_low crossing), so the limit holds at the hottest fast corner of the ranges. It is below 0.2% of the 1.3 mA drawn while on, and a bias branch left on (20 uA or more) fails it tenfold.
+The limit of disable_lo_low is 10 ns, the lower end of the 10 to 30 ns that the design review estimated. LO is pulled down by lo_buffer's own xmoff one gate delay after EN falls, in 0.60 to 1.27 ns over the corners (the CI run below) and 0.67 to 1.65 ns over the crossings (the crossing run of doc/crossings.rst), so a loss of that pull-down, which leaves LO to drift down with the collapsing bias over some tens of nanoseconds, fails the row. The limit of disable_current is 2 uA. The disabled macro draws only junction and channel leakage, 22 nA at ff_cold in the CI run below and 0.97 uA at ff, 85 C and 1.08 V (the fast_hot_low crossing) in the crossing run, so the limit holds at the hottest fast corner of the ranges. It is below 0.2% of the 1.39 mA drawn while on at tt (supply_current in the same CI run), and a bias branch left on (20 uA or more) fails it tenfold.
 
 Figures of the disable bench, from the CI run of the version that introduced the extracted pierce_amp and trim_bank into the macro (bias_mirror and lo_buffer schematic, about 4 minutes of one thread each):
 

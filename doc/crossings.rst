@@ -1,7 +1,7 @@
 Crossings
 =========
 
-The sign-off corners pair slow transistors with slow passives and low supply, and fast with fast and high supply. Each block's shortest testbench was also run once at the crossings that the specification's ranges allow, outside CI, with ``make crossings JOBS=4`` (``signoff sim bench/crossings.toml`` with every bench below, ``--samples 0``). The run used the drawn pierce_amp and trim_bank, extracted and reduced as in the sign-off runs, and the schematics of bias_mirror and lo_buffer, on the version that introduced the extracted blocks into the macro.
+The sign-off corners pair slow transistors with slow passives and low supply, and fast with fast and high supply. Each block's shortest testbench was also run once at the crossings that the specification's ranges allow, outside CI, with ``make crossings JOBS=4`` (``signoff sim bench/crossings.toml`` with the negres, spur, pushing, trim, bias_loop, buffer_loop, buffer_start and disable benches, ``--samples 0``). The run used the drawn pierce_amp and trim_bank, extracted and reduced as in the sign-off runs, and the schematics of bias_mirror and lo_buffer, on the version that introduced the extracted blocks into the macro.
 
 .. list-table:: Crossings (bench/crossings.toml)
    :header-rows: 1
@@ -41,7 +41,7 @@ The sign-off corners pair slow transistors with slow passives and low supply, an
 Results
 -------
 
-Every row is met at every crossing.
+Every figure of these benches is within its row's limit at every crossing. The osc bench, the drift bench, the model and the controller benches were not run at the crossings, so the rows that they judge have no crossing figure: function_typical, startup_time, amplitude_resonator, amplitude_output, supply_current, device_voltage, circuit_drift, after_trim, model_agreement, phase_noise and the controller rows.
 
 .. list-table::
    :header-rows: 1
@@ -160,4 +160,72 @@ Every row is met at every crossing.
      - 0.043
      - 0.022
 
-The negres ratio has no mismatch samples at the crossings, so it was read against the row's 3.0 from the printed figure. The trim range at slow_passives_fast, 2416 ppm, is the closest figure to its limit, since cap bcs gives the smallest unit capacitors there. The sign-off corner ff_cold, with cap bcs too, gives 2499 ppm. lo_buffer alone swings 0.50 V at slow_passives_fast, under the plan's 0.6 V budget but above the 0.4 V of the amplitude_output row. The osc bench and the model were not run at the crossings.
+The negres ratio has no mismatch samples at the crossings, so it was read against the row's 3.0 from the printed figure. The trim range at slow_passives_fast, 2416 ppm, is the closest figure to its limit, since cap bcs gives the smallest unit capacitors there. The sign-off corner ff_cold, with cap bcs too, gives 2499 ppm. lo_buffer alone swings 0.50 V at slow_passives_fast, under the plan's 0.6 V budget but above the 0.4 V of the amplitude_output row, which is judged on the whole macro in the osc bench.
+
+Osc bench
+---------
+
+The osc bench has not been run at the crossings, and the table below is empty. It is kept for the figures of ``signoff sim bench/crossings.toml osc`` at the five crossings without mismatch, on the same extracted blocks, which are to be entered with the version that gave them.
+
+.. osc bench at the crossings, figures not yet run
+
+.. list-table:: osc bench at the crossings (not run)
+   :header-rows: 1
+   :widths: 30 14 10 10 10 10 10
+
+   * - Figure
+     - Limit
+     - slow_cold
+     - slow_cold_high
+     - fast_hot_low
+     - slow_passives_fast
+     - fast_passives_slow
+   * - start-up, t_start_us (us)
+     - at most 2
+     -
+     -
+     -
+     -
+     -
+   * - resonator amplitude, res_amp_v (V)
+     - at least 0.1
+     -
+     -
+     -
+     -
+     -
+   * - LO swing, out_pp_v (V)
+     - at least 0.4
+     -
+     -
+     -
+     -
+     -
+   * - supply current, idd_ma (mA)
+     - none (2.4 at tt)
+     -
+     -
+     -
+     -
+     -
+   * - device voltage, vmax_lv_v (V)
+     - at most 1.5
+     -
+     -
+     -
+     -
+     -
+   * - LO cycles in 100 ns, lo_cycles
+     - none (about 194)
+     -
+     -
+     -
+     -
+     -
+   * - LO duty cycle, lo_duty_pct (%)
+     - none
+     -
+     -
+     -
+     -
+     -

@@ -82,129 +82,241 @@ Operating conditions
 Characteristics
 ---------------
 
-Every transistor figure below comes from the ``signoff run signoff/fbar_osc.toml`` of ``.ci/run`` on a clean clone of this version, at the corners tt (1.2 V, 25 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, capacitors and resistors wcs) and ff_cold (1.32 V, -40 C, bcs). In those runs pierce_amp and trim_bank are their reduced extractions, and bias_mirror and lo_buffer their schematics, with estimated wire loads between the blocks. signoff labels such figures schematic, because two of the four blocks are. Model figures come from the model bench of the same run, with parameters from block simulations at the corner. Frequencies are taken from the small-signal admittance at the DC operating point, as the specification defines them.
+Each table of rows names the run that gave it. The other figures of this section come from the ``.ci/run`` on a clean clone of commit d889d1d, the version that gave each layout drawing its own temporary folder, which ran ``signoff run`` on every configuration in signoff/. The corners are tt (1.2 V, 25 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, capacitors and resistors wcs) and ff_cold (1.32 V, -40 C, bcs). Each row's worst value is given over its corners and mismatch samples. A row with mismatch samples runs them at tt unless it names its corners, so trim_monotonic holds 16 samples at tt, negative_resistance 16 at each of ss_cold and ss_hot, and trim_step is not sampled. The project rows trim_step_ss_cold and trim_monotonic_ss_cold run the trim bench's 16 samples at ss_cold. Frequencies are taken from the small-signal admittance at the DC operating point, as the specification defines them.
+
+The rows come from these circuits, named by the bench of each row in the tables:
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 14 12 14 16
+   :widths: 26 60
+
+   * - Benches
+     - Circuit
+   * - osc, negres, spur, trim, pushing, drift, disable
+     - the whole macro, with pierce_amp and trim_bank extracted from their layouts and reduced, bias_mirror and lo_buffer as schematics, and estimated wire loads at the top level. signoff labels these rows schematic, because two of the four blocks have no layout.
+   * - buffer_loop, buffer_start
+     - lo_buffer alone on its schematic (buffer_loop_stability, buffer_startup), biased by the schematic of bias_mirror and driven from a model of the drain node
+   * - bias_loop
+     - bias_mirror's schematic with the extracted and reduced pierce_amp
+   * - model
+     - the real-number model, characterised by simulations of the blocks at the corner (after_trim, model_agreement, phase_noise). model_agreement sets its frequency against the whole macro on transistors at codes 0, 64 and 127, and the phase noise is an estimate from .noise and the loaded Q.
+   * - sar_bench, sar_reset
+     - the controller's RTL in Icarus, against the model in sar_bench, at no corner (listed at tt)
+   * - sar_flow
+     - the controller as routed by the stock OpenROAD flow, timed by the flow script at its slow and fast corners with a 5% derate (listed at tt)
+
+.. results: fbar_osc/spec
+
+Copied by hand from the CI run of d889d1d. ``make results`` rewrites this table from a run's own signoff tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 14 24 12 14
 
    * - Row
      - Limit
      - Worst
      - Where
-     - Source
-   * - function_typical (LO swing at tt)
+     - Bench
+     - Status
+
+   * - function_typical
      - at least 0.4 V
      - 0.876 V
      - tt
-     - transistors
+     - osc
+     - met
    * - startup_time
      - at most 2 us
      - 1.26 us
      - ss_hot
-     - transistors
-   * - amplitude_resonator (zero-to-peak)
+     - osc
+     - met
+   * - amplitude_resonator
      - at least 0.1 V
      - 0.310 V
      - ss_hot
-     - transistors
-   * - amplitude_output (LO peak-to-peak)
+     - osc
+     - met
+   * - amplitude_output
      - at least 0.4 V
      - 0.654 V
      - ss_hot
-     - transistors
+     - osc
+     - met
    * - supply_current
      - at most 2.4 mA
      - 1.39 mA
      - tt
-     - transistors
-   * - negative_resistance (ratio to the loss)
-     - at least 3.0
+     - osc
+     - met
+   * - negative_resistance
+     - at least 3
      - 3.32
      - ss_hot, sample 8 of 16
-     - transistors
+     - negres
+     - met
    * - spurious_mode_margin
      - at least 0 ohm
      - 1.17 ohm
      - ff_cold
-     - transistors
+     - spur
+     - met
    * - trim_range
      - at least 2400 ppm
      - 2499 ppm
      - ff_cold
-     - transistors
+     - trim
+     - met
    * - trim_step
      - at most 30 ppm
      - 28.4 ppm
      - ss_cold
-     - transistors
-   * - trim_monotonic (reversals)
+     - trim
+     - met
+   * - trim_monotonic
+     - at most 0
      - 0
-     - 0
-     - 16 samples at each corner
-     - transistors
-   * - supply_pushing
-     - at most 50 ppm
-     - 25.4 ppm
-     - ss_cold
-     - transistors
-   * - buffer_loop_stability
-     - at least 45 deg
-     - 67.8 deg
-     - tt
-     - transistors
-   * - buffer_startup
-     - at most 200 ns
-     - 68.7 ns
-     - ss_hot
-     - transistors
+     - tt, 16 samples
+     - trim
+     - met
    * - after_trim
      - at most 30 ppm
      - 11.3 ppm
      - ss_hot at 25 C and 1.2 V
      - model
+     - met
+   * - supply_pushing
+     - at most 50 ppm
+     - 25.4 ppm
+     - ss_cold
+     - pushing
+     - met
+   * - buffer_loop_stability
+     - at least 45 deg
+     - 67.8 deg
+     - tt
+     - buffer_loop
+     - met
+   * - buffer_startup
+     - at most 200 ns
+     - 68.7 ns
+     - ss_hot
+     - buffer_start
+     - met
    * - model_agreement
      - at most 15 ppm
      - 1.71 ppm
      - ss_hot
-     - model against transistors
-   * - controller_bench (failures)
+     - model
+     - met
+   * - controller_bench
+     - at most 0
      - 0
+     - tt
+     - sar_bench
+     - met
+   * - controller_reset
+     - at most 0
      - 0
-     - 41 resonators
-     - model and RTL
-   * - controller_reset (unknown outputs)
-     - 0
-     - 0
-     -
-     - RTL in Icarus
+     - tt
+     - sar_reset
+     - met
    * - controller_setup_slack
      - at least 0 ns
      - 14.55 ns
-     - slow, 5% derate
-     - routed controller
+     - tt
+     - sar_flow
+     - met
    * - controller_hold_slack
      - at least 0 ns
      - 0.129 ns
-     - fast, 5% derate
-     - routed controller
-   * - controller_routing (violations)
+     - tt
+     - sar_flow
+     - met
+   * - controller_routing
+     - at most 0
      - 0
-     - 0
-     -
-     - routed controller
-   * - phase_noise (stretch), estimate
+     - tt
+     - sar_flow
+     - met
+   * - phase_noise
      - at most -120 dBc/Hz
      - -130.2 dBc/Hz
      - ss_hot
-     - model, from .noise and the loaded Q
-   * - circuit_drift (stretch)
+     - model
+     - met (stretch)
+   * - circuit_drift
      - at most 50 ppm
      - 129 ppm
      - ff_cold
-     - transistors, unmet
+     - drift
+     - unmet (stretch)
 
-The project's own rows hold the devices and the disabled state. The largest voltage across any sg13_lv terminal pair is 1.43 V (at ff_cold, from enable through steady oscillation) against the kit's 1.5 V. LO falls below 10% of VDD within 1.27 ns of EN falling (ss_hot), and the bias loop settles within 141 ns of EN with 76.1 deg of phase margin at worst.
+.. end results
+
+In the CI run of d889d1d, signoff/fbar_osc.toml ends in SIGNOFF PASS. circuit_drift is unmet there, but it is a stretch row, which is printed and gates nothing, so it does not stop SIGNOFF PASS.
+
+The project's own rows hold the devices, the disabled state and the bias loop. The device-voltage rows hold the largest voltage across any sg13_lv terminal pair against the kit's 1.5 V, from enable through steady oscillation at code 127 (osc) and at code 0 (disable), and through the ring-down after EN falls.
+
+.. results: fbar_osc/project
+
+Copied by hand from the same run, which predates the rows trim_step_ss_cold and trim_monotonic_ss_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 14 24 12 14
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Bench
+     - Status
+   * - bias_loop_stability
+     - at least 45 deg
+     - 76.1 deg
+     - ff_cold
+     - bias_loop
+     - met
+   * - bias_startup
+     - at most 200 ns
+     - 141 ns
+     - ss_hot
+     - bias_loop
+     - met
+   * - device_voltage
+     - at most 1.5 V
+     - 1.43 V
+     - ff_cold
+     - osc
+     - met
+   * - enable_device_voltage
+     - at most 1.5 V
+     - 1.43 V
+     - ff_cold
+     - disable
+     - met
+   * - disable_device_voltage
+     - at most 1.5 V
+     - 1.40 V
+     - ff_cold
+     - disable
+     - met
+   * - disable_lo_low
+     - at most 10 ns
+     - 1.27 ns
+     - ss_hot
+     - disable
+     - met
+   * - disable_current
+     - at most 2 uA
+     - 0.043 uA
+     - ss_hot
+     - disable
+     - met
+
+.. end results
 
 Frequency
 ---------
@@ -260,7 +372,7 @@ Start-up and LO
 
 .. figure:: lo_waveform.png
 
-   LO and XD at the end of the osc run at tt, ``make plots``.
+   LO and XD at the end of the osc run at tt, ``make plots``. The duty cycle and swing in its title come from this run, to three decimals, and the function_typical row of the CI run of d889d1d reads 0.876 V.
 
 LO's duty cycle, the share of each period above VDD/2 over the last 100 ns of the osc run at code 127, is 47.4% at tt, 57.0% at ss_cold, 53.7% at ss_hot and 43.8% at ff_cold (lo_duty_pct of the osc bench, the tt figure from ``make plots`` and the others from ``signoff sim`` of the osc bench at those corners, on the same netlists). No row bounds it. A receiver that needs a 50% duty cycle divides LO by two.
 

@@ -26,7 +26,7 @@ The plan of the macro was reviewed before any circuit existed, from the specific
      - The largest trim step exceeds 30 ppm at cap wcs, and an MSB carry error of -1.5% gives a reversal at the 63 to 64 step in most mismatch samples.
      - breaks trim_step and trim_monotonic
      - one two-finger switch per unit capacitor (2^k copies per bit), and the unit sized against the drawn bank (1.28 x 1.28 um). The largest carry error of the drawn bank is +0.12 LSB, at 3 to 4, where plates of different bits lie side by side in the middle rows with 0.29 to 0.38 fF per unit of extracted coupling between them.
-     - trim bench at every corner and in 16 samples; planted MSB fault on trim_step
+     - trim bench at every corner without mismatch, and in 16 mismatch samples at tt for trim_monotonic (trim_step is not sampled); the project rows trim_step_ss_cold and trim_monotonic_ss_cold run the trim bench's 16 samples at ss_cold; planted MSB fault on trim_step
    * - 4
      - The supply-pushing budget was set at mid-code, but code 0 pulls hardest, and off-state plates at VDD move their junction capacitance with the supply.
      - breaks supply_pushing
@@ -41,12 +41,12 @@ The plan of the macro was reviewed before any circuit existed, from the specific
      - A code change during trim steps XG and XD and stops M1 for about 120 ns, and a count started at once loses enough cycles to turn a fast verdict slow.
      - risks after_trim
      - the controller waits 256 clocks after each code change and ignores an unasked verdict; the model steps XG and XD at a code change
-     - sar_bench with early, late and doubled verdicts and the 256-clock check, and the planted short-wait fault on controller_bench; the code_change run of the whole macro (doc/code_change.rst); the model steps XG and XD at a code change
+     - sar_bench with early verdicts on every clock of each wait, late and doubled verdicts and the 256-clock check, and the planted short-wait fault on controller_bench, which test the controller's wait on the model, not the macro's recovery. The recovery was simulated on transistors in one code_change run only, code 0 to 64 at tt without mismatch: the oscillation did not stop, and the frequency settled within 1 ppm 562 ns after the change, 11% of the wait (doc/code_change.rst). The model's steps at a code change are fitted to that run and scaled for the others. Not covered: the other corners (ss_hot has the slowest bias, ff_cold the largest swing), the other changes of the search (63 to 64, 64 to 32, a falling MSB) and mismatch.
    * - 7
      - The amplitude is limited by headroom, not by the current, and off switches with plates at VDD see more than 1.5 V at ff_cold.
      - reliability
      - amplitude taken as headroom-limited; plates at VBB (about 0.7 V in this circuit)
-     - osc bench prints vmax_lv_v, the largest voltage across the sg13_lv terminal pairs on the swinging nodes that it saves
+     - disable bench at code 0, where every switch is off with its plate at VBB and the swing is largest, at every corner and at the crossings: enable_device_voltage over enable and steady oscillation and disable_device_voltage over the ring-down, with the plates of bits 0 and 6 on both sides against VSS, their weak gates and VBB in the list. The osc bench's vmax_lv_v (device_voltage) runs at code 127, where every switch is on, so it does not exercise off switches. Not covered: the plates of bits 1 to 5, codes between 0 and 127, the code change itself (the code_change run measures no device voltage), mismatch, and the spread between the plates of a bit, which the reduced bank joins into one.
    * - 8
      - The CPU table had no line for the planted faults, and a fault caught by an osc row reruns four long transients.
      - misses the CI time aim
@@ -165,4 +165,4 @@ The reviewer also checked the 14 plate names that the reducer takes from the sch
 Changes after the review
 ------------------------
 
-lo_buffer biases its inverter's two gates apart. The PMOS gate is held at a replica that carries a copy of IREF, and only the NMOS gate is self-biased from LO through rppd. A single self-biased inverter gave 0.35 V peak-to-peak at ss_cold, because at 1.08 V and -40 C both devices sit in weak inversion at the trip point. The second round read this change and found that it holds. By hand the self-bias loop has about 79 degrees of phase margin (67.6 to 91.3 degrees in the buffer_loop bench), the output PMOS stays saturated at ss_cold, no device sees more than 1.34 V at ff_cold in steady state, and the start-up has no stuck state. The same reading puts LO's duty cycle against half the supply at about 43% at ff_cold and 60% at ss_cold, which no bench of the project has measured yet.
+lo_buffer biases its inverter's two gates apart. The PMOS gate is held at a replica that carries a copy of IREF, and only the NMOS gate is self-biased from LO through rppd. A single self-biased inverter gave 0.35 V peak-to-peak at ss_cold, because at 1.08 V and -40 C both devices sit in weak inversion at the trip point. The second round read this change and found that it holds. By hand the self-bias loop has about 79 degrees of phase margin (67.8 to 91.4 degrees over the four corners in the buffer_loop bench on lo_buffer's schematic, doc/lo_buffer.rst, and 62.6 degrees at the slow_cold_high crossing), the output PMOS stays saturated at ss_cold, no device sees more than 1.34 V at ff_cold in steady state, and the start-up has no stuck state. The same reading puts LO's duty cycle against half the supply at about 43% at ff_cold and 60% at ss_cold. The osc bench on the extracted blocks has since measured 43.8% at ff_cold and 57.0% at ss_cold (lo_duty_pct, doc/datasheet.rst).

@@ -155,7 +155,7 @@ buffer_start drives IN from the modelled XD node with a 1.94 GHz sine from t = 0
 Results
 -------
 
-Schematic figures, from ``signoff sim signoff/fbar_osc.toml buffer_loop --corner tt,ss_cold,ss_hot,ff_cold`` and the same command for buffer_start.
+Schematic figures of lo_buffer and bias_mirror, from ``signoff sim signoff/fbar_osc.toml buffer_loop --corner CORNER`` at each corner and the same command for buffer_start, run on commit 3737daa, whose circuits are those of the CI run of d889d1d. The worst figures, 67.8 deg at tt and 68.7 ns at ss_hot, are the buffer_loop_stability and buffer_startup rows of that CI run.
 
 .. list-table::
    :header-rows: 1
@@ -169,10 +169,10 @@ Schematic figures, from ``signoff sim signoff/fbar_osc.toml buffer_loop --corner
      - ff_cold
    * - phase_margin_deg
      - at least 45
-     - 67.6
-     - 91.3
-     - 88.4
-     - 84.7
+     - 67.8
+     - 91.4
+     - 88.5
+     - 84.8
    * - loop_ugf_mhz
      -
      - 137
@@ -181,34 +181,34 @@ Schematic figures, from ``signoff sim signoff/fbar_osc.toml buffer_loop --corner
      - 212
    * - cin_buffer_ff
      -
-     - 9.47
-     - 9.81
-     - 10.15
+     - 9.52
+     - 9.82
+     - 10.22
      - 9.44
    * - cin_supply_ff
      -
-     - -0.41
+     - -0.43
      - -0.98
      - -0.61
-     - -0.06
+     - -0.08
    * - t_settle_ns
      - at most 200
-     - 61.2
+     - 56.1
+     - 65.6
      - 68.7
-     - 72.3
-     - 50.9
+     - 46.0
    * - out_pp_buffer_v
      - 0.6 at ss_hot (plan)
      - 0.75
      - 0.74
-     - 0.60
+     - 0.59
      - 0.88
    * - idd_buffer_ma
      -
      - 0.57
-     - 0.51
      - 0.49
-     - 0.63
+     - 0.51
+     - 0.64
 
 The table is for the mixer-gate load of 100 fF over the swing (120 fC from 0 to 1.2 V at tt). The paragraphs below, the operating-point gains above and the crossing runs were taken with an earlier load of 52 fF that the drive file then held, and overstate the swing. The same testbenches were run once at the crossings of the supply range. At ff_cold moved to 85 C and 1.08 V, LO swings 0.80 V, t_settle_ns is 53.0 and the phase margin 88.6 deg. At 1.32 V, ss_cold gives 1.20 V, 60.2 ns and 71.9 deg, and ss_hot 1.00 V, 68.9 ns and 88.8 deg.
 
@@ -217,6 +217,6 @@ With 0.45 V at XD, the high end of the drain swing, LO swings 1.15 V at tt and 1
 Limits and open points
 ----------------------
 
-The input capacitance changes by up to 0.99 fF over the supply range at ss_cold, against the 1 fF that the pushing budget allows the buffer on the XD side. Most of it comes back from the load. The gate capacitance of the mixer inverters changes with their own supply, which moves the inverter gain and, through the inverter and follower capacitances, the capacitance seen at IN. With the original 8 x 8 um xcin and a 20 um follower, moving the load supply alone changed the input capacitance by 0.85 fF at ss_cold, the buffer supply alone by 0.18 fF and the bias supply by 0.04 fF.
+The input capacitance changes by up to 0.98 fF over the supply range at ss_cold (cin_supply_ff above), against the 1 fF that the pushing budget allows the buffer on the XD side. Most of it comes back from the load. The gate capacitance of the mixer inverters changes with their own supply, which moves the inverter gain and, through the inverter and follower capacitances, the capacitance seen at IN. With the original 8 x 8 um xcin and a 20 um follower, moving the load supply alone changed the input capacitance by 0.85 fF at ss_cold, the buffer supply alone by 0.18 fF and the bias supply by 0.04 fF.
 
 In steady operation at ff_cold with 0.45 V at XD, no pair of terminals of any device sees more than 1.34 V. In a buffer_start run with 0.45 V at XD, the drain node swings from the start while VBS is still near ground, so FG swings below ground and the follower sees up to 1.58 V from gate to drain at ff_cold, until about 28 ns (18 ns after the EN edge). In the macro the oscillator does not swing before its bias is up, but when EN falls the resonator rings down while VBS collapses, so the same stress can occur briefly at disable. No testbench covers the disable transition yet.

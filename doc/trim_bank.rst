@@ -217,7 +217,7 @@ Trim bench
 
 The trim bench runs the whole macro with the motional arm removed and 1 A of AC current between its two nodes, so v(ma) - v(mb) is the loop impedance Zc with pads and bondwires. EN is held high through 200 ohm and each code bit comes from a DC source through 1 kohm. For each of the 128 codes one ngspice run takes the operating point and an AC sweep of 1.93 to 1.96 GHz, and finds the frequency where Im Zc + w Lx - 1/(w Cx) crosses zero. The crossing is refined by one secant step on its residual, because meas returns only seven digits (0.5 ppm).
 
-The figures below are from the whole macro with pierce_amp and trim_bank extracted and reduced (bias_mirror and lo_buffer schematic), run with ``signoff sim signoff/fbar_osc.toml trim --corner CORNER`` without and with the 16 mismatch samples of trim_monotonic. The sign-off run of ``.ci/run`` gives the same figures.
+The figures below are from the whole macro with pierce_amp and trim_bank extracted and reduced (bias_mirror and lo_buffer schematic), run with ``signoff sim signoff/fbar_osc.toml trim --corner CORNER`` without and with 16 mismatch samples at that corner. The sign-off run of ``.ci/run`` gives the same figures at the four corners without mismatch. In sign-off, trim_monotonic runs its 16 samples at tt only and trim_step is not sampled, and the project rows trim_step_ss_cold and trim_monotonic_ss_cold run the trim bench's 16 samples at ss_cold.
 
 .. list-table::
    :header-rows: 1
@@ -259,7 +259,7 @@ The figures below are from the whole macro with pierce_amp and trim_bank extract
      - 1946.2 MHz
      - 1944.0 MHz
 
-In the 16 mismatch samples the range is 2747 to 2790 ppm at ss_cold, 2681 to 2709 ppm at ss_hot and 2479 to 2522 ppm at ff_cold, the largest step 28.1 to 28.8 ppm at ss_cold, and no sample has a reversal. The largest step lies at the lowest codes, where the pulling is strongest, and the carry from code 3 to 4 is the largest of them (see Capacitance).
+In the 16 mismatch samples of those ``signoff sim`` runs the range is 2747 to 2790 ppm at ss_cold, 2681 to 2709 ppm at ss_hot and 2479 to 2522 ppm at ff_cold, the largest step 28.1 to 28.8 ppm at ss_cold, and no sample has a reversal. The largest step lies at the lowest codes, where the pulling is strongest, and the carry from code 3 to 4 is the largest of them (see Capacitance).
 
 One run takes about 27 s of CPU at tt and 20 to 40 s at the other corners and in mismatch samples. The bench sets noopiter because Newton from scratch fails at most codes and falls back on gmin stepping, and going there directly saves a third of the run. The figures are the same with and without it.
 

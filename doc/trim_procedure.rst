@@ -50,7 +50,7 @@ Steps
 5. After the seventh verdict the controller raises done and holds the code. Read CODE, count the pin once more over a 1 ms gate at that code, and check it against the final acceptance window.
 6. Fuse the code into the receiver's fuse latch, which then drives CODE in the field. Lower EN.
 
-The controller waits 256 clocks after every code change before it asks. Switching a bit moves its bottom plates between VSS and VBB and steps XG and XD, and M1 can stop for tens of nanoseconds, so a count that overlaps the recovery reads wrong (design review finding 6). The tester must not open its gate before ask rises.
+The controller waits 256 clocks after every code change before it asks. Switching a bit moves its bottom plates between VSS and VBB and steps XG and XD, and the frequency takes hundreds of nanoseconds to recover (562 ns to within 1 ppm in the code_change run, code 0 to 64 at tt, where the oscillation did not stop), so a count that overlaps the recovery reads wrong (design review finding 6). The tester must not open its gate before ask rises.
 
 Because the threshold lies half a nominal step below the target, the search ends on the code whose frequency is nearest the target rather than the last code above it, and the trimmed error is about half a step, 9 to 13 ppm in the model's runs over the corners (doc/model.rst).
 

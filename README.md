@@ -45,77 +45,132 @@ LO cannot be probed on the tester. A 1 pF pad and probe is about 82 ohm at 1.94 
 
 ## Results
 
-The figures below come from the `signoff run signoff/fbar_osc.toml` of `.ci/run` on a clean clone of this version. They are from the whole macro with pierce_amp and trim_bank extracted from their layouts and bias_mirror and lo_buffer as schematics, with estimated wire loads between the blocks. signoff's report labels these rows schematic, because two of the four blocks are. Corners are tt (1.2 V, 25 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, cap and res wcs) and ff_cold (1.32 V, -40 C, cap and res bcs).
+Every row is judged by `signoff run` on one configuration in signoff/, over the row's corners and mismatch samples. The corners are tt (1.2 V, 25 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, cap and res wcs) and ff_cold (1.32 V, -40 C, cap and res bcs). A row with mismatch samples runs them at tt unless it names its corners. negative_resistance runs 16 samples at ss_cold and 16 at ss_hot, and trim_monotonic runs 16 samples at tt only. trim_step, trim_range and the other corner rows are not sampled. The project rows trim_step_ss_cold and trim_monotonic_ss_cold run the trim bench's 16 samples at ss_cold.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| function_typical | at least 0.4 V | 0.876 V | tt | met |
-| startup_time | at most 2 us | 1.26 us | ss_hot | met |
-| amplitude_resonator | at least 0.1 V | 0.310 V | ss_hot | met |
-| amplitude_output | at least 0.4 V | 0.654 V | ss_hot | met |
-| supply_current | at most 2.4 mA | 1.39 mA | tt | met |
-| negative_resistance | at least 3.0 | 3.32 | ss_hot, sample 8 of 16 | met |
-| spurious_mode_margin | at least 0 ohm | 1.17 ohm | ff_cold | met |
-| trim_range | at least 2400 ppm | 2499 ppm | ff_cold | met |
-| trim_step | at most 30 ppm | 28.4 ppm | ss_cold | met |
-| trim_monotonic | 0 reversals | 0 | 16 samples at each corner | met |
-| supply_pushing | at most 50 ppm | 25.4 ppm | ss_cold | met |
-| buffer_loop_stability | at least 45 deg | 67.8 deg | tt | met |
-| buffer_startup | at most 200 ns | 68.7 ns | ss_hot | met |
-| after_trim (model) | at most 30 ppm | 11.3 ppm | ss_hot at 25 C and 1.2 V | met |
-| model_agreement (model against transistors) | at most 15 ppm | 1.71 ppm | ss_hot | met |
-| controller_bench | 0 failures | 0 | 41 resonators | met |
-| controller_reset | 0 unknown outputs | 0 | | met |
-| controller_setup_slack | at least 0 ns | 14.55 ns | slow, 5% derate | met |
-| controller_hold_slack | at least 0 ns | 0.129 ns | fast, 5% derate | met |
-| controller_routing | 0 violations | 0 | | met |
-| phase_noise (stretch, model estimate) | at most -120 dBc/Hz | -130.2 dBc/Hz | ss_hot | met |
-| circuit_drift (stretch) | at most 50 ppm | 129 ppm | ff_cold | open |
+The rows come from these circuits:
 
-The project's own rows, in signoff/fbar_osc.toml:
+| Rows | Benches | Circuit |
+|---|---|---|
+| function_typical, startup_time, amplitude_resonator, amplitude_output, supply_current, negative_resistance, spurious_mode_margin, the trim rows, supply_pushing, circuit_drift, device_voltage and the disable rows | osc, negres, spur, trim, pushing, drift, disable | the whole macro, with pierce_amp and trim_bank extracted from their layouts and reduced, bias_mirror and lo_buffer as schematics, and estimated wire loads at the top level |
+| buffer_loop_stability, buffer_startup | buffer_loop, buffer_start | lo_buffer alone on its schematic, biased by the schematic of bias_mirror and driven from a model of the drain node |
+| bias_loop_stability, bias_startup | bias_loop | bias_mirror's schematic with the extracted and reduced pierce_amp |
+| after_trim, model_agreement, phase_noise | model | the real-number model, characterised by simulations of the blocks at the corner; model_agreement sets its frequency against the whole macro on transistors at codes 0, 64 and 127 |
+| controller_bench, controller_reset | sar_bench, sar_reset | the controller's RTL in Icarus, against the model in sar_bench |
+| controller_setup_slack, controller_hold_slack, controller_routing | sar_flow | the controller as routed by the stock OpenROAD flow, timed by the flow script at its slow and fast corners with a 5% derate |
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| device_voltage (osc bench) | at most 1.5 V | 1.43 V | ff_cold |
-| enable_device_voltage (disable bench) | at most 1.5 V | 1.43 V | ff_cold |
-| disable_device_voltage | at most 1.5 V | 1.40 V | ff_cold |
-| disable_lo_low | at most 10 ns | 1.27 ns | ss_hot |
-| disable_current | at most 2 uA | 0.043 uA | ss_hot |
-| bias_loop_stability | at least 45 deg | 76.1 deg | ff_cold |
-| bias_startup | at most 200 ns | 141 ns | ss_hot |
+signoff labels the macro's rows schematic in its tables, because two of the four blocks have no layout. The controller's benches have no corner, and their rows are listed at tt.
 
-Frequencies come from the small-signal loop impedance Zc at the operating point, with the motional arm removed and the pads and bondwires in place, never from a transient period. The trim bench gives 1948.07, 1945.33 and 1943.02 MHz at codes 0, 64 and 127 at tt.
+The first table holds the rows of the specification, and the second the project's own rows of signoff/fbar_osc.toml.
 
-At tt the macro starts in 1.01 us from EN at code 127, swings 0.328 V zero-to-peak at the resonator and 0.876 V peak-to-peak at LO, draws 1.39 mA and counts 194 LO cycles in the last 100 ns, the FBAR mode (osc bench, with tools/oscmeas.py). The crossings of the corners' ranges were run once outside CI with the same extracted blocks (doc/crossings.rst), and every row held there.
+<!-- results: fbar_osc/spec -->
+
+Copied by hand from the `.ci/run` on a clean clone of commit d889d1d, the version that gave each layout drawing its own temporary folder, which gave the same figures as the run before it. `make results` rewrites this table from a run's own tables.
+
+| Row | Limit | Worst | Where | Bench | Status |
+|---|---|---|---|---|---|
+| function_typical | at least 0.4 V | 0.876 V | tt | osc | met |
+| startup_time | at most 2 us | 1.26 us | ss_hot | osc | met |
+| amplitude_resonator | at least 0.1 V | 0.310 V | ss_hot | osc | met |
+| amplitude_output | at least 0.4 V | 0.654 V | ss_hot | osc | met |
+| supply_current | at most 2.4 mA | 1.39 mA | tt | osc | met |
+| negative_resistance | at least 3 | 3.32 | ss_hot, sample 8 of 16 | negres | met |
+| spurious_mode_margin | at least 0 ohm | 1.17 ohm | ff_cold | spur | met |
+| trim_range | at least 2400 ppm | 2499 ppm | ff_cold | trim | met |
+| trim_step | at most 30 ppm | 28.4 ppm | ss_cold | trim | met |
+| trim_monotonic | at most 0 | 0 | tt, 16 samples | trim | met |
+| after_trim | at most 30 ppm | 11.3 ppm | ss_hot at 25 C and 1.2 V | model | met |
+| supply_pushing | at most 50 ppm | 25.4 ppm | ss_cold | pushing | met |
+| buffer_loop_stability | at least 45 deg | 67.8 deg | tt | buffer_loop | met |
+| buffer_startup | at most 200 ns | 68.7 ns | ss_hot | buffer_start | met |
+| model_agreement | at most 15 ppm | 1.71 ppm | ss_hot | model | met |
+| controller_bench | at most 0 | 0 | tt | sar_bench | met |
+| controller_reset | at most 0 | 0 | tt | sar_reset | met |
+| controller_setup_slack | at least 0 ns | 14.55 ns | tt | sar_flow | met |
+| controller_hold_slack | at least 0 ns | 0.129 ns | tt | sar_flow | met |
+| controller_routing | at most 0 | 0 | tt | sar_flow | met |
+| phase_noise | at most -120 dBc/Hz | -130.2 dBc/Hz | ss_hot | model | met (stretch) |
+| circuit_drift | at most 50 ppm | 129 ppm | ff_cold | drift | unmet (stretch) |
+
+<!-- end results -->
+
+<!-- results: fbar_osc/project -->
+
+Copied by hand from the same run, which predates the rows trim_step_ss_cold and trim_monotonic_ss_cold.
+
+| Row | Limit | Worst | Where | Bench | Status |
+|---|---|---|---|---|---|
+| bias_loop_stability | at least 45 deg | 76.1 deg | ff_cold | bias_loop | met |
+| bias_startup | at most 200 ns | 141 ns | ss_hot | bias_loop | met |
+| device_voltage | at most 1.5 V | 1.43 V | ff_cold | osc | met |
+| enable_device_voltage | at most 1.5 V | 1.43 V | ff_cold | disable | met |
+| disable_device_voltage | at most 1.5 V | 1.40 V | ff_cold | disable | met |
+| disable_lo_low | at most 10 ns | 1.27 ns | ss_hot | disable | met |
+| disable_current | at most 2 uA | 0.043 uA | ss_hot | disable | met |
+
+<!-- end results -->
+
+In the CI run of d889d1d, signoff/fbar_osc.toml, signoff/pierce_amp.toml and signoff/trim_bank.toml each end in SIGNOFF PASS. The stretch row circuit_drift is unmet there. A stretch row is printed and gates nothing, so an unmet stretch row does not stop SIGNOFF PASS.
+
+Frequencies come from the small-signal loop impedance Zc at the operating point, with the motional arm removed and the pads and bondwires in place, never from a transient period. In the same run the trim bench gives 1948.07, 1945.33 and 1943.02 MHz at codes 0, 64 and 127 at tt.
+
+In the osc bench of the same run at tt, the macro starts in 1.01 us from EN at code 127 and counts 194 LO cycles in the last 100 ns, the FBAR mode. It swings 0.328 V zero-to-peak at the resonator (res_amp_v, the smaller of XG and XD, which is XG at tt in the `make plots` run) and 0.876 V peak-to-peak at LO, and draws 1.39 mA.
+
+The crossings of the corners' ranges were run once outside CI with the same extracted blocks (doc/crossings.rst), with the negres, spur, trim, pushing, bias_loop, buffer_loop, buffer_start and disable benches, and every figure of those benches held its row's limit there. The osc bench, the drift bench, the model and the controller benches were not run at the crossings, so the osc rows, device_voltage, circuit_drift and the model's rows have no crossing figure.
 
 ## Model, controller and trim
 
-model/fbar_osc.sv is a timed real-number SystemVerilog model of the macro (doc/model.rst). It evaluates the benches' network around the two-ports of pierce_amp and trim_bank and the input of lo_buffer, each simulated alone at the corner by tools/model_bench.py through signoff's netlists, and gives the frequency at the operating point, which the rows use, and the running frequency at the compressed transconductance, an estimate. In the CI run it agrees with the whole macro on transistors within 0.68 to 1.71 ppm at codes 0, 64 and 127 over the corners.
+model/fbar_osc.sv is a timed real-number SystemVerilog model of the macro (doc/model.rst). It evaluates the benches' network around the two-ports of pierce_amp and trim_bank and the input of lo_buffer, each simulated alone at the corner by tools/model_bench.py through signoff's netlists, and gives the frequency at the operating point, which the rows use, and the running frequency at the compressed transconductance, an estimate. In the CI run of d889d1d it agrees with the whole macro on transistors within 0.68 to 1.71 ppm at codes 0, 64 and 127 over the corners.
 
 rtl/trim_sar.sv is the successive-approximation trim controller, clocked by the tester at 50 MHz (doc/trim_controller.rst). bench/sar_bench.sv runs it against the model for 41 resonators over -500 to +500 ppm, with the receiver's divide-by-64 test pin and a tester that counts it by reciprocal timing, and checks every step of the sequence. flow/run.sh takes it through the kit's stock OpenROAD flow. The production trim is doc/trim_procedure.rst, and doc/datasheet.rst collects the macro's figures, plots and limitations.
 
 ## Layouts
 
-pierce_amp and trim_bank are drawn by layout/pierce_amp.py and layout/trim_bank.py and signed off in configurations of kind analog of their own. In the CI run both end in SIGNOFF PASS: zero DRC errors, an LVS match and their rows met on the extracted netlists.
+pierce_amp and trim_bank are drawn by layout/pierce_amp.py and layout/trim_bank.py and signed off in configurations of kind analog of their own. In the CI run of d889d1d both end in SIGNOFF PASS: zero DRC errors, an LVS match and their rows met on the extracted netlists.
 
-| Block | Configuration | Area | Row on the block alone | Worst |
-|---|---|---|---|---|
-| pierce_amp | signoff/pierce_amp.toml | 3264 um^2 | gm of M1 at ss_cold and ss_hot, 16 samples each, at least 7.0 mS | 7.83 mS |
-| trim_bank | signoff/trim_bank.toml | 57715 um^2 | capacitance rising with the code at XG and XD (8 samples at tt, and every corner) | 0 reversals |
+| Block | Configuration | Area | Rows on the block alone |
+|---|---|---|---|
+| pierce_amp | signoff/pierce_amp.toml | 3264 um^2 | amplifier_gm, the gm of M1 in 16 samples at ss_cold and 16 at ss_hot |
+| trim_bank | signoff/trim_bank.toml | 57715 um^2 | cap_monotonic and cap_monotonic_corners, the capacitance rising with the code at XG and XD in 8 samples at tt and at every corner |
+
+<!-- results: pierce_amp trim_bank -->
+
+Copied by hand from the CI run of d889d1d.
+
+| Row | Limit | Worst | Where | Bench | Status |
+|---|---|---|---|---|---|
+| amplifier_gm | at least 7 mS | 7.83 mS | ss_hot, sample 11 of 16 | amp_gm | met |
+| cap_monotonic | at most 0 | 0 | tt, 8 samples | bank_cap | met |
+| cap_monotonic_corners | at most 0 | 0 | tt, ss_cold, ss_hot, ff_cold | bank_cap | met |
+
+<!-- end results -->
 
 The layout fault tests/faults/xd_hold_straps_open.patch, which leaves the straps from the XD switches to their weak holds out of the script, is caught by the bank's LVS. trim_bank is drawn from its per-unit form, which tools/gen_trim_bank.py writes with --units from the same table as circuit/trim_bank.spice. The bank's sizes were set against its extraction, whose wiring adds about 150 fF to each side (doc/failures/bank_extracted_load.rst).
 
 ## Running
 
-Two commands do everything on a fresh machine of this kind, from the project's root. The tools ngspice, KLayout with the klayout Python module, the IHP SG13G2 kit under $PDK_ROOT and `signoff`, the project's sign-off command, must be installed; `make` installs the Python packages of the tests and plots when they are missing.
+Two commands do everything on a fresh machine of this kind, from the project's root. These tools must be installed:
+
+| Tool | Used by |
+|---|---|
+| ngspice | every bench |
+| KLayout with the klayout Python module | the layouts, DRC |
+| Magic and Netgen | signoff's extraction and LVS |
+| Icarus Verilog 13 or later | the model, the controller's benches and `make test` (Icarus 12 fails `make test` on the model's break statements) |
+| Yosys, and OpenROAD with its flow in $FLOW_HOME | the controller's flow (sar_flow) |
+| the IHP SG13G2 kit under $PDK_ROOT | every bench and layout |
+| `signoff` | the project's sign-off command |
+
+`make` installs the Python packages of the tests and plots when they are missing.
 
 | Command | What it does |
 |---|---|
-| `make signoff` | the main job: draws the layouts (`make layout`), extracts and reduces them (`make pex`), then `signoff run` on every configuration in signoff/: the macro's benches at every corner and mismatch sample with its planted fault, and the two drawn blocks with DRC, LVS, their rows and the layout fault |
-| `make test` | the tests of the project's own measurement and script code: the waveform measurements (tools/oscmeas.py, tools/settle.py), the netlist reduction (tools/reduce_netlist.py), the model and its characterisation (tools/model_bench.py), the tester's count, the plots, the flow's figures and the controller's reset test |
+| `make signoff` | the main job: draws the layouts (`make layout`), extracts and reduces them (`make pex`), then `signoff run` on every configuration in signoff/: the macro's benches at every corner and mismatch sample with its planted faults, and the two drawn blocks with DRC, LVS, their rows and the layout fault |
+| `make test` | the tests of the project's own measurement and script code: the waveform measurements (tools/oscmeas.py, tools/settle.py), the netlist reduction (tools/reduce_netlist.py), the model and its characterisation (tools/model_bench.py), the tester's count, the plots, the flow's figures, the row tables (tools/results.py) and the controller's reset test |
 
-`make osc CORNER=ss_hot` and the like run one bench at one corner while designing (`make model`, `make sar_reset` and `make sar_flow` among them), `make crossings JOBS=2` runs each block's shortest bench once at the crossings of the ranges (outside CI, results in doc/crossings.rst), `make plots` runs the benches behind the datasheet's plots and draws them into doc/ with tools/plots.py (outside CI, doc/benches.rst), `make code_change` runs the whole macro through an MSB change while it oscillates (outside CI, doc/code_change.rst), and `make bank` writes circuit/trim_bank.spice from its generator. `.ci/run` is what CI runs: it checks that the generated bank is current, runs `make layout pex` and `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending.
+`make osc CORNER=ss_hot` and the like run one bench at one corner while designing (`make model`, `make sar_reset` and `make sar_flow` among them), `make crossings JOBS=4` runs each block's shortest bench once at the crossings of the ranges as in the recorded run (outside CI, results in doc/crossings.rst), `make plots` runs the benches behind the datasheet's plots and draws them into doc/ with tools/plots.py (outside CI, doc/benches.rst), `make code_change` runs the whole macro through an MSB change while it oscillates (outside CI, doc/code_change.rst), and `make bank` writes circuit/trim_bank.spice from its generator.
 
-`signoff` is the project's sign-off, and only its last line SIGNOFF PASS is signed off. signoff/pending lists what is still open, with its reason. Three planted faults belong to signoff/fbar_osc.toml. tests/faults/msb_extra_unit.patch writes the unit count of the MSB on XD one too high in the bank's generator, so the drawn and extracted bank gets a 65th unit there, and trim_step catches it. tests/faults/xd_fixed_stale.patch leaves the XD fixed capacitor of the bank at its size from before the bank was set against its extraction, which unbalances C1 and C2 and lowers every frequency by about 670 ppm, and after_trim catches it in the model. tests/faults/sar_short_wait.patch ends the controller's settling count one clock early, and controller_bench catches it. signoff/pierce_amp.toml and signoff/trim_bank.toml end in SIGNOFF PASS.
+`.ci/run` is what CI runs. It stops at once when a tool is missing or iverilog is older than version 13, checks that the generated bank is current, runs `make layout pex` and `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending. After each configuration's run it copies signoff's spec/values.csv and spec/table.md to build/results/NAME.csv and NAME.md. `make results RUN="the CI run of COMMIT"` then copies build/results/*.csv to doc/results/, where they are committed, and rewrites the row tables of this file and the datasheet from them with tools/results.py. The same tables can be remade from the committed files with `python3 tools/results.py doc/results "$(cat doc/results/run.txt)" README.md doc/datasheet.rst`.
 
-CI wall time: 28.4 minutes on 8 cores for the whole of `.ci/run` on a clean clone, with CI=true and an empty HOME, on the version that fixed the fault builds' shared temporary file (doc/failures/fault_build_race.rst); the osc transient takes about 19 minutes of one thread at each corner. The figures above are from that run and the one before it, which gave the same values.
+`signoff` is the project's sign-off, and only its last line SIGNOFF PASS is signed off. signoff/pending lists what is still open, with its reason. Three planted faults belong to signoff/fbar_osc.toml. tests/faults/msb_extra_unit.patch writes the unit count of the MSB on XD one too high in the bank's generator, so the drawn and extracted bank gets a 65th unit there, and trim_step catches it. tests/faults/xd_fixed_stale.patch leaves the XD fixed capacitor of the bank at its size from before the bank was set against its extraction, which unbalances C1 and C2 and lowers every frequency by about 670 ppm, and after_trim catches it in the model. tests/faults/sar_short_wait.patch ends the controller's settling count one clock early, and controller_bench catches it.
+
+CI wall time: 28.4 minutes on 8 cores for the whole of `.ci/run` on a clean clone of d889d1d, with CI=true and an empty HOME (doc/failures/fault_build_race.rst). The osc transient takes about 19 minutes of one thread at each corner.
