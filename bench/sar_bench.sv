@@ -66,6 +66,59 @@ module test_counter #(
   endtask
 endmodule
 
+// the codes that the trim rule and the target give, from the running frequency at every code
+module code_reference #(
+  parameter real TARGET = 1.0e9,
+  parameter real THRESHOLD = 1.0e9,
+  parameter real TIMEBASE_PPM = 0.0,
+  parameter real RESOLUTION = 0.5e-12,
+  parameter real GATE = 5.0e-6
+) ();
+  localparam int CODES = 128;
+
+  // The tester cannot tell apart two frequencies closer than its timebase error, one time-stamp
+  // step at each end of an interval of nearly the gate, and the placing of the model's lo edges
+  // on the simulator's 1 fs grid. With the bench's values that is 1.2 ppm.
+  localparam real RESOLUTION_PPM = (TIMEBASE_PPM < 0.0 ? -TIMEBASE_PPM : TIMEBASE_PPM)
+                                   + 2.0 * (RESOLUTION + 1.0e-15) / GATE * 1.0e6;
+
+  real running [0:CODES-1];
+  int reference, best;
+
+  // reference: the largest code still above the threshold, or 0 when none is
+  task automatic choose();
+    reference = 0;
+    best = 0;
+    for (int code = 0; code < CODES; code++) begin
+      if (!(running[code] > 0.0))
+        $fatal(1, "code_reference: no running frequency at code %0d", code);
+      if (running[code] > THRESHOLD)
+        reference = code;
+      if (distance(code) < distance(best))
+        best = code;
+    end
+  endtask
+
+  function automatic real distance(int code);
+    return running[code] > TARGET ? running[code] - TARGET : TARGET - running[code];
+  endfunction
+
+  function automatic real error_ppm(int code);
+    return (running[code] / TARGET - 1.0) * 1.0e6;
+  endfunction
+
+  // a neighbour of the reference is accepted only when the tester could not tell it apart
+  function automatic bit accepted(int code);
+    if (code == reference)
+      return 1;
+    if (code == reference + 1)
+      return (THRESHOLD - running[code]) / THRESHOLD * 1.0e6 <= RESOLUTION_PPM;
+    if (code == reference - 1)
+      return (running[reference] - THRESHOLD) / THRESHOLD * 1.0e6 <= RESOLUTION_PPM;
+    return 0;
+  endfunction
+endmodule
+
 // one resonator: the macro's model, the controller and the tester with its checks
 module trim_lane #(
   parameter real RESONATOR_PPM = 0.0,
@@ -83,11 +136,16 @@ module trim_lane #(
   input  real  vdd,
   output logic finished,
   output int   failures,
-  output real  error_ppm
+  output real  error_ppm,
+  output logic off_reference,
+  output logic wrong_code
 );
   localparam int NORMAL = 0, EARLY = 1, LATE = 2, TWICE = 3;
   localparam int STARTUP_CLOCKS = 250;
   localparam int REPLY_CLOCKS = BEHAVIOUR == LATE ? 300 : 2;
+
+  // written apart from the tester's verdict, which is what a wrong tester gets wrong
+  localparam real THRESHOLD = TARGET * (1.0 - 0.5 * STEP_PPM * 1.0e-6);
 
   real vss = 0.0, iref = 20.0e-6, xg, xd, lo;
   logic en = 1'b0, rst_n, start = 1'b0, reply = 1'b0, fast = 1'b0;
@@ -111,9 +169,13 @@ module trim_lane #(
   test_counter #(.RATIO(RATIO), .GATE(GATE), .RESOLUTION(RESOLUTION),
                  .TIMEBASE_PPM(TIMEBASE_PPM)) counter (.pin(pin));
 
+  code_reference #(.TARGET(TARGET), .THRESHOLD(THRESHOLD), .TIMEBASE_PPM(TIMEBASE_PPM),
+                   .RESOLUTION(RESOLUTION), .GATE(GATE)) outcome ();
+
   // tester
-  real counted;
+  real counted, running, compression, settled_ppm;
   bit verdict, answering = 0;
+  string flags;
 
   initial begin
     // reset asserted as a procedural edge, so the controller's outputs are known from time 0
@@ -122,6 +184,8 @@ module trim_lane #(
     finished = 0;
     failures = 0;
     error_ppm = 0.0;
+    off_reference = 0;
+    wrong_code = 0;
     #100000;
     en = 1'b1;
     repeat (4) @(posedge clk);
@@ -158,9 +222,38 @@ module trim_lane #(
     repeat (WAIT) @(posedge clk);
     error_ppm = (macro.f_run / TARGET - 1.0) * 1.0e6;
     en = 1'b0;
-    $display("resonator %+5.0f ppm  behaviour %0d  code %3d  error %+7.2f ppm%s", RESONATOR_PPM,
-             BEHAVIOUR, code, error_ppm,
-             (error_ppm > LIMIT_PPM || error_ppm < -LIMIT_PPM) ? "  miss" : "");
+
+    // running frequency at every code, solved as the model solves its own
+    for (int candidate = 0; candidate < 128; candidate++) begin
+      macro.running_frequency(candidate, macro.operating_frequency(candidate), running,
+                              compression);
+      outcome.running[candidate] = running;
+    end
+    outcome.choose();
+
+    // outcome against the rule
+    settled_ppm = (macro.f_run / outcome.running[code] - 1.0) * 1.0e6;
+    if (settled_ppm > 1.0e-3 || settled_ppm < -1.0e-3)
+      fail($sformatf("settled at %.6f MHz where the model gives %.6f MHz at code %0d",
+                     macro.f_run * 1.0e-6, outcome.running[code] * 1.0e-6, code));
+    off_reference = code != outcome.reference;
+    wrong_code = !outcome.accepted(code);
+    if (wrong_code)
+      fail($sformatf("code %0d where the rule gives %0d, %+.2f and %+.2f ppm from the threshold",
+                     code, outcome.reference,
+                     (outcome.running[code] / THRESHOLD - 1.0) * 1.0e6,
+                     (outcome.running[outcome.reference] / THRESHOLD - 1.0) * 1.0e6));
+
+    flags = "";
+    if (error_ppm > LIMIT_PPM || error_ppm < -LIMIT_PPM)
+      flags = {flags, "  miss"};
+    if (wrong_code)
+      flags = {flags, "  wrong code"};
+    $write("resonator %+5.0f ppm  behaviour %0d  code %3d %+7.2f ppm", RESONATOR_PPM, BEHAVIOUR,
+           code, error_ppm);
+    $display("  reference %3d %+7.2f ppm  best %3d %+7.2f ppm%s", outcome.reference,
+             outcome.error_ppm(outcome.reference), outcome.best, outcome.error_ppm(outcome.best),
+             flags);
     finished = 1;
   end
 
@@ -240,7 +333,7 @@ module sar_bench #(
 ) ();
   logic clk = 1'b0;
   real vdd;
-  logic [RESONATORS-1:0] finished;
+  logic [RESONATORS-1:0] finished, off_reference, wrong_code;
   int failures [RESONATORS];
   real error_ppm [RESONATORS];
 
@@ -255,7 +348,8 @@ module sar_bench #(
       .STEP_PPM(STEP_PPM),
       .TIMEBASE_PPM(lane % 2 ? -TIMEBASE_PPM : TIMEBASE_PPM)
     ) trim (.clk(clk), .vdd(vdd), .finished(finished[lane]), .failures(failures[lane]),
-            .error_ppm(error_ppm[lane]));
+            .error_ppm(error_ppm[lane]), .off_reference(off_reference[lane]),
+            .wrong_code(wrong_code[lane]));
   end
 
   int total, misses, clocks;
@@ -287,6 +381,8 @@ module sar_bench #(
     end
     $display("failures = %0d", total);
     $display("misses = %0d", misses);
+    $display("off_reference = %0d", $countones(off_reference));
+    $display("wrong_codes = %0d", $countones(wrong_code));
     $display("trim_error_ppm = %.3f", worst);
     $finish;
   end

@@ -130,7 +130,7 @@ amp_gm belongs to signoff/pierce_amp.toml and holds pierce_amp alone, drawn and 
 Command benches
 ---------------
 
-model and sar_bench are commands of tools/model_bench.py, which simulates pierce_amp, trim_bank and lo_buffer alone with bias_mirror through signoff's header and netlist, writes the model's parameters and runs the model in Icarus (doc/model.rst). model runs at every corner and also simulates the whole macro at codes 0, 64 and 127 for agree_ppm, then trims 41 resonators with the controller for trim_error_ppm. It takes about 75 s of one thread for each corner. sar_bench has no corners. It characterises the blocks at tt and runs bench/sar_bench.sv, the controller's self-checking bench, printing failures and misses with every resonator's code and error (about 80 s).
+model and sar_bench are commands of tools/model_bench.py, which simulates pierce_amp, trim_bank and lo_buffer alone with bias_mirror through signoff's header and netlist, writes the model's parameters and runs the model in Icarus (doc/model.rst). model runs at every corner and also simulates the whole macro at codes 0, 64 and 127 for agree_ppm, then trims 41 resonators with the controller for trim_error_ppm. It took 4.8 minutes at tt on this version, with the two tt points of the rows running at once. sar_bench has no corners. It characterises the blocks at tt and runs bench/sar_bench.sv, the controller's self-checking bench, printing failures, misses and wrong_codes with every resonator's final, reference and best codes and their errors. The reference and best codes take a solve of the model at all 128 codes for each resonator. In the runs of this version the bench took 5.0 to 5.5 minutes at tt with two benches at a time, against 3.4 minutes for the version before.
 
 sar_reset (bench/sar_reset.sh) is the controller's reset test in Icarus, and sar_flow (flow/run.sh) takes the controller through the kit's stock OpenROAD flow and times it at the slow and fast corners (about a minute). Both are described in doc/trim_controller.rst.
 

@@ -138,8 +138,10 @@ The blocks that hold bias_mirror also carry the top level's bias-line capacitanc
      - the frequencies behind agree_ppm, and the running estimate
    * - running_range_ppm
      - f_run at code 0 over f_run at code 127
-   * - trim_misses, trim_check_failures
-     - resonators trimmed more than 30 ppm from the target, and every failed check of the controller bench
+   * - trim_misses, trim_check_failures, trim_wrong_codes
+     - resonators trimmed more than 30 ppm from the target, every failed check of the controller bench, and resonators whose final code breaks the trim rule
+   * - trim_missed_lanes
+     - the resonators, in ppm, that missed the limit or broke the trim rule, or none; printed as a list after trim_error_ppm rather than as a figure
 
 Its tests (tests/test_model.py) run the model on networks with closed-form answers: a capacitive loop whose frequency is the pulling of the series pair and C0 with the series pair's negative resistance, a network with C1 four times C2, and the compressed point of a pure transconductance, each to 10^-8. They also check that an amplifier of the wrong sign stops the model, that a missing, repeated or short entry of the parameter file stops it, and the reading of the top level, the decks' figures and the bank's rows, and the worst-code choice of agree_ppm in both orders.
 
@@ -224,10 +226,12 @@ Controller bench
 
 bench/sar_bench.sv runs 41 lanes at once, one resonator each, spread evenly over -500 to +500 ppm. A lane holds the model, rtl/trim_sar.sv, the receiver's divide-by-64 on LO (with 100 mV of hysteresis about VDD/2) and the tester. The tester enables the macro, resets the controller, waits 250 clocks and raises start. Each time ask is high it counts the divided pin by reciprocal timing: it time-stamps the first and last divided edges inside its gate on its own timebase, and the frequency is the number of periods between them times 64 over the interval. It answers fast when that frequency is above the target less half a nominal step. The gate is 5 us with a 0.5 ps timebase step rather than the trim procedure's 1 ms with 100 ps, because the 1 ms gate would take about 1.4 minutes of Icarus for each resonator, an hour for the spread. Both give the same relative quantization of about 0.1 ppm. The timebase is off by +1 ppm on even lanes and -1 ppm on odd ones.
 
-Lanes take the tester's behaviours in turn: a reply two clocks after the gate, a reply 300 clocks late, an unasked reply of the opposite verdict 100 clocks after each code change, and a second reply of the opposite verdict one clock after the first. Every lane checks, clock by clock, that no output is unknown after reset, that ask rises no sooner than 256 clocks after a code change, that the code never moves while a verdict is asked and not yet taken or after done, that each trial code is the kept bits plus the bit under trial, and that done comes after exactly seven verdicts with the code that those verdicts give. A lane that trims more than 30 ppm from the target is printed as a miss and counted as a failure, and a lane that is not done after 12000 clocks fails. sar_bench prints each resonator's code and error, every failed check, and failures and misses.
+Lanes take the tester's behaviours in turn: a reply two clocks after the gate, a reply 300 clocks late, an unasked reply of the opposite verdict 100 clocks after each code change, and a second reply of the opposite verdict one clock after the first. Every lane checks, clock by clock, that no output is unknown after reset, that ask rises no sooner than 256 clocks after a code change, that the code never moves while a verdict is asked and not yet taken or after done, that each trial code is the kept bits plus the bit under trial, and that done comes after exactly seven verdicts with the code that those verdicts give. A lane that trims more than 30 ppm from the target is printed as a miss and counted as a failure, a lane whose final code breaks the trim rule on the model's running frequency fails (Trim controller, section Verification), and a lane that is not done after 12000 clocks fails. sar_bench prints each resonator's final, reference and best codes with their errors, every failed check, and failures, misses, wrong_codes and off_reference.
 
 The target is 1944.40 MHz and the nominal step 17.4 ppm, the mean running step at tt (2205 ppm over 127 steps). The target is the middle of the running frequencies that every resonator of the spread can reach at tt, ss_hot and ff_cold at 25 C and 1.2 V, which by the model runs at those corners at 25 C and 1.2 V is 1943.795 to 1945.002 MHz, about 310 ppm of margin at each end.
 
-Early lanes strobe an unasked, opposite verdict on every clock of each wait, and every lane checks that done rises on the edge that takes the seventh verdict. The tests of the tester's count (tests/test_model.py) feed it a pin of known period, timebase exact and off by 2 ppm either way, and check the reading to 0.3 ppm and its sign.
+Early lanes strobe an unasked, opposite verdict on every clock of each wait, and every lane checks that done rises on the edge that takes the seventh verdict. The tests of the tester's count (tests/test_model.py) feed it a pin of known period, timebase exact and off by 2 ppm either way, and check the reading to 0.3 ppm and its sign. Further tests run the reference and best codes on tables of known answer, with the best code on either side of the target, each neighbour of the reference just inside and just outside the 1.2 ppm resolution, and a table with a code missing or garbled, which stops the bench. They also read the lane lines of a stored sar_bench run with the offset reversed for trim_missed_lanes, in both orders, and refuse a garbled, dropped or repeated lane and counts that disagree with the lanes' marks.
 
 In the runs above, every resonator trimmed within 9.4 to 12.6 ppm, and sar_bench at tt (``signoff sim``, characterised at tt) gave failures = 0 and misses = 0 with errors from -8.8 to +10.6 ppm. With the planted fault tests/faults/sar_short_wait.patch applied to a copy of the RTL, every ask of every lane failed the wait check (287 failures).
+
+The model bench at tt on this version of the sources (``signoff sim signoff/fbar_osc.toml model --corner tt``, characterised from the schematics of bias_mirror and lo_buffer and the reduced extractions of pierce_amp and trim_bank) gave trim_error_ppm = 11.217, trim_wrong_codes = 0 and trim_missed_lanes: none. The other corners were not run on this version.

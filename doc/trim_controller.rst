@@ -91,9 +91,99 @@ Verification
 
 The sar_reset testbench (bench/sar_reset.sv, run by ``make sar_reset`` through bench/sar_reset.sh) runs trim_sar in Icarus. It asserts rst_n between clock edges before the first edge, with the clock running, during the settling wait, while ask is high and after done, and releases it between edges. The inputs are idle during reset. It checks the nine output bits at every falling edge of clk and within 1 ns of each assertion. It prints unknown_outputs, the number of output bits found X or Z over all checks, and fails the run when an output is known but away from its reset value or when the trim does not end at the expected code. The script fails when the bench does not compile, does not finish, or does not print the figure exactly once. Its tests in tests/test_sar_reset.py compile it against copies of trim_sar with the reset of code left out (203 unknown bits, seven in each of the 29 checks before the first start) and with a reset taken on the clock only (9 unknown bits, all of them before the first clock edge), and against a controller that never raises ask.
 
-The self-checking sar_bench runs the controller against the model over the resonator spread. It is not part of this section's runs.
+The self-checking sar_bench (bench/sar_bench.sv) runs the controller against the real-number model over the resonator spread, with the testers and sequence checks described in Real-number model, section Controller bench. It also judges the outcome of every lane. After the trim, the lane solves the model's running frequency at every code for its own resonator, with the model's own operating-point and running-frequency solves, and takes two codes from that table. The reference code is the largest code whose running frequency is above the threshold T (1 - s/2) of the production trim, and the best code is the one nearest the target. The threshold of the reference is written apart from the tester's comparison, so a tester that compares against the wrong threshold ends off the reference. The lane also checks that the frequency the model settled at after the final code is the table's frequency at that code.
 
-The planted fault tests/faults/sar_short_wait.patch changes the end of the settling count from zero to one, so ask rises 255 clocks after each code change. Codes and verdicts are unchanged, so only a bench that times ask against the code change can catch it.
+The final code may differ from the reference only where the tester cannot tell the two apart. The tester's resolution in the bench is the sum of the terms below, 1.2 ppm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 14
+
+   * - Term
+     - Value
+   * - timebase error
+     - 1 ppm
+   * - one 0.5 ps time-stamp step at each end of the count, over the 5 us gate
+     - 0.2 ppm
+   * - the model's LO edges, each placed on the simulator's 1 fs grid, at both ends over the gate
+     - 0.0004 ppm
+
+.. list-table:: Final code against the reference
+   :header-rows: 1
+   :widths: 20 60
+
+   * - Final code
+     - Accepted when
+   * - the reference
+     - always
+   * - the reference + 1
+     - the threshold lies at most the resolution above the running frequency at that code
+   * - the reference - 1
+     - the running frequency at the reference lies at most the resolution above the threshold
+   * - any other
+     - never
+
+A code that is not accepted fails the lane with a check failed line and counts in its failures. Every lane prints its resonator, its tester's behaviour, and the final, reference and best codes, each with its error from the target. The lane is marked miss when it trims more than 30 ppm from the target and wrong code when its code is not accepted. The bench then prints:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 60
+
+   * - Figure
+     - Contents
+   * - failures
+     - every failed check of every lane, the code rule and the 30 ppm limit included (the controller_bench row)
+   * - misses
+     - lanes trimmed more than 30 ppm from the target
+   * - wrong_codes
+     - lanes whose final code is not accepted
+   * - off_reference
+     - lanes whose final code is not the reference, accepted or not
+   * - trim_error_ppm
+     - the largest trimmed error over the lanes
+
+Three planted faults are aimed at this bench. tests/faults/sar_short_wait.patch changes the end of the settling count from zero to one, so ask rises 255 clocks after each code change. Codes and verdicts are unchanged, so only a bench that times ask against the code change can catch it. tests/faults/sar_offset_reversed.patch puts the tester's threshold at T (1 + s/2), a whole nominal step above the rule's, and tests/faults/sar_offset_missing.patch puts it at T. The controller is unchanged in both, and in the runs below the trimmed error stays within the 30 ppm limit, so only the code rule catches them.
+
+The figures below are from sar_bench at tt (``signoff sim signoff/fbar_osc.toml sar_bench --corner tt``) on this version of the sources, with the model characterised at tt from the schematics of bias_mirror and lo_buffer and the reduced extractions of pierce_amp and trim_bank. Each fault was applied to its own copy of the sources and run the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 12 14 10 16
+
+   * - Run
+     - failures
+     - wrong_codes
+     - off_reference
+     - misses
+     - trim_error_ppm
+   * - as designed
+     - 0
+     - 0
+     - 2
+     - 0
+     - 11.217
+   * - sar_offset_reversed
+     - 36
+     - 36
+     - 38
+     - 0
+     - 28.019
+   * - sar_offset_missing
+     - 19
+     - 19
+     - 22
+     - 0
+     - 19.480
+   * - sar_short_wait
+     - 287
+     - 0
+     - 2
+     - 0
+     - 11.217
+
+As designed, the lanes end on codes 28 to 84. Two lanes end beside the reference, both accepted. At +125 ppm the code is 63 where the reference is 62, because code 63 runs 0.9 ppm below the threshold and the tester's timebase, 1 ppm slow on that lane, read it fast. At +300 ppm the code is 72 where the reference is 73, which runs 0.13 ppm above the threshold. In three lanes the reference is not the best code, because the local step there differs from the nominal 17.4 ppm. The worst of them is the lane at -350 ppm, which ends on the reference, code 35, at +11.22 ppm, where code 36 gives -9.38 ppm. No best code lies more than 9.61 ppm from the target.
+
+With the offset reversed, 40 lanes end off the best code. Of the 38 that end off the reference, two are accepted, because the reference runs within the resolution above the threshold (0.13 and 0.86 ppm), and 36 fail. Two of the failing lanes (-500 and +75 ppm) end two codes below the reference. The worst error is 28.02 ppm, inside the 30 ppm limit, so the limit alone would pass this tester. With the offset missing, the search ends on the last code above the target, 23 lanes end off the best code and 22 off the reference. Three of those are accepted, with the reference within 0.13 to 0.86 ppm above the threshold, and 19 fail, with a worst error of 19.48 ppm. With the short wait, every ask of every lane fails the wait check, and the codes are those of the design.
 
 Implementation
 --------------

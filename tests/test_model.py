@@ -174,3 +174,101 @@ def test_agreement_takes_the_worst_code_either_way():
     assert model_bench.agreement_ppm(high_first, transistors) == pytest.approx(12.0, rel=1e-9)
     with pytest.raises(model_bench.BenchError):
         model_bench.agreement_ppm({0: 1.0, 64: 1.0}, transistors)
+
+
+REVERSED = (CASES / "sar_bench_reversed.log").read_text()
+REVERSED_ACCEPTED = {-350, -225, -100, -25, 300}
+
+
+def test_missed_lanes_of_a_reversed_offset():
+    missed = model_bench.missed_lanes(REVERSED, misses=0, wrong_codes=36)
+    assert missed == sorted(set(range(-500, 501, 25)) - REVERSED_ACCEPTED)
+    backwards = "\n".join(reversed(REVERSED.splitlines()))
+    assert model_bench.missed_lanes(backwards, misses=0, wrong_codes=36) == missed
+
+
+def test_missed_lanes_take_the_limit_too():
+    line = next(line for line in REVERSED.splitlines() if line.startswith("resonator  -350 ppm"))
+    text = REVERSED.replace(line, line + "  miss")
+    missed = model_bench.missed_lanes(text, misses=1, wrong_codes=36)
+    assert -350 in missed and len(missed) == 37
+
+
+@pytest.mark.parametrize("change", ["garbled", "dropped", "twice", "misses", "wrong_codes"])
+def test_missed_lanes_refuse(change):
+    lines = REVERSED.splitlines()
+    lanes = [index for index, line in enumerate(lines) if line.startswith("resonator ")]
+    misses, wrong_codes = 0, 36
+    if change == "garbled":
+        lines[lanes[3]] = lines[lanes[3]].replace("  best ", "  best x")
+    elif change == "dropped":
+        del lines[lanes[3]]
+    elif change == "twice":
+        lines[lanes[4]] = lines[lanes[3]]
+    elif change == "misses":
+        misses = 1
+    else:
+        wrong_codes = 35
+    with pytest.raises(model_bench.BenchError):
+        model_bench.missed_lanes("\n".join(lines), misses, wrong_codes)
+
+
+def test_lanes_line_is_not_a_figure():
+    line = model_bench.lanes_line("trim_missed_lanes", [-500, -25, 0, 125])
+    assert line == "trim_missed_lanes: -500 -25 +0 +125"
+    assert model_bench.lanes_line("trim_missed_lanes", []) == "trim_missed_lanes: none"
+    assert not model_bench.FIGURE.match(line)
+
+
+def reference_table(directory, ppm, timebase=1.0):
+    """Runs code_reference on running frequencies given in ppm from the target, by code."""
+    (directory / "table.txt").write_text("".join(f"{code} {value}\n" for code, value in ppm.items()))
+    done = simulate(directory, "code_reference_tb", ("bench/sar_bench.sv",
+                                                      "tests/cases/code_reference_tb.sv"),
+                    defines=[f"TIMEBASE_PPM={timebase}"])
+    if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
+        return None
+    values = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    accepted = next(line for line in done.stdout.splitlines() if line.startswith("accepted"))
+    return (float(values["resolution_ppm"]), int(values["reference"]), int(values["best"]),
+            [int(code) for code in accepted.split()[1:]])
+
+
+def falling(**placed):
+    """17.4 ppm steps through code 51 at -8 ppm, with some codes placed apart."""
+    table = {code: (51 - code) * 17.4 - 8.0 for code in range(128)}
+    table.update({int(code[1:]): value for code, value in placed.items()})
+    return table
+
+
+@pytest.mark.parametrize("timebase", [1.0, -1.0])
+def test_reference_is_the_last_code_above_the_threshold(tmp_path, timebase):
+    # threshold at -8.7 ppm: code 51 lies 0.7 ppm above it, inside the 1.2 ppm resolution
+    resolution, reference, best, accepted = reference_table(tmp_path, falling(c50=7.0), timebase)
+    assert resolution == pytest.approx(1.2004, abs=1e-6)
+    assert (reference, best, accepted) == (51, 50, [50, 51])
+
+
+def test_best_code_either_side(tmp_path):
+    assert reference_table(tmp_path, falling(c50=7.0, c51=-7.5))[1:3] == (51, 50)
+    assert reference_table(tmp_path, falling(c50=7.5, c51=-7.0))[1:3] == (51, 51)
+
+
+@pytest.mark.parametrize("placed, accepted", [
+    ({"c51": -5.0, "c52": -9.85}, [51, 52]),
+    ({"c51": -5.0, "c52": -9.95}, [51]),
+    ({"c51": -7.55}, [50, 51]),
+    ({"c51": -7.45}, [51]),
+])
+def test_neighbours_within_the_resolution(tmp_path, placed, accepted):
+    assert reference_table(tmp_path, falling(**placed))[3] == accepted
+
+
+@pytest.mark.parametrize("cut", ["missing", "garbled"])
+def test_reference_without_every_code_fails(tmp_path, cut):
+    table = falling()
+    if cut == "missing":
+        del table[90]
+    else:
+        table[90] = "x"
+    assert reference_table(tmp_path, table) is None

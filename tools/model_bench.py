@@ -23,6 +23,10 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$")
 MODEL_FIELDS = ("f_op", "f_run", "compression", "r_negative", "t_grow", "amplitude_resonator",
                 "amplitude_xd", "lo_pp", "arm_current", "phase_noise_dbc")
 MODEL_SOURCES = ("model/rf.sv", "model/fbar_osc.sv")
+LANES = 41
+LANE = re.compile(r"resonator +([-+]\d+) ppm  behaviour \d  code +\d+ +[-+]\d+\.\d+ ppm"
+                  r"  reference +\d+ +[-+]\d+\.\d+ ppm  best +\d+ +[-+]\d+\.\d+ ppm"
+                  r"(  miss)?(  wrong code)?")
 
 
 class BenchError(Exception):
@@ -320,15 +324,41 @@ def characterise(directory, header, netlist, supply, kelvin):
     return shares
 
 
+def missed_lanes(output, misses, wrong_codes):
+    """Resonators of the lanes that trimmed outside the limit or off the trim rule's code."""
+    lanes = {}
+    for line in output.splitlines():
+        if not line.startswith("resonator "):
+            continue
+        match = LANE.fullmatch(line.rstrip())
+        if not match:
+            raise BenchError(f"sar_bench: garbled lane {line!r}")
+        resonator = int(match.group(1))
+        if resonator in lanes:
+            raise BenchError(f"sar_bench: resonator {resonator:+d} ppm reported twice")
+        lanes[resonator] = (match.group(2) is not None, match.group(3) is not None)
+    if len(lanes) < LANES:
+        raise BenchError(f"sar_bench reported {len(lanes)} resonators, not {LANES} or more")
+    if sum(miss for miss, _ in lanes.values()) != misses:
+        raise BenchError(f"sar_bench: lanes marked miss disagree with misses = {misses}")
+    if sum(wrong for _, wrong in lanes.values()) != wrong_codes:
+        raise BenchError("sar_bench: lanes marked wrong code disagree with "
+                         f"wrong_codes = {wrong_codes}")
+    return sorted(resonator for resonator, flags in lanes.items() if any(flags))
+
+
+def lanes_line(name, resonators):
+    """A list in a form that is not a figure, since every 'name = number' line is one."""
+    return f"{name}: " + (" ".join(f"{resonator:+d}" for resonator in resonators) or "none")
+
+
 def trim_run(directory, supply):
     """The controller trimming the model over the resonator spread."""
     compile_model(directory, "sar_bench", ("rtl/trim_sar.sv", "bench/sar_bench.sv"))
     output = run(["vvp", "-n", "sar_bench.vvp", f"+vdd={supply!r}"], directory, "sar_bench")
-    result = figures(output, ["failures", "misses", "trim_error_ppm"], "sar_bench")
-    lanes = [line for line in output.splitlines() if line.startswith("resonator ")]
-    if len(lanes) < 41:
-        raise BenchError(f"sar_bench reported {len(lanes)} resonators, not 41 or more")
-    return result, output
+    result = figures(output, ["failures", "misses", "wrong_codes", "trim_error_ppm"], "sar_bench")
+    missed = missed_lanes(output, int(result["misses"]), int(result["wrong_codes"]))
+    return result, missed, output
 
 
 def main(mode):
@@ -344,12 +374,14 @@ def main(mode):
     shares = characterise(directory, header, netlist, supply, kelvin)
 
     if mode == "sar":
-        result, output = trim_run(directory, supply)
+        result, missed, output = trim_run(directory, supply)
         for line in output.splitlines():
             if line.startswith(("check failed", "resonator ")):
                 print(line)
         print(f"failures = {int(result['failures'])}")
         print(f"misses = {int(result['misses'])}")
+        print(f"wrong_codes = {int(result['wrong_codes'])}")
+        print(lanes_line("missed_lanes", missed))
         return
 
     # whole macro on transistors
@@ -364,13 +396,15 @@ def main(mode):
     compile_model(directory, "model_tb", ("bench/model_tb.sv",))
     rows = model_rows(run(["vvp", "-n", "model_tb.vvp", f"+vdd={supply!r}"], directory, "model_tb"))
     model = {code: rows[code]["f_op"] for code in AGREEMENT_CODES}
-    trim, _ = trim_run(directory, supply)
+    trim, missed, _ = trim_run(directory, supply)
 
     print(f"agree_ppm = {agreement_ppm(model, transistors):.4f}")
     print(f"trim_error_ppm = {trim['trim_error_ppm']:.3f}")
+    print(lanes_line("trim_missed_lanes", missed))
     print(f"phase_noise_dbc = {max(rows[code]['phase_noise_dbc'] for code in AGREEMENT_CODES):.2f}")
     print(f"trim_misses = {int(trim['misses'])}")
     print(f"trim_check_failures = {int(trim['failures'])}")
+    print(f"trim_wrong_codes = {int(trim['wrong_codes'])}")
     for code in AGREEMENT_CODES:
         row = rows[code]
         print(f"f_op_code{code}_mhz = {row['f_op'] / 1e6:.6f}")
