@@ -116,12 +116,12 @@ The new amplifier load and its bias loop were read by a reviewer who had no part
      - With EN low, VCP was pulled to VDD, which forward-biased the drain of xmcr into its well on NS and drew 4.7 uA at ff_cold through xrcp and xmdr.
      - breaks disable_current at ff_cold
      - VCP is pulled to VSS when off (xmcpd)
-     - disable bench: 0.018 uA at tt, 0.023 uA at ff_cold
+     - disable bench: 0.019 uA at tt, 0.022 uA at ff_cold in the CI run of d889d1d (0.018 and 0.023 uA in the reviewer's run)
    * - 16
      - At disable the 1.1 V step of VCP coupled through the cascode's gate onto the floating NL, which rose to 1.53 V at ff_cold while XD rang down.
      - breaks disable_device_voltage at ff_cold
      - the same fix: VCP falls instead of rising
-     - disable bench: 1.39 V at ff_cold; the pair XD and NL is in its list
+     - disable bench: 1.40 V at ff_cold in the CI run of d889d1d (1.39 V in the reviewer's run); the pair XD and NL is in its list
    * - 17
      - The pushing bench stored each frequency with six digits, which quantized the figure in 5.1 ppm steps (24.7 ppm at full precision where the bench printed 20.5).
      - the figure of a row was wrong by up to 4.2 ppm

@@ -50,7 +50,7 @@ Ports
      - amplitude left by the enable edge, the start of the growth
    * - BIAS_DELAY
      - 140 ns
-     - enable to the start of growth, the bias_startup figure at ss_hot
+     - enable to the start of growth, set from the bias_startup figure at ss_hot of an earlier run (141 ns in the CI run of d889d1d)
    * - STEP_XG, STEP_XD, STEP_FREQUENCY_PPM
      - -26.8 mV, +18.7 mV, -18.86 ppm
      - steps after setting the MSB from code 0, fitted in the code_change run at tt (doc/code_change.rst); other changes scale with their share of that capacitance change

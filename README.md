@@ -121,7 +121,7 @@ The crossings of the corners' ranges were run once outside CI with the same extr
 
 model/fbar_osc.sv is a timed real-number SystemVerilog model of the macro (doc/model.rst). It evaluates the benches' network around the two-ports of pierce_amp and trim_bank and the input of lo_buffer, each simulated alone at the corner by tools/model_bench.py through signoff's netlists, and gives the frequency at the operating point, which the rows use, and the running frequency at the compressed transconductance, an estimate. In the CI run of d889d1d it agrees with the whole macro on transistors within 0.68 to 1.71 ppm at codes 0, 64 and 127 over the corners.
 
-rtl/trim_sar.sv is the successive-approximation trim controller, clocked by the tester at 50 MHz (doc/trim_controller.rst). bench/sar_bench.sv runs it against the model for 41 resonators over -500 to +500 ppm, with the receiver's divide-by-64 test pin and a tester that counts it by reciprocal timing, and checks every step of the sequence. flow/run.sh takes it through the kit's stock OpenROAD flow. The production trim is doc/trim_procedure.rst, and doc/datasheet.rst collects the macro's figures, plots and limitations.
+rtl/trim_sar.sv is the successive-approximation trim controller, clocked by the tester at 50 MHz (doc/trim_controller.rst). bench/sar_bench.sv runs it against the model for 41 resonators over -500 to +500 ppm, with the receiver's divide-by-64 test pin and a tester that counts it by reciprocal timing. It checks every step of the sequence, and checks each resonator's final code against the code that the trim threshold gives on the model's running frequency at every code, within the tester's resolution of 1.2 ppm. flow/run.sh takes it through the kit's stock OpenROAD flow. The model's running frequency, on which after_trim trims, is checked on transistors outside CI by `make running`: the whole macro in transient at codes 0 and 127 at tt, ss and ff, 25 C and 1.2 V, with the trapezoidal method's error removed by runs at two steps (doc/model.rst, section Running frequency on transistors). The production trim is doc/trim_procedure.rst, and doc/datasheet.rst collects the macro's figures, plots and limitations.
 
 ## Layouts
 
@@ -167,10 +167,10 @@ Two commands do everything on a fresh machine of this kind, from the project's r
 | `make signoff` | the main job: draws the layouts (`make layout`), extracts and reduces them (`make pex`), then `signoff run` on every configuration in signoff/: the macro's benches at every corner and mismatch sample with its planted faults, and the two drawn blocks with DRC, LVS, their rows and the layout fault |
 | `make test` | the tests of the project's own measurement and script code: the waveform measurements (tools/oscmeas.py, tools/settle.py), the netlist reduction (tools/reduce_netlist.py), the model and its characterisation (tools/model_bench.py), the tester's count, the plots, the flow's figures, the row tables (tools/results.py) and the controller's reset test |
 
-`make osc CORNER=ss_hot` and the like run one bench at one corner while designing (`make model`, `make sar_reset` and `make sar_flow` among them), `make crossings JOBS=4` runs each block's shortest bench once at the crossings of the ranges as in the recorded run (outside CI, results in doc/crossings.rst), `make plots` runs the benches behind the datasheet's plots and draws them into doc/ with tools/plots.py (outside CI, doc/benches.rst), `make code_change` runs the whole macro through an MSB change while it oscillates (outside CI, doc/code_change.rst), and `make bank` writes circuit/trim_bank.spice from its generator.
+`make osc CORNER=ss_hot` and the like run one bench at one corner while designing (`make model`, `make sar_reset` and `make sar_flow` among them), `make crossings JOBS=4` runs each block's shortest bench once at the crossings of the ranges as in the recorded run (outside CI, results in doc/crossings.rst), `make plots` runs the benches behind the datasheet's plots and draws them into doc/ with tools/plots.py (outside CI, doc/benches.rst), `make code_change` runs the whole macro through an MSB change while it oscillates (outside CI, doc/code_change.rst), `make running JOBS=12` runs the twelve transients of the running-frequency check in parallel (outside CI, about 90 minutes of one thread for the longest), and `make bank` writes circuit/trim_bank.spice from its generator.
 
 `.ci/run` is what CI runs. It stops at once when a tool is missing or iverilog is older than version 13, checks that the generated bank is current, runs `make layout pex` and `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending. After each configuration's run it copies signoff's spec/values.csv and spec/table.md to build/results/NAME.csv and NAME.md. `make results RUN="the CI run of COMMIT"` then copies build/results/*.csv to doc/results/, where they are committed, and rewrites the row tables of this file and the datasheet from them with tools/results.py. The same tables can be remade from the committed files with `python3 tools/results.py doc/results "$(cat doc/results/run.txt)" README.md doc/datasheet.rst`.
 
-`signoff` is the project's sign-off, and only its last line SIGNOFF PASS is signed off. signoff/pending lists what is still open, with its reason. Three planted faults belong to signoff/fbar_osc.toml. tests/faults/msb_extra_unit.patch writes the unit count of the MSB on XD one too high in the bank's generator, so the drawn and extracted bank gets a 65th unit there, and trim_step catches it. tests/faults/xd_fixed_stale.patch leaves the XD fixed capacitor of the bank at its size from before the bank was set against its extraction, which unbalances C1 and C2 and lowers every frequency by about 670 ppm, and after_trim catches it in the model. tests/faults/sar_short_wait.patch ends the controller's settling count one clock early, and controller_bench catches it.
+`signoff` is the project's sign-off, and only its last line SIGNOFF PASS is signed off. signoff/pending lists what is still open, with its reason. Five planted faults belong to signoff/fbar_osc.toml. tests/faults/msb_extra_unit.patch writes the unit count of the MSB on XD one too high in the bank's generator, so the drawn and extracted bank gets a 65th unit there, and trim_step catches it. tests/faults/xd_fixed_stale.patch leaves the XD fixed capacitor of the bank at its size from before the bank was set against its extraction, which unbalances C1 and C2 and lowers every frequency by about 670 ppm, and after_trim catches it in the model. tests/faults/sar_short_wait.patch ends the controller's settling count one clock early, and controller_bench catches it. tests/faults/sar_offset_reversed.patch puts the tester's threshold at the target plus half a nominal step, and tests/faults/sar_offset_missing.patch puts it at the target. Neither moves a lane past 30 ppm, and controller_bench catches both through the final-code check.
 
 CI wall time: 28.4 minutes on 8 cores for the whole of `.ci/run` on a clean clone of d889d1d, with CI=true and an empty HOME (doc/failures/fault_build_race.rst). The osc transient takes about 19 minutes of one thread at each corner.
