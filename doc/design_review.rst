@@ -166,3 +166,58 @@ Changes after the review
 ------------------------
 
 lo_buffer biases its inverter's two gates apart. The PMOS gate is held at a replica that carries a copy of IREF, and only the NMOS gate is self-biased from LO through rppd. A single self-biased inverter gave 0.35 V peak-to-peak at ss_cold, because at 1.08 V and -40 C both devices sit in weak inversion at the trip point. The second round read this change and found that it holds. By hand the self-bias loop has about 79 degrees of phase margin (67.8 to 91.4 degrees over the four corners in the buffer_loop bench on lo_buffer's schematic, doc/lo_buffer.rst, and 62.6 degrees at the slow_cold_high crossing), the output PMOS stays saturated at ss_cold, no device sees more than 1.34 V at ff_cold in steady state, and the start-up has no stuck state. The same reading puts LO's duty cycle against half the supply at about 43% at ff_cold and 60% at ss_cold. The osc bench on the extracted blocks has since measured 43.8% at ff_cold and 57.0% at ss_cold (lo_duty_pct, doc/datasheet.rst).
+
+Fifth round, the model and the controller bench
+-----------------------------------------------
+
+The real-number model, its characterisation and the controller's self-checking bench were read by a reviewer who had no part in them. Five of the eight faults found were fixed in the version that the CI run of d889d1d signed off, and three are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 12 26 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - The early-verdict lanes sent one unasked verdict 100 clocks after each code change, so a controller that took a verdict in any other clock of the wait passed.
+     - a controller fault could pass controller_bench
+     - unasked, opposite verdicts on every clock of each wait
+     - sar_bench, early lanes
+   * - 22
+     - No lane checked that done rises on the edge that takes the seventh verdict.
+     - a late done could pass controller_bench
+     - every lane checks it
+     - sar_bench
+   * - 23
+     - The model's parameter reader took a bank row given twice, so a repeated code could stand in for a missing one.
+     - a wrong bank could pass unnoticed
+     - a repeated bank row stops the model
+     - the model's reader; no test feeds it a repeated row
+   * - 24
+     - The amplifier's ports sat behind 1 F in the characterisation, which rounded its admittance.
+     - model_agreement read up to 2.0 ppm high
+     - 1 uF
+     - model_agreement, 0.68 to 1.71 ppm in the CI run of d889d1d
+   * - 25
+     - Several sentences of the model's and the controller's sections described an earlier bench.
+     - documents claimed more than was run
+     - rewritten to the bench as built
+     - doc/model.rst and doc/trim_controller.rst
+   * - 26
+     - The typical spread reaches only codes 28 to 84 in sar_bench, so a controller fault confined to higher codes passes.
+     - latent
+     - *open*
+     - signoff/pending, controller_bench_codes
+   * - 27
+     - The model's closed-form tests have no bondwires, pads or wire resistance and no Leeson case.
+     - slips there are caught only by model_agreement or not at all
+     - *open*
+     - signoff/pending, model_tests_network
+   * - 28
+     - tools/model_bench.py accepts an extra block on the pads, a second trim_bank or a second capacitor on the same nets.
+     - latent; model_agreement would catch the frequency error
+     - *open*
+     - signoff/pending, model_wiring_guard

@@ -115,7 +115,7 @@ Frequencies come from the small-signal loop impedance Zc at the operating point,
 
 In the osc bench of the same run at tt, the macro starts in 1.01 us from EN at code 127 and counts 194 LO cycles in the last 100 ns, the FBAR mode. It swings 0.328 V zero-to-peak at the resonator (res_amp_v, the smaller of XG and XD, which is XG at tt in the `make plots` run) and 0.876 V peak-to-peak at LO, and draws 1.39 mA.
 
-The crossings of the corners' ranges were run once outside CI with the same extracted blocks (doc/crossings.rst), with the negres, spur, trim, pushing, bias_loop, buffer_loop, buffer_start and disable benches, and every figure of those benches held its row's limit there. The osc bench, the drift bench, the model and the controller benches were not run at the crossings, so the osc rows, device_voltage, circuit_drift and the model's rows have no crossing figure.
+The crossings of the corners' ranges were run once outside CI with the same extracted blocks (doc/crossings.rst), with the negres, spur, trim, pushing, bias_loop, buffer_loop, buffer_start and disable benches, and every figure of those benches held its row's limit there. The osc bench ran at the crossings later, on the version whose idd_ma counts the IREF pin, and finished at slow_cold, fast_hot_low and slow_passives_fast, where every osc row held (start-up at most 1.067 us, resonator amplitude at least 0.296 V, LO swing at least 0.638 V, device voltage at most 1.225 V). At slow_cold_high and fast_passives_slow it did not finish within its 45-minute limit on a loaded machine. The drift bench, the model and the controller benches were not run at the crossings, so circuit_drift and the model's rows have no crossing figure.
 
 ## Model, controller and trim
 
