@@ -37,7 +37,7 @@ The motional arm is removed and 1 A of AC current drives its two nodes, so v(ma)
 Transient benches
 -----------------
 
-osc runs the whole macro at code 127 (the most capacitance, the highest gm_crit) for 2.5 us from an EN edge at 10 ns, with the trapezoidal method and a 5 ps largest step, saving only the nodes that it measures. The run ends 0.5 us after the start-up limit, which leaves tools/oscmeas.py at least that long to see the envelope settled; the slowest start-up, at ss_hot, is 1.26 us. It prints idd_ma (mean supply current from 2.0 to 2.5 us, IREF included, the LO load excluded) and vmax_lv_v (the largest voltage across the sg13_lv terminal pairs on the saved swinging nodes), and writes osc.raw. tools/oscmeas.py then reads osc.raw and prints:
+osc runs the whole macro at code 127 (the most capacitance, the highest gm_crit) for 2.5 us from an EN edge at 10 ns, with the trapezoidal method and a 5 ps largest step, saving only the nodes that it measures. The run ends 0.5 us after the start-up limit, which leaves tools/oscmeas.py at least that long to see the envelope settled; the slowest start-up, at ss_hot, is 1.26 us. It prints idd_ma (mean current from 2.0 to 2.5 us into VDD and into the IREF pin, through an ammeter source of the bench, the LO load excluded), iref_ua (the IREF pin alone) and vmax_lv_v (the largest voltage across the sg13_lv terminal pairs on the saved swinging nodes), and writes osc.raw. tools/oscmeas.py then reads osc.raw and prints:
 
 .. list-table::
    :header-rows: 1
@@ -83,7 +83,7 @@ disable runs the whole macro at code 0 through an enable, steady oscillation and
 
 The off current comes from the second run because the ring-down carries about 100 uA of carrier current through VDD, and its mean over the last 80 ns of the first run moves by about 0.5 uA either way, which hides the leakage.
 
-The limit of disable_lo_low is 10 ns, the lower end of the 10 to 30 ns that the design review estimated. LO is pulled down by lo_buffer's own xmoff one gate delay after EN falls, in 0.60 to 1.27 ns over the corners (the CI run below) and 0.67 to 1.65 ns over the crossings (the crossing run of doc/crossings.rst), so a loss of that pull-down, which leaves LO to drift down with the collapsing bias over some tens of nanoseconds, fails the row. The limit of disable_current is 2 uA. The disabled macro draws only junction and channel leakage, 22 nA at ff_cold in the CI run below and 0.97 uA at ff, 85 C and 1.08 V (the fast_hot_low crossing) in the crossing run, so the limit holds at the hottest fast corner of the ranges. It is below 0.2% of the 1.39 mA drawn while on at tt (supply_current in the same CI run), and a bias branch left on (20 uA or more) fails it tenfold.
+The limit of disable_lo_low is 10 ns, the lower end of the 10 to 30 ns that the design review estimated. LO is pulled down by lo_buffer's own xmoff one gate delay after EN falls, in 0.60 to 1.27 ns over the corners (the CI run below) and 0.67 to 1.65 ns over the crossings (the crossing run of doc/crossings.rst), so a loss of that pull-down, which leaves LO to drift down with the collapsing bias over some tens of nanoseconds, fails the row. The limit of disable_current is 2 uA. The disabled macro draws only junction and channel leakage, 22 nA at ff_cold in the CI run below and 0.97 uA at ff, 85 C and 1.08 V (the fast_hot_low crossing) in the crossing run, so the limit holds at the hottest fast corner of the ranges. It is below 0.2% of the 1.41 mA drawn while on at tt (supply_current in the clean-clone CI run of 807f4ff, IREF included), and a bias branch left on (20 uA or more) fails it tenfold.
 
 Figures of the disable bench, from the CI run of the version that introduced the extracted pierce_amp and trim_bank into the macro (bias_mirror and lo_buffer schematic, about 4 minutes of one thread each):
 

@@ -1,7 +1,7 @@
 fbar_osc datasheet
 ==================
 
-fbar_osc is a 1.94 GHz Pierce oscillator macro in IHP SG13G2 for a thin-film bulk acoustic resonator (FBAR) bonded to two pads of the die. It is the local oscillator of a duty-cycled sensor-node receiver, with no PLL or crystal, and drives 100 fF of mixer gates. A 7-bit capacitor bank, split equally between the gate and drain nodes, pulls the frequency over about 2500 ppm. The code is found once on the tester by the trim controller trim_sar and fused (doc/trim_procedure.rst). The macro runs from 1.08 to 1.32 V over -40 to 85 C and draws 1.39 mA at 1.2 V.
+fbar_osc is a 1.94 GHz Pierce oscillator macro in IHP SG13G2 for a thin-film bulk acoustic resonator (FBAR) bonded to two pads of the die. It is the local oscillator of a duty-cycled sensor-node receiver, with no PLL or crystal, and drives 100 fF of mixer gates. A 7-bit capacitor bank, split equally between the gate and drain nodes, pulls the frequency over about 2500 ppm. The code is found once on the tester by the trim controller trim_sar and fused (doc/trim_procedure.rst). The macro runs from 1.08 to 1.32 V over -40 to 85 C and draws 1.41 mA at 1.2 V, the IREF pin included.
 
 ::
 
@@ -107,7 +107,7 @@ The rows come from these circuits, named by the bench of each row in the tables:
 
 .. results: fbar_osc/spec
 
-Copied by hand from the CI run of d889d1d. ``make results`` rewrites this table from a run's own signoff tables.
+Written by tools/results.py from the signoff tables of the clean-clone .ci/run of 807f4ff, kept in doc/results/fbar_osc.csv.
 
 .. list-table::
    :header-rows: 1
@@ -119,46 +119,45 @@ Copied by hand from the CI run of d889d1d. ``make results`` rewrites this table 
      - Where
      - Bench
      - Status
-
    * - function_typical
      - at least 0.4 V
-     - 0.876 V
+     - 0.8755 V
      - tt
      - osc
      - met
    * - startup_time
      - at most 2 us
-     - 1.26 us
+     - 1.256 us
      - ss_hot
      - osc
      - met
    * - amplitude_resonator
      - at least 0.1 V
-     - 0.310 V
+     - 0.3098 V
      - ss_hot
      - osc
      - met
    * - amplitude_output
      - at least 0.4 V
-     - 0.654 V
+     - 0.6542 V
      - ss_hot
      - osc
      - met
    * - supply_current
      - at most 2.4 mA
-     - 1.39 mA
+     - 1.414 mA
      - tt
      - osc
      - met
    * - negative_resistance
      - at least 3
-     - 3.32
+     - 3.323
      - ss_hot, sample 8 of 16
      - negres
      - met
    * - spurious_mode_margin
      - at least 0 ohm
-     - 1.17 ohm
+     - 1.169 ohm
      - ff_cold
      - spur
      - met
@@ -170,7 +169,7 @@ Copied by hand from the CI run of d889d1d. ``make results`` rewrites this table 
      - met
    * - trim_step
      - at most 30 ppm
-     - 28.4 ppm
+     - 28.43 ppm
      - ss_cold
      - trim
      - met
@@ -182,31 +181,31 @@ Copied by hand from the CI run of d889d1d. ``make results`` rewrites this table 
      - met
    * - after_trim
      - at most 30 ppm
-     - 11.3 ppm
+     - 11.31 ppm
      - ss_hot at 25 C and 1.2 V
      - model
      - met
    * - supply_pushing
      - at most 50 ppm
-     - 25.4 ppm
+     - 25.41 ppm
      - ss_cold
      - pushing
      - met
    * - buffer_loop_stability
      - at least 45 deg
-     - 67.8 deg
+     - 67.75 deg
      - tt
      - buffer_loop
      - met
    * - buffer_startup
      - at most 200 ns
-     - 68.7 ns
+     - 68.67 ns
      - ss_hot
      - buffer_start
      - met
    * - model_agreement
      - at most 15 ppm
-     - 1.71 ppm
+     - 1.707 ppm
      - ss_hot
      - model
      - met
@@ -255,13 +254,13 @@ Copied by hand from the CI run of d889d1d. ``make results`` rewrites this table 
 
 .. end results
 
-In the CI run of d889d1d, signoff/fbar_osc.toml ends in SIGNOFF PASS. circuit_drift is unmet there, but it is a stretch row, which is printed and gates nothing, so it does not stop SIGNOFF PASS.
+In the clean-clone CI run of 807f4ff, signoff/fbar_osc.toml ends in SIGNOFF PASS. circuit_drift is unmet there, but it is a stretch row, which is printed and gates nothing, so it does not stop SIGNOFF PASS.
 
 The project's own rows hold the devices, the disabled state and the bias loop. The device-voltage rows hold the largest voltage across any sg13_lv terminal pair against the kit's 1.5 V, from enable through steady oscillation at code 127 (osc) and at code 0 (disable), and through the ring-down after EN falls.
 
 .. results: fbar_osc/project
 
-Copied by hand from the same run, which predates the rows trim_step_ss_cold and trim_monotonic_ss_cold.
+Written by tools/results.py from the signoff tables of the clean-clone .ci/run of 807f4ff, kept in doc/results/fbar_osc.csv.
 
 .. list-table::
    :header-rows: 1
@@ -275,43 +274,55 @@ Copied by hand from the same run, which predates the rows trim_step_ss_cold and 
      - Status
    * - bias_loop_stability
      - at least 45 deg
-     - 76.1 deg
+     - 76.06 deg
      - ff_cold
      - bias_loop
      - met
    * - bias_startup
      - at most 200 ns
-     - 141 ns
+     - 141.2 ns
      - ss_hot
      - bias_loop
      - met
+   * - trim_step_ss_cold
+     - at most 30 ppm
+     - 28.75 ppm
+     - ss_cold, sample 15 of 16
+     - trim
+     - met
+   * - trim_monotonic_ss_cold
+     - at most 0
+     - 0
+     - ss_cold, 16 samples
+     - trim
+     - met
    * - device_voltage
      - at most 1.5 V
-     - 1.43 V
+     - 1.426 V
      - ff_cold
      - osc
      - met
    * - enable_device_voltage
      - at most 1.5 V
-     - 1.43 V
+     - 1.426 V
      - ff_cold
      - disable
      - met
    * - disable_device_voltage
      - at most 1.5 V
-     - 1.40 V
+     - 1.397 V
      - ff_cold
      - disable
      - met
    * - disable_lo_low
      - at most 10 ns
-     - 1.27 ns
+     - 1.273 ns
      - ss_hot
      - disable
      - met
    * - disable_current
      - at most 2 uA
-     - 0.043 uA
+     - 0.04321 uA
      - ss_hot
      - disable
      - met
@@ -372,7 +383,7 @@ Start-up and LO
 
 .. figure:: lo_waveform.png
 
-   LO and XD at the end of the osc run at tt, ``make plots``. The duty cycle and swing in its title come from this run, to three decimals, and the function_typical row of the CI run of d889d1d reads 0.876 V.
+   LO and XD at the end of the osc run at tt, ``make plots``. The duty cycle and swing in its title come from this run, to three decimals, and the function_typical row of the clean-clone CI run of 807f4ff reads 0.8755 V.
 
 LO's duty cycle, the share of each period above VDD/2 over the last 100 ns of the osc run at code 127, is 47.4% at tt, 57.0% at ss_cold, 53.7% at ss_hot and 43.8% at ff_cold (lo_duty_pct of the osc bench, the tt figure from ``make plots`` and the others from ``signoff sim`` of the osc bench at those corners, on the same netlists). No row bounds it. A receiver that needs a 50% duty cycle divides LO by two.
 

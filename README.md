@@ -64,25 +64,25 @@ The first table holds the rows of the specification, and the second the project'
 
 <!-- results: fbar_osc/spec -->
 
-Copied by hand from the `.ci/run` on a clean clone of commit d889d1d, the version that gave each layout drawing its own temporary folder, which gave the same figures as the run before it. `make results` rewrites this table from a run's own tables.
+Written by tools/results.py from the signoff tables of the clean-clone .ci/run of 807f4ff, kept in doc/results/fbar_osc.csv.
 
 | Row | Limit | Worst | Where | Bench | Status |
 |---|---|---|---|---|---|
-| function_typical | at least 0.4 V | 0.876 V | tt | osc | met |
-| startup_time | at most 2 us | 1.26 us | ss_hot | osc | met |
-| amplitude_resonator | at least 0.1 V | 0.310 V | ss_hot | osc | met |
-| amplitude_output | at least 0.4 V | 0.654 V | ss_hot | osc | met |
-| supply_current | at most 2.4 mA | 1.39 mA | tt | osc | met |
-| negative_resistance | at least 3 | 3.32 | ss_hot, sample 8 of 16 | negres | met |
-| spurious_mode_margin | at least 0 ohm | 1.17 ohm | ff_cold | spur | met |
+| function_typical | at least 0.4 V | 0.8755 V | tt | osc | met |
+| startup_time | at most 2 us | 1.256 us | ss_hot | osc | met |
+| amplitude_resonator | at least 0.1 V | 0.3098 V | ss_hot | osc | met |
+| amplitude_output | at least 0.4 V | 0.6542 V | ss_hot | osc | met |
+| supply_current | at most 2.4 mA | 1.414 mA | tt | osc | met |
+| negative_resistance | at least 3 | 3.323 | ss_hot, sample 8 of 16 | negres | met |
+| spurious_mode_margin | at least 0 ohm | 1.169 ohm | ff_cold | spur | met |
 | trim_range | at least 2400 ppm | 2499 ppm | ff_cold | trim | met |
-| trim_step | at most 30 ppm | 28.4 ppm | ss_cold | trim | met |
+| trim_step | at most 30 ppm | 28.43 ppm | ss_cold | trim | met |
 | trim_monotonic | at most 0 | 0 | tt, 16 samples | trim | met |
-| after_trim | at most 30 ppm | 11.3 ppm | ss_hot at 25 C and 1.2 V | model | met |
-| supply_pushing | at most 50 ppm | 25.4 ppm | ss_cold | pushing | met |
-| buffer_loop_stability | at least 45 deg | 67.8 deg | tt | buffer_loop | met |
-| buffer_startup | at most 200 ns | 68.7 ns | ss_hot | buffer_start | met |
-| model_agreement | at most 15 ppm | 1.71 ppm | ss_hot | model | met |
+| after_trim | at most 30 ppm | 11.31 ppm | ss_hot at 25 C and 1.2 V | model | met |
+| supply_pushing | at most 50 ppm | 25.41 ppm | ss_cold | pushing | met |
+| buffer_loop_stability | at least 45 deg | 67.75 deg | tt | buffer_loop | met |
+| buffer_startup | at most 200 ns | 68.67 ns | ss_hot | buffer_start | met |
+| model_agreement | at most 15 ppm | 1.707 ppm | ss_hot | model | met |
 | controller_bench | at most 0 | 0 | tt | sar_bench | met |
 | controller_reset | at most 0 | 0 | tt | sar_reset | met |
 | controller_setup_slack | at least 0 ns | 14.55 ns | tt | sar_flow | met |
@@ -95,37 +95,39 @@ Copied by hand from the `.ci/run` on a clean clone of commit d889d1d, the versio
 
 <!-- results: fbar_osc/project -->
 
-Copied by hand from the same run, which predates the rows trim_step_ss_cold and trim_monotonic_ss_cold.
+Written by tools/results.py from the signoff tables of the clean-clone .ci/run of 807f4ff, kept in doc/results/fbar_osc.csv.
 
 | Row | Limit | Worst | Where | Bench | Status |
 |---|---|---|---|---|---|
-| bias_loop_stability | at least 45 deg | 76.1 deg | ff_cold | bias_loop | met |
-| bias_startup | at most 200 ns | 141 ns | ss_hot | bias_loop | met |
-| device_voltage | at most 1.5 V | 1.43 V | ff_cold | osc | met |
-| enable_device_voltage | at most 1.5 V | 1.43 V | ff_cold | disable | met |
-| disable_device_voltage | at most 1.5 V | 1.40 V | ff_cold | disable | met |
-| disable_lo_low | at most 10 ns | 1.27 ns | ss_hot | disable | met |
-| disable_current | at most 2 uA | 0.043 uA | ss_hot | disable | met |
+| bias_loop_stability | at least 45 deg | 76.06 deg | ff_cold | bias_loop | met |
+| bias_startup | at most 200 ns | 141.2 ns | ss_hot | bias_loop | met |
+| trim_step_ss_cold | at most 30 ppm | 28.75 ppm | ss_cold, sample 15 of 16 | trim | met |
+| trim_monotonic_ss_cold | at most 0 | 0 | ss_cold, 16 samples | trim | met |
+| device_voltage | at most 1.5 V | 1.426 V | ff_cold | osc | met |
+| enable_device_voltage | at most 1.5 V | 1.426 V | ff_cold | disable | met |
+| disable_device_voltage | at most 1.5 V | 1.397 V | ff_cold | disable | met |
+| disable_lo_low | at most 10 ns | 1.273 ns | ss_hot | disable | met |
+| disable_current | at most 2 uA | 0.04321 uA | ss_hot | disable | met |
 
 <!-- end results -->
 
-In the CI run of d889d1d, signoff/fbar_osc.toml, signoff/pierce_amp.toml and signoff/trim_bank.toml each end in SIGNOFF PASS. The stretch row circuit_drift is unmet there. A stretch row is printed and gates nothing, so an unmet stretch row does not stop SIGNOFF PASS.
+In the clean-clone CI run of 807f4ff, signoff/fbar_osc.toml, signoff/pierce_amp.toml and signoff/trim_bank.toml each end in SIGNOFF PASS, and all five planted faults of signoff/fbar_osc.toml are caught. The stretch row circuit_drift is unmet there. A stretch row is printed and gates nothing, so an unmet stretch row does not stop SIGNOFF PASS.
 
 Frequencies come from the small-signal loop impedance Zc at the operating point, with the motional arm removed and the pads and bondwires in place, never from a transient period. In the same run the trim bench gives 1948.07, 1945.33 and 1943.02 MHz at codes 0, 64 and 127 at tt.
 
-In the osc bench of the same run at tt, the macro starts in 1.01 us from EN at code 127 and counts 194 LO cycles in the last 100 ns, the FBAR mode. It swings 0.328 V zero-to-peak at the resonator (res_amp_v, the smaller of XG and XD, which is XG at tt in the `make plots` run) and 0.876 V peak-to-peak at LO, and draws 1.39 mA.
+In the osc bench of the same run at tt, the macro starts in 1.01 us from EN at code 127 and counts 194 LO cycles in the last 100 ns, the FBAR mode. It swings 0.328 V zero-to-peak at the resonator (res_amp_v, the smaller of XG and XD, which is XG at tt in the `make plots` run) and 0.8755 V peak-to-peak at LO. It draws 1.414 mA, which counts the 20.0 uA that the IREF pin sinks. The osc bench of d889d1d counted VDD alone and gave 1.39 mA.
 
 The crossings of the corners' ranges were run once outside CI with the same extracted blocks (doc/crossings.rst), with the negres, spur, trim, pushing, bias_loop, buffer_loop, buffer_start and disable benches, and every figure of those benches held its row's limit there. The osc bench ran at the crossings later, on the version whose idd_ma counts the IREF pin, and finished at slow_cold, fast_hot_low and slow_passives_fast, where every osc row held (start-up at most 1.067 us, resonator amplitude at least 0.296 V, LO swing at least 0.638 V, device voltage at most 1.225 V). At slow_cold_high and fast_passives_slow it did not finish within its 45-minute limit on a loaded machine. The drift bench, the model and the controller benches were not run at the crossings, so circuit_drift and the model's rows have no crossing figure.
 
 ## Model, controller and trim
 
-model/fbar_osc.sv is a timed real-number SystemVerilog model of the macro (doc/model.rst). It evaluates the benches' network around the two-ports of pierce_amp and trim_bank and the input of lo_buffer, each simulated alone at the corner by tools/model_bench.py through signoff's netlists, and gives the frequency at the operating point, which the rows use, and the running frequency at the compressed transconductance, an estimate. In the CI run of d889d1d it agrees with the whole macro on transistors within 0.68 to 1.71 ppm at codes 0, 64 and 127 over the corners.
+model/fbar_osc.sv is a timed real-number SystemVerilog model of the macro (doc/model.rst). It evaluates the benches' network around the two-ports of pierce_amp and trim_bank and the input of lo_buffer, each simulated alone at the corner by tools/model_bench.py through signoff's netlists, and gives the frequency at the operating point, which the rows use, and the running frequency at the compressed transconductance, an estimate. In the clean-clone CI run of 807f4ff it agrees with the whole macro on transistors within 0.68 to 1.71 ppm at codes 0, 64 and 127 over the corners.
 
 rtl/trim_sar.sv is the successive-approximation trim controller, clocked by the tester at 50 MHz (doc/trim_controller.rst). bench/sar_bench.sv runs it against the model for 41 resonators over -500 to +500 ppm, with the receiver's divide-by-64 test pin and a tester that counts it by reciprocal timing. It checks every step of the sequence, and checks each resonator's final code against the code that the trim threshold gives on the model's running frequency at every code, within the tester's resolution of 1.2 ppm. flow/run.sh takes it through the kit's stock OpenROAD flow. The model's running frequency, on which after_trim trims, is checked on transistors outside CI by `make running`: the whole macro in transient at codes 0 and 127 at tt, ss and ff, 25 C and 1.2 V, with the trapezoidal method's error removed by runs at two steps (doc/model.rst, section Running frequency on transistors). The production trim is doc/trim_procedure.rst, and doc/datasheet.rst collects the macro's figures, plots and limitations.
 
 ## Layouts
 
-pierce_amp and trim_bank are drawn by layout/pierce_amp.py and layout/trim_bank.py and signed off in configurations of kind analog of their own. In the CI run of d889d1d both end in SIGNOFF PASS: zero DRC errors, an LVS match and their rows met on the extracted netlists.
+pierce_amp and trim_bank are drawn by layout/pierce_amp.py and layout/trim_bank.py and signed off in configurations of kind analog of their own. In the clean-clone CI run of 807f4ff both end in SIGNOFF PASS: zero DRC errors, an LVS match and their rows met on the extracted netlists.
 
 | Block | Configuration | Area | Rows on the block alone |
 |---|---|---|---|
@@ -134,11 +136,11 @@ pierce_amp and trim_bank are drawn by layout/pierce_amp.py and layout/trim_bank.
 
 <!-- results: pierce_amp trim_bank -->
 
-Copied by hand from the CI run of d889d1d.
+Written by tools/results.py from the signoff tables of the clean-clone .ci/run of 807f4ff, kept in doc/results/pierce_amp.csv and doc/results/trim_bank.csv.
 
 | Row | Limit | Worst | Where | Bench | Status |
 |---|---|---|---|---|---|
-| amplifier_gm | at least 7 mS | 7.83 mS | ss_hot, sample 11 of 16 | amp_gm | met |
+| amplifier_gm | at least 7 mS | 7.826 mS | ss_hot, sample 11 of 16 | amp_gm | met |
 | cap_monotonic | at most 0 | 0 | tt, 8 samples | bank_cap | met |
 | cap_monotonic_corners | at most 0 | 0 | tt, ss_cold, ss_hot, ff_cold | bank_cap | met |
 
@@ -173,4 +175,4 @@ Two commands do everything on a fresh machine of this kind, from the project's r
 
 `signoff` is the project's sign-off, and only its last line SIGNOFF PASS is signed off. signoff/pending lists what is still open, with its reason. Five planted faults belong to signoff/fbar_osc.toml. tests/faults/msb_extra_unit.patch writes the unit count of the MSB on XD one too high in the bank's generator, so the drawn and extracted bank gets a 65th unit there, and trim_step catches it. tests/faults/xd_fixed_stale.patch leaves the XD fixed capacitor of the bank at its size from before the bank was set against its extraction, which unbalances C1 and C2 and lowers every frequency by about 670 ppm, and after_trim catches it in the model. tests/faults/sar_short_wait.patch ends the controller's settling count one clock early, and controller_bench catches it. tests/faults/sar_offset_reversed.patch puts the tester's threshold at the target plus half a nominal step, and tests/faults/sar_offset_missing.patch puts it at the target. Neither moves a lane past 30 ppm, and controller_bench catches both through the final-code check.
 
-CI wall time: 28.4 minutes on 8 cores for the whole of `.ci/run` on a clean clone of d889d1d, with CI=true and an empty HOME (doc/failures/fault_build_race.rst). The osc transient takes about 19 minutes of one thread at each corner.
+CI wall time: 76.1 minutes on 8 cores for the whole of `.ci/run` on a clean clone of 807f4ff, with CI=true and an empty HOME, on a machine shared for most of the run with five osc transients at the crossings and twelve lower-priority transients of `make running`. The osc transient took 42 to 44 minutes at each corner there, the signoff run of signoff/fbar_osc.toml 64 minutes (44 for its rows and 17 for its five faults), and the run of 28.4 minutes on d889d1d was made on an otherwise idle machine. The CI run's time on an idle machine was not measured for this version (doc/failures/osc_runtime.rst).
