@@ -221,3 +221,68 @@ The real-number model, its characterisation and the controller's self-checking b
      - latent; model_agreement would catch the frequency error
      - *open*
      - signoff/pending, model_wiring_guard
+
+Sixth round, the trim where it matters
+--------------------------------------
+
+The signed-off version was read again as a designer, a verification engineer and an integrator would read it, with the figures that the reading re-ran. No binding row failed. The findings below were fixed or are open as stated, and each names the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 12 26 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - sar_bench judged the final error against 30 ppm and the code against the tester's own verdicts only. With the tester's half-step offset reversed, 40 of 41 lanes ended off the best code (worst 28.0 ppm), and with no offset 23 of 41, and the bench reported no failure either way.
+     - a wrong trim threshold on the tester could pass controller_bench
+     - each lane solves the model's running frequency at every code and fails when its final code differs from the code of the trim rule by more than the tester's 1.2 ppm resolution allows; every lane prints its final, reference and best codes with their errors
+     - controller_bench, and the planted faults sar_offset_reversed (36 failures) and sar_offset_missing (19 failures) in the clean-clone CI run of 807f4ff
+   * - 30
+     - The model bench kept the list of missed lanes in the run folder's log only.
+     - a miss at one corner was hard to see
+     - the model bench prints trim_missed_lanes and trim_wrong_codes beside trim_error_ppm at every corner
+     - model bench; the final-code check gates at tt only (signoff/pending, controller_bench_codes)
+   * - 31
+     - after_trim trims on the model's running frequency, which no transistor run checked. At ff, 25 C and 1.2 V and code 127 the operating point gives 1943.87 MHz, and at that frequency resonators above about +272 ppm could not reach the target.
+     - the trim coverage rested on an estimate
+     - ``make running``, the whole macro in transient at codes 0 and 127 at tt, ss and ff at 25 C and 1.2 V, the arm started through Lx's current, two steps extrapolated to zero step, checked on a linear LC of the same Q (tests/test_runfreq.py)
+     - RUNNING_RESULT
+   * - 32
+     - The supply_current row counts the IREF branch, but the osc bench averaged the VDD current alone.
+     - the row read about 20 uA low
+     - the osc bench measures the IREF pin through an ammeter source and adds it to idd_ma
+     - supply_current, 1.414 mA at tt in the clean-clone CI run of 807f4ff (1.39 mA without the pin)
+   * - 33
+     - A row with samples and no corners runs its samples at tt only, so trim_monotonic was sampled at tt and trim_step not at all, while the largest step (28.4 ppm) is at ss_cold. Several documents said 16 samples at each corner.
+     - a step or reversal under mismatch at ss_cold could pass
+     - project rows trim_step_ss_cold and trim_monotonic_ss_cold with 16 samples at ss_cold; the documents corrected
+     - 28.75 ppm worst step and 0 reversals in the clean-clone CI run of 807f4ff
+   * - 34
+     - Ten figures disagreed between documents (the XG amplitude at tt, the off current at fast_hot_low, the supply current, LO low after disable, the buffer phase margin, the LO duty cycle, the recovery after a code change, the early-verdict lanes, the crossings command and the LO swing at tt), and the sources of the rows were not stated.
+     - documents claimed more than was run
+     - each figure taken from its latest run and named with it; the row tables of the README and the datasheet written by tools/results.py from the signoff tables of one run, kept in doc/results/; a table of the circuit behind each row
+     - tests/test_results.py; README and datasheet
+   * - 35
+     - Findings 6 and 7 named covering runs that do not cover them, since the osc bench runs at code 127 with every switch on and the code-change run is one change at tt.
+     - coverage overstated
+     - their cells now say what those runs cover and what stays uncovered
+     - this table
+   * - 36
+     - The crossings were said to hold every row, but the osc bench and the model never ran there.
+     - coverage overstated
+     - the osc bench run at the five crossings
+     - doc/crossings.rst: every osc row held at slow_cold, fast_hot_low and slow_passives_fast; the two crossings at 1.32 V did not finish within 45 minutes on a loaded machine and stay open (signoff/pending, osc_crossings_high_supply)
+   * - 37
+     - The README's tool list left out Icarus 13 or later, Yosys, OpenROAD, Magic and Netgen, and nothing stopped on Icarus 12, which fails ``make test``.
+     - a fresh machine could fail without a clear cause
+     - the tool list completed; .ci/run stops with a message on a missing tool or an Icarus older than 13
+     - .ci/run
+   * - 38
+     - The osc bench's time-out of 30 minutes was less than twice its run in CI, and in the clean-clone CI run of 807f4ff on a loaded machine the run took 42 to 44 minutes.
+     - a CI run on a busy machine could fail on time alone
+     - the time-out is 90 minutes; the runtime itself stays open
+     - signoff/pending, osc_runtime

@@ -217,9 +217,83 @@ From ``signoff sim signoff/fbar_osc.toml model --corner tt,ss_cold,ss_hot,ff_col
 
 The model reads 0.7 to 2.0 ppm high at every code and corner in these runs. With the amplifier's ports behind 1 uF rather than 1 F, which removes a rounding of its admittance, the CI run gives 0.68 to 1.71 ppm over the corners and after_trim 9.5 to 11.3 ppm. Its running estimate lies 860 to 1030 ppm below the operating point at code 0 and 360 to 600 ppm below at code 127, and its running range is 2205 ppm at tt, 2327 ppm at ss_cold and ss_hot and 2068 ppm at ff_cold. The phase-noise estimate is -130.2 to -132.5 dBc/Hz at 100 kHz over the corners.
 
-The running estimate carries the uncertainty of the describing-function solve, which leaves out the drain-side loss of the headroom-limited swing and the amplitude-dependent capacitances. By the design review's hand figures these move it by 51 to 113 ppm at code 0, and 10% more amplitude moves it by 15 to 22 ppm. No transient check of the running frequency was run.
+The running estimate carries the uncertainty of the describing-function solve, which leaves out the drain-side loss of the headroom-limited swing and the amplitude-dependent capacitances. By the design review's hand figures these move it by 51 to 113 ppm at code 0, and 10% more amplitude moves it by 15 to 22 ppm. The transient check of section Running frequency on transistors finds the transistors above the estimate by more than that.
 
 The headroom amplitude reads high. At tt it gives 0.42 V zero-to-peak at the resonator against 0.33 V at XG and 0.345 V at XD in the osc transient (``make plots``), so the arm current and the phase-noise estimate are optimistic by about 2 dB. lo_buffer's small-signal gain (0.56 at tt) also leaves the model's LO swing below the osc bench's 0.876 V at tt. The model's LO serves the divider of sar_bench only, and the datasheet takes amplitudes from the transistors.
+
+Running frequency on transistors
+--------------------------------
+
+``make running`` checks the running estimate on the whole macro in transient, outside CI and outside the rows (bench/running.toml, bench/running.sp). It runs codes 0 and 127 at tt, ss and ff at 25 C and 1.2 V, with the passives of the after_trim corners (wcs with ss, bcs with ff), so six cases, each at largest steps of 5 and 2.5 ps, twelve runs of 2.5 us in parallel. The arm is started near its amplitude through the current of Lx. A bench current source across Lx carries 0.7 of the model's arm-current estimate in the DC solution and steps to zero between 1 and 2 ps, so the pins swing about their operating point from the start. An initial condition on Cx cannot serve, because ngspice ignores it without uic and drops the whole operating point with it.
+
+tools/runfreq.py takes the period from interpolated zero crossings of XG - XD, rising and falling edges averaged so that a slowly moving offset cancels, in consecutive 50 ns windows. The run counts as settled from the first window after which every two consecutive windows agree within 0.5 ppm, and the figure is the frequency over the last two windows. It fails when the last two windows disagree. The trapezoidal method lowers the frequency by about (w h)^2 / 12, 312 ppm at 5 ps, so the two steps are extrapolated to zero step (Richardson, on an error in h^2). Its tests (tests/test_runfreq.py) include a series RLC of the resonator's Q in ngspice, started the same way, whose extrapolated frequency matches the analytic damped frequency within 2 ppm.
+
+The 5 ps runs ended in 46 to 47 minutes of one thread each, with the step held at 5 ps (500,019 points in 2.5 us), and settled by the 0.5 ppm rule 0.25 to 0.30 us after the start. The spread of their last four windows is 0.06 to 0.22 ppm. The 2.5 ps runs take about twice as long and had not finished when this table was written, so the transistor column below is the 5 ps figure raised by (w h)^2 / 12 at 5 ps, not the Richardson extrapolation. That correction was checked on the circuit itself in a 0.3 us pair of runs at tt and code 0, where the 5 and 2.5 ps figures differed by 232.2 ppm against 233.7 ppm from the formula. The model columns are from ``signoff sim bench/running.toml model`` at the same conditions, characterised from the schematics of bias_mirror and lo_buffer and the reduced extractions of pierce_amp and trim_bank. Frequencies in MHz.
+
+.. list-table:: Running frequency, transistors against the model's estimate
+   :header-rows: 1
+   :widths: 6 6 13 13 13 13 12 12
+
+   * - Corner
+     - Code
+     - operating point, transistors
+     - running, model estimate
+     - running, transistors at 5 ps
+     - running, transistors, corrected
+     - transistors against the estimate
+     - transistors against the operating point
+   * - tt
+     - 0
+     - 1948.0741
+     - 1946.4002
+     - 1946.0981
+     - 1946.7043
+     - +156 ppm
+     - -703 ppm
+   * - tt
+     - 127
+     - 1943.0186
+     - 1942.1176
+     - 1941.7016
+     - 1942.3037
+     - +96 ppm
+     - -368 ppm
+   * - ss
+     - 0
+     - 1947.6095
+     - 1945.9768
+     - 1945.6742
+     - 1946.2800
+     - +156 ppm
+     - -683 ppm
+   * - ss
+     - 127
+     - 1942.2751
+     - 1941.4385
+     - 1940.9914
+     - 1941.5928
+     - +79 ppm
+     - -351 ppm
+   * - ff
+     - 0
+     - 1948.6671
+     - 1946.8346
+     - 1946.5098
+     - 1947.1164
+     - +145 ppm
+     - -796 ppm
+   * - ff
+     - 127
+     - 1943.8715
+     - 1942.8242
+     - 1942.4461
+     - 1943.0489
+     - +116 ppm
+     - -423 ppm
+
+The transistors run 145 to 156 ppm above the estimate at code 0 and 79 to 116 ppm above it at code 127, beyond the 51 to 113 ppm that the estimate's uncertainty allows at code 0. They run 683 to 796 ppm below the operating point at code 0 and 351 to 423 ppm below at code 127. The model has not yet gained the missing term (the drain-side loss of the headroom-limited swing first), which stays open in signoff/pending (running_estimate_term).
+
+The trim target and the coverage were checked against the corrected transistor figures. With every resonator of the ±500 ppm spread, the running frequencies that the whole spread can reach at all three processes lie between 1944.020 MHz (ff, code 127, resonator at +500 ppm) and 1945.307 MHz (ss, code 0, resonator at -500 ppm). The target of 1944.40 MHz lies inside with 195 ppm of margin at the code 127 end and 466 ppm at the code 0 end, against 311 and 310 ppm by the model's estimate. If the part ran at the operating-point frequency instead, the code 127 end would lie at 1944.843 MHz, above the target, which is the case this check was built to rule out. after_trim itself trims on whatever frequency the tester counts, so the offset of the estimate moves the coverage margins and not the trimmed error. The target was not moved to the middle of the transistor range (1944.664 MHz).
 
 Controller bench
 ----------------
