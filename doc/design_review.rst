@@ -250,7 +250,7 @@ The signed-off version was read again as a designer, a verification engineer and
      - after_trim trims on the model's running frequency, which no transistor run checked. At ff, 25 C and 1.2 V and code 127 the operating point gives 1943.87 MHz, and at that frequency resonators above about +272 ppm could not reach the target.
      - the trim coverage rested on an estimate
      - ``make running``, the whole macro in transient at codes 0 and 127 at tt, ss and ff at 25 C and 1.2 V, the arm started through Lx's current, two steps extrapolated to zero step, checked on a linear LC of the same Q (tests/test_runfreq.py)
-     - *open*: the transistors run 145 to 156 ppm above the estimate at code 0 and 79 to 116 ppm at code 127, beyond its stated uncertainty, and the model has not gained the missing term (signoff/pending, running_estimate_term); the target is still reached by the whole spread with 195 ppm of margin (doc/model.rst); the figures are the 5 ps runs with the trapezoidal shift added back, the 2.5 ps runs not finished
+     - *open*: the transistors run 143 to 154 ppm above the estimate at code 0 and 80 to 120 ppm at code 127, beyond its stated uncertainty, and the model has not gained the missing term (signoff/pending, running_estimate_term); the target is still reached by the whole spread with 191 ppm of margin (doc/model.rst)
    * - 32
      - The supply_current row counts the IREF branch, but the osc bench averaged the VDD current alone.
      - the row read about 20 uA low

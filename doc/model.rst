@@ -228,72 +228,79 @@ Running frequency on transistors
 
 tools/runfreq.py takes the period from interpolated zero crossings of XG - XD, rising and falling edges averaged so that a slowly moving offset cancels, in consecutive 50 ns windows. The run counts as settled from the first window after which every two consecutive windows agree within 0.5 ppm, and the figure is the frequency over the last two windows. It fails when the last two windows disagree. The trapezoidal method lowers the frequency by about (w h)^2 / 12, 312 ppm at 5 ps, so the two steps are extrapolated to zero step (Richardson, on an error in h^2). Its tests (tests/test_runfreq.py) include a series RLC of the resonator's Q in ngspice, started the same way, whose extrapolated frequency matches the analytic damped frequency within 2 ppm.
 
-The 5 ps runs ended in 46 to 47 minutes of one thread each, with the step held at 5 ps (500,019 points in 2.5 us), and settled by the 0.5 ppm rule 0.25 to 0.30 us after the start. The spread of their last four windows is 0.06 to 0.22 ppm. The 2.5 ps runs take about twice as long and had not finished when this table was written, so the transistor column below is the 5 ps figure raised by (w h)^2 / 12 at 5 ps, not the Richardson extrapolation. That correction was checked on the circuit itself in a 0.3 us pair of runs at tt and code 0, where the 5 and 2.5 ps figures differed by 232.2 ppm against 233.7 ppm from the formula. The model columns are from ``signoff sim bench/running.toml model`` at the same conditions, characterised from the schematics of bias_mirror and lo_buffer and the reduced extractions of pierce_amp and trim_bank. Frequencies in MHz.
+The 5 ps runs took about 46 minutes of one thread each and the 2.5 ps runs about twice that, with twelve runs sharing eight cores. The step was held at its largest value throughout (500,018 points in 2.5 us at 5 ps, 1,000,017 at 2.5 ps). Every run settled by the 0.5 ppm rule 0.25 to 0.30 us after the start, and the last four windows of each run spread by 0.01 to 0.22 ppm. The 2.5 ps figure lies 77.3 to 78.6 ppm below the extrapolated one, against 78 ppm from (w h)^2 / 12, and the 5 ps figure raised by that formula alone agrees with the extrapolation within 0.2 to 4.1 ppm. The operating-point column is the whole macro's small-signal figure from the model bench's transistor run, and the model column its running estimate, both from ``signoff sim bench/running.toml model`` at the same conditions. All of these runs use the schematics of bias_mirror and lo_buffer and the reduced extractions of pierce_amp and trim_bank. Frequencies are in MHz.
 
-.. list-table:: Running frequency, transistors against the model's estimate
+.. list-table:: Running frequency, transistors against the model's estimate (make running)
    :header-rows: 1
-   :widths: 6 6 13 13 13 13 12 12
+   :widths: 6 6 12 12 12 12 12 12 12
 
    * - Corner
      - Code
      - operating point, transistors
      - running, model estimate
-     - running, transistors at 5 ps
-     - running, transistors, corrected
-     - transistors against the estimate
-     - transistors against the operating point
+     - transistors at 5 ps
+     - transistors at 2.5 ps
+     - transistors, extrapolated
+     - extrapolated against the estimate
+     - extrapolated against the operating point
    * - tt
      - 0
      - 1948.0741
      - 1946.4002
      - 1946.0981
-     - 1946.7043
-     - +156 ppm
-     - -703 ppm
+     - 1946.5499
+     - 1946.7006
+     - +154 ppm
+     - -705 ppm
    * - tt
      - 127
      - 1943.0186
      - 1942.1176
      - 1941.7016
-     - 1942.3037
-     - +96 ppm
-     - -368 ppm
+     - 1942.1559
+     - 1942.3074
+     - +98 ppm
+     - -366 ppm
    * - ss
      - 0
      - 1947.6095
      - 1945.9768
      - 1945.6742
-     - 1946.2800
-     - +156 ppm
-     - -683 ppm
+     - 1946.1262
+     - 1946.2769
+     - +154 ppm
+     - -684 ppm
    * - ss
      - 127
      - 1942.2751
      - 1941.4385
      - 1940.9914
-     - 1941.5928
-     - +79 ppm
+     - 1941.4428
+     - 1941.5933
+     - +80 ppm
      - -351 ppm
    * - ff
      - 0
      - 1948.6671
      - 1946.8346
      - 1946.5098
-     - 1947.1164
-     - +145 ppm
-     - -796 ppm
+     - 1946.9615
+     - 1947.1120
+     - +143 ppm
+     - -798 ppm
    * - ff
      - 127
      - 1943.8715
      - 1942.8242
      - 1942.4461
-     - 1943.0489
-     - +116 ppm
-     - -423 ppm
+     - 1942.9041
+     - 1943.0568
+     - +120 ppm
+     - -419 ppm
 
-The transistors run 145 to 156 ppm above the estimate at code 0 and 79 to 116 ppm above it at code 127, beyond the 51 to 113 ppm that the estimate's uncertainty allows at code 0. They run 683 to 796 ppm below the operating point at code 0 and 351 to 423 ppm below at code 127. The model has not yet gained the missing term (the drain-side loss of the headroom-limited swing first), which stays open in signoff/pending (running_estimate_term).
+The transistors run 143 to 154 ppm above the estimate at code 0 and 80 to 120 ppm above it at code 127. At code 0 that is beyond the 51 to 113 ppm that the estimate's uncertainty allows. They run 684 to 798 ppm below the operating point at code 0 and 351 to 419 ppm below at code 127. The model does not have the missing term yet (the drain-side loss of the headroom-limited swing first). It stays open in signoff/pending as running_estimate_term.
 
-The trim target and the coverage were checked against the corrected transistor figures. With every resonator of the ±500 ppm spread, the running frequencies that the whole spread can reach at all three processes lie between 1944.020 MHz (ff, code 127, resonator at +500 ppm) and 1945.307 MHz (ss, code 0, resonator at -500 ppm). The target of 1944.40 MHz lies inside with 195 ppm of margin at the code 127 end and 466 ppm at the code 0 end, against 311 and 310 ppm by the model's estimate. If the part ran at the operating-point frequency instead, the code 127 end would lie at 1944.843 MHz, above the target, which is the case this check was built to rule out. after_trim itself trims on whatever frequency the tester counts, so the offset of the estimate moves the coverage margins and not the trimmed error. The target was not moved to the middle of the transistor range (1944.664 MHz).
+The trim target and the coverage were checked against the extrapolated transistor figures. Across the three processes, every resonator of the ±500 ppm spread can reach running frequencies between 1944.028 MHz (ff, code 127, resonator at +500 ppm) and 1945.304 MHz (ss, code 0, resonator at -500 ppm). The target of 1944.40 MHz lies inside that range, with 191 ppm of margin at the code 127 end and 465 ppm at the code 0 end. The model's estimate gives 311 and 310 ppm. If the part ran at the operating-point frequency instead, the code 127 end would lie at 1944.843 MHz, above the target. after_trim trims on whatever frequency the tester counts, so the offset of the estimate moves the coverage margins and not the trimmed error. The target was not moved to the middle of the transistor range (1944.666 MHz).
 
 Controller bench
 ----------------
