@@ -112,8 +112,11 @@ code_change: pex
 running: pex
 	signoff sim bench/running.toml running --samples 0 -j $(JOBS) --out build/running \
 	    --corner $(subst $(space),$(comma),$(foreach case,$(RUNNING_CASES),$(case)_5ps $(case)_2p5ps))
+	rm -f build/running/figures.txt
 	for case in $(RUNNING_CASES); do \
-	    echo "case = $$case"; \
+	    echo "case = $$case" >> build/running/figures.txt; \
 	    python3 tools/runfreq.py build/running/spec/running/$${case}_5ps/running.raw 5e-12 \
-	        build/running/spec/running/$${case}_2p5ps/running.raw 2.5e-12 || exit 1; \
-	done | tee build/running/figures.txt
+	        build/running/spec/running/$${case}_2p5ps/running.raw 2.5e-12 \
+	        >> build/running/figures.txt || exit 1; \
+	done
+	cat build/running/figures.txt
