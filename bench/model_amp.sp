@@ -1,4 +1,4 @@
-model_amp: pierce_amp two-port, port noise and headroom at its operating point
+model_amp: pierce_amp two-port and port noise at its operating point
 .include wiring.inc
 
 * supply and reference current from the tester's mirror
@@ -7,7 +7,6 @@ vref vref 0 {vdd}
 iref nref 0 20u
 xrefd nref nref vref vref sg13_lv_pmos w=20u l=4u ng=4
 xrefo irefp nref vref vref sg13_lv_pmos w=20u l=4u ng=4
-xrefs irefs nref vref vref sg13_lv_pmos w=20u l=4u ng=4
 ven en 0 {vdd}
 
 xbias irefp en vbp vcp rd vbn vbs vbb vdd 0 bias_mirror
@@ -20,13 +19,6 @@ cd xd pd 1u
 vd pd 0 dc 0 ac 0
 hg ng 0 vg 1
 hd nd 0 vd 1
-
-* second copy for the headroom sweep: gate held at the operating point, drain swept
-xbiass irefs en vbps vcps rds vbns vbss vbbs vdd 0 bias_mirror
-xamps xgs xds vbps vcps rds vdds 0 pierce_amp
-vdds vdds 0 {vdd}
-vgs xgs 0 dc 0
-vds xds 0 dc 0
 
 .control
 set num_threads=1
@@ -66,20 +58,5 @@ let noise_xd = onoise_spectrum[0]^2
 print noise_xd
 write noise_xd.raw all
 
-* headroom: the drain's incremental conductance rises to three times its value at
-* the operating point where m1 enters triode and where the load stack drops out
-setplot op1
-let vgate = v(xg)
-let vdrain = v(xd)
-alter vgs dc = vgate
-alter vds dc = vdrain
-set vdrain = "$&vdrain"
-dc vds 0 $&v(vdd) 2m
-let conductance = deriv(-i(vds))
-meas dc g_op find conductance at = $vdrain
-let excess = conductance - 3 * g_op
-meas dc xd_low when excess = 0 from = 0 to = $vdrain cross = last
-meas dc xd_high when excess = 0 from = $vdrain cross = 1
-print xd_low xd_high
 .endc
 .end

@@ -173,7 +173,7 @@ module trim_lane #(
                    .RESOLUTION(RESOLUTION), .GATE(GATE)) outcome ();
 
   // tester
-  real counted, running, compression, settled_ppm;
+  real counted, running, swing, settled_ppm;
   bit verdict, answering = 0;
   string flags;
 
@@ -226,7 +226,7 @@ module trim_lane #(
     // running frequency at every code, solved as the model solves its own
     for (int candidate = 0; candidate < 128; candidate++) begin
       macro.running_frequency(candidate, macro.operating_frequency(candidate), running,
-                              compression);
+                              swing);
       outcome.running[candidate] = running;
     end
     outcome.choose();
@@ -326,8 +326,8 @@ endmodule
 module sar_bench #(
   parameter int RESONATORS = 41,
   parameter real SPREAD_PPM = 500.0,
-  parameter real TARGET = 1944.4e6,
-  parameter real STEP_PPM = 17.4,
+  parameter real TARGET = 1944.6e6,
+  parameter real STEP_PPM = 17.9,
   parameter real TIMEBASE_PPM = 1.0,
   parameter int CLOCK_LIMIT = 12000
 ) ();

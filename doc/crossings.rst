@@ -41,7 +41,7 @@ The sign-off corners pair slow transistors with slow passives and low supply, an
 Results
 -------
 
-Every figure of these benches is within its row's limit at every crossing. The osc bench ran later at the crossings (section Osc bench below) and finished at three of the five. The drift bench, the model and the controller benches were not run at the crossings, so circuit_drift, after_trim, model_agreement, phase_noise and the controller rows have no crossing figure, and the osc rows have none at slow_cold_high and fast_passives_slow.
+Every figure of these benches is within its row's limit at every crossing. The osc bench ran later at the crossings (section Osc bench below), and every osc row held at all five. The drift bench, the model and the controller benches were not run at the crossings, so circuit_drift, after_trim, model_agreement, phase_noise and the controller rows have no crossing figure.
 
 .. list-table::
    :header-rows: 1
@@ -165,7 +165,7 @@ The negres ratio has no mismatch samples at the crossings, so it was read agains
 Osc bench
 ---------
 
-The osc bench ran once at the five crossings without mismatch (``signoff sim bench/crossings.toml osc --corner`` with the five crossings ``--samples 0 -j 5``), on the same extracted blocks, on the version whose osc bench counts the IREF pin in idd_ma. The runs shared the machine with a CI run and other transients, and the two crossings at 1.32 V, slow_cold_high and fast_passives_slow, did not finish within the bench's 45-minute limit, so they have no figure. An earlier attempt of all five with ``make crossings`` ended at the 30-minute limit of that time. At the three crossings that finished, every figure holds its row's limit, and the LO count of 194 cycles shows the FBAR mode.
+The osc bench ran once at the five crossings without mismatch (``signoff sim bench/crossings.toml osc --corner`` with the five crossings ``--samples 0 -j 5``), on the same extracted blocks, on the version whose osc bench counts the IREF pin in idd_ma. The runs shared the machine with a CI run and other transients, and the two crossings at 1.32 V, slow_cold_high and fast_passives_slow, did not finish within the bench's 45-minute limit of that time. An earlier attempt of all five with ``make crossings`` ended at the 30-minute limit before that. The two were run again later, on the same circuits and osc bench (``signoff sim bench/crossings.toml osc --corner slow_cold_high,fast_passives_slow --samples 0 -j 2``, bench time-out 90 minutes), beside model bench runs on the other cores, and took 37 and 38 minutes. At every crossing each figure holds its row's limit, and the LO count of 194 cycles shows the FBAR mode. The device voltage comes closest at fast_passives_slow, 1.426 V against 1.5 V, at 1.32 V and -40 C.
 
 .. list-table:: osc bench at the crossings
    :header-rows: 1
@@ -181,49 +181,49 @@ The osc bench ran once at the five crossings without mismatch (``signoff sim ben
    * - start-up, t_start_us (us)
      - at most 2
      - 1.040
-     - not finished
+     - 0.953
      - 1.053
      - 1.067
-     - not finished
+     - 0.970
    * - resonator amplitude, res_amp_v (V)
      - at least 0.1
      - 0.344
-     - not finished
+     - 0.351
      - 0.296
      - 0.344
-     - not finished
+     - 0.305
    * - LO swing, out_pp_v (V)
      - at least 0.4
      - 0.806
-     - not finished
+     - 1.078
      - 0.666
      - 0.638
-     - not finished
+     - 1.066
    * - supply current with IREF, idd_ma (mA)
      - none (2.4 at tt)
      - 1.288
-     - not finished
+     - 1.402
      - 1.419
      - 1.333
-     - not finished
+     - 1.496
    * - device voltage, vmax_lv_v (V)
      - at most 1.5
      - 1.148
-     - not finished
+     - 1.394
      - 1.225
      - 1.184
-     - not finished
+     - 1.426
    * - LO cycles in 100 ns, lo_cycles
      - none (about 194)
      - 194
-     - not finished
      - 194
      - 194
-     - not finished
+     - 194
+     - 194
    * - LO duty cycle, lo_duty_pct (%)
      - none
      - 57.2
-     - not finished
+     - 49.1
      - 45.1
      - 54.1
-     - not finished
+     - 43.9

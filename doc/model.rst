@@ -75,11 +75,15 @@ The die admittance at the pads is built outward from the bank. The bank's two-po
 
 The operating-point frequency f_op is the root of Im Zc + w Lx - 1/(w Cx) = 0, with Lx taken as Lx / (1 + RESONATOR_PPM 10^-6)^2, solved by secant steps to 0.1 mHz. This is the frequency that the rows define, and it is the one compared with the transistors.
 
-The running frequency f_run is an estimate. In steady oscillation the fundamental transconductance of M1 has compressed until -Re Zc equals Rs. The model scales the non-reciprocal part of the amplifier, y21 = y12 + k (y21 - y12), and solves Re Zc + Rs = 0 and Im Zc + w Lx - 1/(w Cx) = 0 for f and k together by Newton steps. The root lies between k = 0 and the start-up point k = 1 and is unique there, and each step that would leave that interval is halved instead. At k = 1 the solve gives f_op again.
+The running frequency f_run is an estimate. In steady oscillation the swing has grown until the amplifier's fundamental currents make -Re Zc equal to Rs. The model takes the amplifier at swing A on XD as its large-signal admittance
+
+   y11(A), y12, y21(A), y22
+
+where y11(A) and y21(A) are the port currents of a driven transient less the small-signal y12 and y22 parts, over the drive at XG (section Characterisation), linear in A between the small-signal point at A = 0 and the rows of the swing table. This carries the compressed transconductance, its phase, the drain-side loss of the swing that enters triode and the load's drop-out, the amplitude-dependent capacitances and the fall of the DC level under the swing, all as the drain current sees them. The model solves Re Zc + Rs = 0 and Im Zc + w Lx - 1/(w Cx) = 0 for f and A together by Newton steps. The root lies between A = 0, where the loop starts up, and the largest swing of the table, and each step that would leave that interval is halved instead. A loop that still grows at the largest swing stops the model. At A = 0 the solve gives f_op again. The printed compression is abs(y21(A) - y12) / abs(y21 - y12).
 
 The growth time constant is 2 Lx / (R_neg - Rs), with R_neg = -Re Zc at the operating point. The envelope grows logistically from KICK_V after BIAS_DELAY to the limiting amplitude.
 
-The amplitude is limited by headroom. The amplifier characterisation sweeps the drain of a second copy of pierce_amp with its gate held at the operating point and finds where the drain's incremental conductance rises to three times its operating-point value, once where M1 enters triode and once where the load stack drops out. The smaller distance from the operating point is the zero-to-peak swing at XD. The network at the running point carries it to XG and to the arm current. LO's swing is twice the swing at XD times the small-signal gain of lo_buffer into 100 fF of mixer gates, clipped at the supply.
+The amplitude is the running solve's A, the zero-to-peak swing at XD. The network at the running point carries it to XG and to the arm current. LO's swing is twice the swing at XD times the small-signal gain of lo_buffer into 100 fF of mixer gates, clipped at the supply.
 
 The phase noise is Leeson's estimate at OFFSET, from white noise only. The amplifier characterisation gives the short-circuit noise current of each port from .noise. Each current is carried to the open-circuit voltage across the arm through the die network with the external path (both bondwires and C0) across it, and the thermal noise of Rs and both bondwire resistors is added. With e_n^2 that voltage's density and I the arm current,
 
@@ -109,7 +113,10 @@ tools/model_bench.py is the command of the model bench. It writes each deck belo
      - their scale at the corner, applied to every wire load and pad
    * - model_amp
      - bias_mirror, pierce_amp
-     - DC levels of XG, XD and VBB, the two-port at f_ref, the port noise currents and the headroom
+     - DC levels of XG, XD and VBB, the two-port at f_ref and the port noise currents
+   * - model_swing
+     - nine copies of bias_mirror and pierce_amp
+     - the swing table: y11(A) and y21(A) at nine swings on XD
    * - model_bank
      - bias_mirror, pierce_amp, two copies of trim_bank
      - the bank's two-port at every code, plates at the amplifier's DC levels, VBB from bias_mirror
@@ -119,6 +126,8 @@ tools/model_bench.py is the command of the model bench. It writes each deck belo
    * - model_macro
      - the whole macro
      - f_op on transistors at codes 0, 64 and 127, by the method of the trim bench
+
+model_swing drives its nine copies at swings on XD of 0.15, 0.2, 0.25, 0.28, 0.31, 0.34, 0.37, 0.40 and 0.44 times the supply, closest where the running swing lies over the corners. Each copy's XG and XD ride on one node through sine sources at f_ref. The node has 100 pF to ground and no other DC path, so its level settles where the copy's mean current balances, as the feedback bias lets it in the oscillator. XG is driven at 0.966 times the swing at XD and 166.5 deg from it, between the network's ratios at the running point at tt (0.960 at -165.6 deg for code 0, 0.972 at -167.4 deg for code 127). The deck runs 180 ns at 5 ps and records the last 60 ns; at ss_cold y21 has settled to 0.1% by 120 ns. For each copy the script takes the fundamentals over the whole periods of each half of the record and stops when y21 differs between the halves by more than 0.5%, or when the swings at XD do not rise copy by copy.
 
 The blocks that hold bias_mirror also carry the top level's bias-line capacitances. The script reads the top level's wire loads by the nets they join, and stops when an element sits where the model does not place one, when the two sides differ, or when a block is on other nets. It then compiles the model with bench/model_tb.sv and bench/sar_bench.sv and prints:
 
@@ -143,7 +152,7 @@ The blocks that hold bias_mirror also carry the top level's bias-line capacitanc
    * - trim_missed_lanes
      - the resonators, in ppm, that missed the limit or broke the trim rule, or none; printed as a list after trim_error_ppm rather than as a figure
 
-Its tests (tests/test_model.py) run the model on networks with closed-form answers: a capacitive loop whose frequency is the pulling of the series pair and C0 with the series pair's negative resistance, a network with C1 four times C2, and the compressed point of a pure transconductance, each to 10^-8. They also check that an amplifier of the wrong sign stops the model, that a missing, repeated or short entry of the parameter file stops it, and the reading of the top level, the decks' figures and the bank's rows, and the worst-code choice of agree_ppm in both orders.
+Its tests (tests/test_model.py) run the model on networks with closed-form answers: a capacitive loop whose frequency is the pulling of the series pair and C0 with the series pair's negative resistance, a network with C1 four times C2, and the running point of a pure transconductance that falls linearly with the swing, whose frequency, compression and swing they check. They also check that an amplifier of the wrong sign stops the model, that a swing table ending where the loop still grows stops it, that a missing, repeated or short entry of the parameter file, a swing table of one row and one out of order stop it, and the reading of the top level, the decks' figures and the bank's rows, and the worst-code choice of agree_ppm in both orders. The fundamental is tested on a wave of known phasor with an offset and a second harmonic, sampled unevenly over a fraction of a period more than 20, to 10^-4 in amplitude and phase; a record of unequal length, one shorter than a period and one with time running backwards stop it. The swing table is tested on port waves made from a known y11 and y21, which it recovers to 10^-4, and on records with a current missing, with y21 drifting 2% over the record, with the copies' swings falling and without time, each of which stops it.
 
 Figures
 -------
@@ -217,90 +226,106 @@ From ``signoff sim signoff/fbar_osc.toml model --corner tt,ss_cold,ss_hot,ff_col
 
 The model reads 0.7 to 2.0 ppm high at every code and corner in these runs. With the amplifier's ports behind 1 uF rather than 1 F, which removes a rounding of its admittance, the CI run gives 0.68 to 1.71 ppm over the corners and after_trim 9.5 to 11.3 ppm. Its running estimate lies 860 to 1030 ppm below the operating point at code 0 and 360 to 600 ppm below at code 127, and its running range is 2205 ppm at tt, 2327 ppm at ss_cold and ss_hot and 2068 ppm at ff_cold. The phase-noise estimate is -130.2 to -132.5 dBc/Hz at 100 kHz over the corners.
 
-The running estimate carries the uncertainty of the describing-function solve, which leaves out the drain-side loss of the headroom-limited swing and the amplitude-dependent capacitances. By the design review's hand figures these move it by 51 to 113 ppm at code 0, and 10% more amplitude moves it by 15 to 22 ppm. The transient check of section Running frequency on transistors finds the transistors above the estimate by more than that.
+The running estimate is stated to within 50 ppm, from the transient check of section Running frequency on transistors, where the transistors lie -22 to +47 ppm from it. The model leaves out the bank and the buffer under the swing: they are taken at the small-signal point and at the DC levels without the swing, which lowers XG and XD by about 0.1 V. It drives every copy of model_swing at one ratio of XG to XD, where the network's ratio differs by code and corner. Two prototype runs of the swing drive at tt, one at the ratio of code 0 and one at that of code 127, moved the estimate at code 127 by 8 ppm.
 
-The headroom amplitude reads high. At tt it gives 0.42 V zero-to-peak at the resonator against 0.33 V at XG and 0.345 V at XD in the osc transient (``make plots``), so the arm current and the phase-noise estimate are optimistic by about 2 dB. lo_buffer's small-signal gain (0.56 at tt) also leaves the model's LO swing below the osc bench's 0.876 V at tt. The model's LO serves the divider of sar_bench only, and the datasheet takes amplitudes from the transistors.
+The amplitude is the running solve's swing at XD: 0.353 V at tt and code 127 against 0.345 V in the osc transient (``make plots``), and 0.39 V at code 0. The headroom of the drain's DC sweep, which set it before the swing table, read about 25% high. lo_buffer's small-signal gain (0.56 at tt) leaves the model's LO swing below the osc bench's 0.876 V at tt. The model's LO serves the divider of sar_bench only, and the datasheet takes amplitudes from the transistors.
 
 Running frequency on transistors
 --------------------------------
 
-``make running`` checks the running estimate on the whole macro in transient, outside CI and outside the rows (bench/running.toml, bench/running.sp). It runs codes 0 and 127 at tt, ss and ff at 25 C and 1.2 V, with the passives of the after_trim corners (wcs with ss, bcs with ff), so six cases, each at largest steps of 5 and 2.5 ps, twelve runs of 2.5 us in parallel. The arm is started near its amplitude through the current of Lx. A bench current source across Lx carries 0.7 of the model's arm-current estimate in the DC solution and steps to zero between 1 and 2 ps, so the pins swing about their operating point from the start. An initial condition on Cx cannot serve, because ngspice ignores it without uic and drops the whole operating point with it.
+``make running`` checks the running estimate on the whole macro in transient, outside CI and outside the rows (bench/running.toml, bench/running.sp). It runs codes 0 and 127 at tt, ss and ff at 25 C and 1.2 V, with the passives of the after_trim corners (wcs with ss, bcs with ff), so six cases, each at largest steps of 5 and 2.5 ps, twelve runs of 2.5 us in parallel. The arm is started near its amplitude through the current of Lx. A bench current source across Lx carries 0.7 of the arm-current estimate of the first model, which took the swing from the headroom, in the DC solution and steps to zero between 1 and 2 ps, so the pins swing about their operating point from the start. An initial condition on Cx cannot serve, because ngspice ignores it without uic and drops the whole operating point with it.
 
 tools/runfreq.py takes the period from interpolated zero crossings of XG - XD, rising and falling edges averaged so that a slowly moving offset cancels, in consecutive 50 ns windows. The run counts as settled from the first window after which every two consecutive windows agree within 0.5 ppm, and the figure is the frequency over the last two windows. It fails when the last two windows disagree. The trapezoidal method lowers the frequency by about (w h)^2 / 12, 312 ppm at 5 ps, so the two steps are extrapolated to zero step (Richardson, on an error in h^2). Its tests (tests/test_runfreq.py) include a series RLC of the resonator's Q in ngspice, started the same way, whose extrapolated frequency matches the analytic damped frequency within 2 ppm.
 
-The 5 ps runs took about 46 minutes of one thread each and the 2.5 ps runs about twice that, with twelve runs sharing eight cores. The step was held at its largest value throughout (500,018 points in 2.5 us at 5 ps, 1,000,017 at 2.5 ps). Every run settled by the 0.5 ppm rule 0.25 to 0.30 us after the start, and the last four windows of each run spread by 0.01 to 0.22 ppm. The 2.5 ps figure lies 77.3 to 78.6 ppm below the extrapolated one, against 78 ppm from (w h)^2 / 12, and the 5 ps figure raised by that formula alone agrees with the extrapolation within 0.2 to 4.1 ppm. The operating-point column is the whole macro's small-signal figure from the model bench's transistor run, and the model column its running estimate, both from ``signoff sim bench/running.toml model`` at the same conditions. All of these runs use the schematics of bias_mirror and lo_buffer and the reduced extractions of pierce_amp and trim_bank. Frequencies are in MHz.
+The 5 ps runs took about 46 minutes of one thread each and the 2.5 ps runs about twice that, with twelve runs sharing eight cores. The step was held at its largest value throughout (500,018 points in 2.5 us at 5 ps, 1,000,017 at 2.5 ps). Every run settled by the 0.5 ppm rule 0.25 to 0.30 us after the start, and the last four windows of each run spread by 0.01 to 0.22 ppm. The 2.5 ps figure lies 77.3 to 78.6 ppm below the extrapolated one, against 78 ppm from (w h)^2 / 12, and the 5 ps figure raised by that formula alone agrees with the extrapolation within 0.2 to 4.1 ppm. The operating-point column is the whole macro's small-signal figure from the model bench's transistor run, and the first-estimate column the running estimate of the model of that version, both from ``signoff sim bench/running.toml model`` at the same conditions. All of these runs use the schematics of bias_mirror and lo_buffer and the reduced extractions of pierce_amp and trim_bank. Frequencies are in MHz.
 
 .. list-table:: Running frequency, transistors against the model's estimate (make running)
    :header-rows: 1
-   :widths: 6 6 12 12 12 12 12 12 12
+   :widths: 6 6 11 11 11 11 11 11 11 11 11
 
    * - Corner
      - Code
      - operating point, transistors
-     - running, model estimate
+     - first estimate, y21 scaled
+     - estimate, swing table
      - transistors at 5 ps
      - transistors at 2.5 ps
      - transistors, extrapolated
+     - extrapolated against the first estimate
      - extrapolated against the estimate
      - extrapolated against the operating point
    * - tt
      - 0
      - 1948.0741
      - 1946.4002
+     - 1946.6626
      - 1946.0981
      - 1946.5499
      - 1946.7006
      - +154 ppm
+     - +19.5 ppm
      - -705 ppm
    * - tt
      - 127
      - 1943.0186
      - 1942.1176
+     - 1942.2508
      - 1941.7016
      - 1942.1559
      - 1942.3074
      - +98 ppm
+     - +29.1 ppm
      - -366 ppm
    * - ss
      - 0
      - 1947.6095
      - 1945.9768
+     - 1946.1858
      - 1945.6742
      - 1946.1262
      - 1946.2769
      - +154 ppm
+     - +46.8 ppm
      - -684 ppm
    * - ss
      - 127
      - 1942.2751
      - 1941.4385
+     - 1941.5221
      - 1940.9914
      - 1941.4428
      - 1941.5933
      - +80 ppm
+     - +36.7 ppm
      - -351 ppm
    * - ff
      - 0
      - 1948.6671
      - 1946.8346
+     - 1947.1547
      - 1946.5098
      - 1946.9615
      - 1947.1120
      - +143 ppm
+     - -21.9 ppm
      - -798 ppm
    * - ff
      - 127
      - 1943.8715
      - 1942.8242
+     - 1943.0202
      - 1942.4461
      - 1942.9041
      - 1943.0568
      - +120 ppm
+     - +18.8 ppm
      - -419 ppm
 
-The transistors run 143 to 154 ppm above the estimate at code 0 and 80 to 120 ppm above it at code 127. At code 0 that is beyond the 51 to 113 ppm that the estimate's uncertainty allows. They run 684 to 798 ppm below the operating point at code 0 and 351 to 419 ppm below at code 127. The model does not have the missing term yet (the drain-side loss of the headroom-limited swing first). It stays open in signoff/pending as running_estimate_term.
+The transistor figures and the first estimate's column are those of the runs above, on the version before the swing table. The estimate column is the model with the swing table, from ``signoff sim bench/running.toml model --corner tt_code0_5ps,ss_code0_5ps,ff_code0_5ps`` on the same circuits; the model bench computes codes 0, 64 and 127 at each corner, and the transient runs were not repeated, since the swing table changes the model alone.
 
-The trim target and the coverage were checked against the extrapolated transistor figures. Across the three processes, every resonator of the ±500 ppm spread can reach running frequencies between 1944.028 MHz (ff, code 127, resonator at +500 ppm) and 1945.304 MHz (ss, code 0, resonator at -500 ppm). The target of 1944.40 MHz lies inside that range, with 191 ppm of margin at the code 127 end and 465 ppm at the code 0 end. The model's estimate gives 311 and 310 ppm. If the part ran at the operating-point frequency instead, the code 127 end would lie at 1944.843 MHz, above the target. after_trim trims on whatever frequency the tester counts, so the offset of the estimate moves the coverage margins and not the trimmed error. The target was not moved to the middle of the transistor range (1944.666 MHz).
+The first estimate lay 143 to 154 ppm below the transistors at code 0 and 80 to 120 ppm below at code 127, beyond the 51 to 113 ppm that its uncertainty allowed at code 0 (doc/failures/running_estimate.rst). With the swing table the transistors lie -21.9 to +46.8 ppm from the estimate, within the 50 ppm now stated for it. They run 684 to 798 ppm below the operating point at code 0 and 351 to 419 ppm below at code 127.
+
+The trim target and the coverage were checked against both. Across the three processes, every resonator of the ±500 ppm spread can reach running frequencies between 1944.028 MHz (ff, code 127, resonator at +500 ppm) and 1945.304 MHz (ss, code 0, resonator at -500 ppm) by the transistors, and between 1943.992 and 1945.213 MHz by the model. The target, moved with the swing table from 1944.40 to 1944.60 MHz, the middle of the model's range, lies inside both: with 294 ppm of margin at the code 127 end and 362 ppm at the code 0 end by the transistors, and 313 and 315 ppm by the model. At 1944.40 MHz the transistor margins were 191 and 465 ppm. If the part ran at the operating-point frequency instead, the code 127 end would lie at 1944.843 MHz, above the target. after_trim trims on whatever frequency the tester counts, so the offset of the estimate moves the coverage margins and not the trimmed error.
 
 Controller bench
 ----------------

@@ -16,13 +16,13 @@ Constants
      - Value
      - Note
    * - target frequency T
-     - 1944.40 MHz
+     - 1944.60 MHz
      - the receiver's LO, running frequency
    * - nominal step s
-     - 17.4 ppm
-     - mean running step at tt, 2205 ppm over 127 steps
+     - 17.9 ppm
+     - mean running step at tt, 2271.5 ppm over 127 steps
    * - verdict threshold
-     - T (1 - s/2) = 1944.3831 MHz
+     - T (1 - s/2) = 1944.5826 MHz
      - fast above it
    * - counting gate
      - 1 ms

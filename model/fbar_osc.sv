@@ -28,6 +28,7 @@ module fbar_osc #(
   import rf::*;
 
   localparam int CODES = 128;
+  localparam int SWINGS = 16;
 
   // block parameters
   real f_ref, vdd_characterised, kelvin;
@@ -36,7 +37,9 @@ module fbar_osc #(
   real amp_re [0:3], amp_im [0:3];
   real bank_re [0:CODES-1][0:3], bank_im [0:CODES-1][0:3];
   real buffer_re, buffer_im, buffer_gain;
-  real vxg, vxd, vbb, xd_low, xd_high;
+  real swing_xd [0:SWINGS-1], swing_re [0:SWINGS-1][0:1], swing_im [0:SWINGS-1][0:1];
+  int swings;
+  real vxg, vxd, vbb;
   real noise_xg, noise_xd;
 
   // state at the present code
@@ -66,6 +69,7 @@ module fbar_osc #(
     seen = '0;
     codes_seen = '0;
     seen_codes = 0;
+    swings = 0;
     forever begin
       count = $fscanf(fd, "%s", key);
       if (count != 1)
@@ -81,6 +85,19 @@ module fbar_osc #(
           bank_im[code][entry] = values[2 * entry + 1];
         end
         seen_codes++;
+        continue;
+      end
+      if (key == "swing") begin
+        count = $fscanf(fd, "%f %f %f %f %f\n", values[0], values[1], values[2], values[3],
+                        values[4]);
+        if (count != 5 || swings == SWINGS || values[0] <= (swings == 0 ? 0.0 : swing_xd[swings - 1]))
+          $fatal(1, "fbar_osc model: short, surplus or unordered swing row in %s", PARAMS);
+        swing_xd[swings] = values[0];
+        swing_re[swings][0] = values[1];
+        swing_im[swings][0] = values[2];
+        swing_re[swings][1] = values[3];
+        swing_im[swings][1] = values[4];
+        swings++;
         continue;
       end
       index = key_index(key);
@@ -104,7 +121,7 @@ module fbar_osc #(
         count = $fscanf(fd, "%f %f %f %f %f %f %f %f\n", amp_re[0], amp_im[0], amp_re[1],
                         amp_im[1], amp_re[2], amp_im[2], amp_re[3], amp_im[3]) - 8;
       else if (key == "amp_op")
-        count = $fscanf(fd, "%f %f %f %f %f\n", vxg, vxd, vbb, xd_low, xd_high) - 5;
+        count = $fscanf(fd, "%f %f %f\n", vxg, vxd, vbb) - 3;
       else if (key == "amp_noise")
         count = $fscanf(fd, "%f %f\n", noise_xg, noise_xd) - 2;
       else
@@ -114,9 +131,9 @@ module fbar_osc #(
     end
     $fclose(fd);
 
-    if (seen != '1 || seen_codes != CODES)
-      $fatal(1, "fbar_osc model: %s lacks keys (%b) or holds %0d of %0d bank codes", PARAMS,
-             seen, seen_codes, CODES);
+    if (seen != '1 || seen_codes != CODES || swings < 2)
+      $fatal(1, "fbar_osc model: %s lacks keys (%b) or holds %0d of %0d bank codes or %0d swing rows",
+             PARAMS, seen, seen_codes, CODES, swings);
   endtask
 
   function automatic int key_index(string key);
@@ -133,18 +150,33 @@ module fbar_osc #(
     return admittance(re, im / (2.0 * PI * f_ref), w);
   endfunction
 
-  // die admittance at the pads; k scales the amplifier's non-reciprocal part
-  function automatic matrix2 die(real f, int code, real k);
+  // y11 (side 0) or y21 (side 1) of the amplifier at swing a on XD, linear between
+  // the small-signal point at a = 0 and the swing rows
+  function automatic cplx large_signal(int side, real a, real w);
+    int entry = 2 * side;
+    real a0 = 0.0, re0 = amp_re[entry], im0 = amp_im[entry], share;
+    for (int row = 0; row < swings; row++) begin
+      if (a <= swing_xd[row]) begin
+        share = (a - a0) / (swing_xd[row] - a0);
+        return at(re0 + share * (swing_re[row][side] - re0),
+                  im0 + share * (swing_im[row][side] - im0), w);
+      end
+      a0 = swing_xd[row];
+      re0 = swing_re[row][side];
+      im0 = swing_im[row][side];
+    end
+    $fatal(1, "fbar_osc model: swing %.4f V beyond the characterised %.4f V", a, a0);
+  endfunction
+
+  // die admittance at the pads, the amplifier at swing a on XD (0: small signal)
+  function automatic matrix2 die(real f, int code, real a);
     real w = 2.0 * PI * f;
     cplx zero = new(0.0, 0.0);
     matrix2 amp, bank, buffer, gd, pads, total;
-    cplx y12, y21, y_buffer;
+    cplx y_buffer;
 
-    amp = new(at(amp_re[0], amp_im[0], w), at(amp_re[1], amp_im[1], w),
-              at(amp_re[2], amp_im[2], w), at(amp_re[3], amp_im[3], w));
-    y12 = amp.a12;
-    y21 = add(y12, scale(sub(amp.a21, y12), k));
-    amp = new(amp.a11, amp.a12, y21, amp.a22);
+    amp = new(large_signal(0, a, w), at(amp_re[1], amp_im[1], w),
+              large_signal(1, a, w), at(amp_re[3], amp_im[3], w));
 
     bank = new(at(bank_re[code][0], bank_im[code][0], w), at(bank_re[code][1], bank_im[code][1], w),
                at(bank_re[code][2], bank_im[code][2], w), at(bank_re[code][3], bank_im[code][3], w));
@@ -164,26 +196,26 @@ module fbar_osc #(
   endfunction
 
   // Zc: the loop seen by the motional arm, through both bondwires and across C0
-  function automatic cplx loop_impedance(real f, int code, real k);
+  function automatic cplx loop_impedance(real f, int code, real a);
     real w = 2.0 * PI * f;
-    matrix2 z = minv(die(f, code, k));
+    matrix2 z = minv(die(f, code, a));
     cplx path = add(scale(impedance(rwire, lwire, w), 2.0),
                     sub(add(z.a11, z.a22), add(z.a12, z.a21)));
     return parallel(path, inv(admittance(0.0, c0, w)));
   endfunction
 
-  function automatic real reactance(real f, int code, real k);
+  function automatic real reactance(real f, int code, real a);
     real w = 2.0 * PI * f;
-    cplx zc = loop_impedance(f, code, k);
+    cplx zc = loop_impedance(f, code, a);
     return zc.im + w * lx_resonator - 1.0 / (w * cx);
   endfunction
 
   // frequency at the operating point: the arm's reactance cancels Im Zc
   function automatic real operating_frequency(int code);
     real f0 = f_ref, f1 = f_ref * (1.0 + 1.0e-4);
-    real x0 = reactance(f0, code, 1.0), x1, f2;
+    real x0 = reactance(f0, code, 0.0), x1, f2;
     for (int step = 0; step < 40; step++) begin
-      x1 = reactance(f1, code, 1.0);
+      x1 = reactance(f1, code, 0.0);
       if (x1 == x0)
         $fatal(1, "fbar_osc model: flat reactance at code %0d", code);
       f2 = f1 - x1 * (f1 - f0) / (x1 - x0);
@@ -196,42 +228,45 @@ module fbar_osc #(
     $fatal(1, "fbar_osc model: no operating frequency at code %0d", code);
   endfunction
 
-  // running frequency: gm compressed until -Re Zc equals Rs
+  // running frequency and swing on XD: the amplifier's large-signal admittance
+  // at the swing where -Re Zc has fallen to Rs
   task automatic running_frequency(input int code, input real f_start, output real f,
-                                   output real k);
-    real df = 1.0e3, dk = 1.0e-4;
-    real r0, x0, rf_, xf, rk, xk, det, step_f, step_k;
+                                   output real a);
+    real a_max = swing_xd[swings - 1];
+    real df = 1.0e3, da = 1.0e-6 * a_max;
+    real r0, x0, rf_, xf, ra, xa, det, step_f, step_a;
     cplx zc;
     f = f_start;
-    k = 1.0;
+    a = 0.5 * a_max;
     for (int step = 0; step < 60; step++) begin
-      zc = loop_impedance(f, code, k);
+      zc = loop_impedance(f, code, a);
       r0 = zc.re + rs;
-      x0 = reactance(f, code, k);
-      zc = loop_impedance(f + df, code, k);
+      x0 = reactance(f, code, a);
+      zc = loop_impedance(f + df, code, a);
       rf_ = (zc.re + rs - r0) / df;
-      xf = (reactance(f + df, code, k) - x0) / df;
-      zc = loop_impedance(f, code, k + dk);
-      rk = (zc.re + rs - r0) / dk;
-      xk = (reactance(f, code, k + dk) - x0) / dk;
-      det = rf_ * xk - rk * xf;
+      xf = (reactance(f + df, code, a) - x0) / df;
+      zc = loop_impedance(f, code, a - da);
+      ra = (r0 - zc.re - rs) / da;
+      xa = (x0 - reactance(f, code, a - da)) / da;
+      det = rf_ * xa - ra * xf;
       if (det == 0.0)
-        $fatal(1, "fbar_osc model: singular compression solve at code %0d", code);
-      step_f = (r0 * xk - rk * x0) / det;
-      step_k = (rf_ * x0 - r0 * xf) / det;
-      // the root lies in 0 < k < 1, since the loop starts up at k = 1: halve
+        $fatal(1, "fbar_osc model: singular swing solve at code %0d", code);
+      step_f = (r0 * xa - ra * x0) / det;
+      step_a = (rf_ * x0 - r0 * xf) / det;
+      // the root lies in 0 < a <= a_max, since the loop starts up at a = 0: halve
       // the way to either end rather than step past it
       f = f - step_f;
-      if (k - step_k <= 0.0)
-        k = 0.5 * k;
-      else if (k - step_k > 1.0)
-        k = 0.5 * (k + 1.0);
+      if (a - step_a <= 0.0)
+        a = 0.5 * a;
+      else if (a - step_a > a_max)
+        a = 0.5 * (a + a_max);
       else
-        k = k - step_k;
-      if (step_f < 1.0e-3 && step_f > -1.0e-3 && step_k < 1.0e-10 && step_k > -1.0e-10)
+        a = a - step_a;
+      if (step_f < 1.0e-3 && step_f > -1.0e-3 && step_a < 1.0e-10 && step_a > -1.0e-10)
         return;
     end
-    $fatal(1, "fbar_osc model: no running frequency at code %0d", code);
+    $fatal(1, "fbar_osc model: no running frequency at code %0d below the largest swing %.4f V",
+           code, a_max);
   endtask
 
   // figures of one code
@@ -241,26 +276,25 @@ module fbar_osc #(
     matrix2 z, z_total;
 
     f_op = operating_frequency(code);
-    zc = loop_impedance(f_op, code, 1.0);
+    zc = loop_impedance(f_op, code, 0.0);
     r_negative = -zc.re;
-    running_frequency(code, f_op, f_run, compression);
+    running_frequency(code, f_op, f_run, amplitude_xd);
+    w = 2.0 * PI * f_run;
+    compression = $sqrt(magsq(sub(large_signal(1, amplitude_xd, w), at(amp_re[1], amp_im[1], w)))
+                        / magsq(sub(at(amp_re[2], amp_im[2], w), at(amp_re[1], amp_im[1], w))));
 
     // growth from the negative resistance at the operating point
     if (r_negative <= rs)
       $fatal(1, "fbar_osc model: no start-up at code %0d", code);
     t_grow = 2.0 * lx_resonator / (r_negative - rs);
 
-    // headroom-limited swing at XD, carried to XG and the arm by the network
-    w = 2.0 * PI * f_run;
-    z = minv(die(f_run, code, compression));
+    // swing at XD from the running solve, carried to XG and the arm by the network
+    z = minv(die(f_run, code, amplitude_xd));
     gain_g = sub(z.a11, z.a12);
     gain_d = sub(z.a21, z.a22);
     z_c0 = inv(admittance(0.0, c0, w));
     path = add(scale(impedance(rwire, lwire, w), 2.0), sub(add(z.a11, z.a22), add(z.a12, z.a21)));
     arm_share = div(add(z_c0, path), z_c0);
-    amplitude_xd = vxd - xd_low;
-    if (xd_high - vxd < amplitude_xd)
-      amplitude_xd = xd_high - vxd;
     amplitude_xg = amplitude_xd * $sqrt(magsq(gain_g) / magsq(gain_d));
     amplitude_resonator = amplitude_xg < amplitude_xd ? amplitude_xg : amplitude_xd;
     arm_current = amplitude_xd * $sqrt(magsq(arm_share) / magsq(gain_d));
@@ -273,7 +307,7 @@ module fbar_osc #(
     w = 2.0 * PI * f_op;
     z_c0 = inv(admittance(0.0, c0, w));
     y_ext = inv(add(scale(impedance(rwire, lwire, w), 2.0), z_c0));
-    z_total = minv(madd(die(f_op, code, 1.0), coupling(y_ext)));
+    z_total = minv(madd(die(f_op, code, 0.0), coupling(y_ext)));
     transfer_g = mul(mul(z_c0, y_ext), sub(z_total.a11, z_total.a21));
     transfer_d = mul(mul(z_c0, y_ext), sub(z_total.a12, z_total.a22));
     noise_voltage = noise_xg * magsq(transfer_g) + noise_xd * magsq(transfer_d)

@@ -3,9 +3,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from model_cases import C0, CX, LX, RS, _residual, pulled_frequency, running_point, write_params
+from model_cases import (C0, CX, LX, RS, SWING_ZERO, _residual, pulled_frequency, running_point,
+                         write_params)
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
@@ -63,6 +65,8 @@ def test_running_point_compresses_gm_to_the_loss(tmp_path):
     f, k = running_point(0.55e-12, 0.50e-12, 8e-3)
     assert rows[127]["f_run"] == pytest.approx(f, rel=1e-8)
     assert rows[127]["compression"] == pytest.approx(k, rel=1e-5)
+    # the transconductance falls linearly with the swing at XD
+    assert rows[127]["amplitude_xd"] == pytest.approx(SWING_ZERO * (1 - k), rel=1e-5)
     assert rows[127]["f_run"] < rows[127]["f_op"]
     w = 2 * math.pi * rows[127]["f_op"]
     assert rows[127]["t_grow"] == pytest.approx(2 * LX / (rows[127]["r_negative"] - RS), rel=1e-6)
@@ -75,8 +79,16 @@ def test_wrong_sign_of_gm_has_no_start_up(tmp_path):
     assert done.returncode != 0 or "FATAL" in done.stdout + done.stderr
 
 
+def test_running_point_beyond_the_swing_table_fails(tmp_path):
+    # the table ends at a swing where the transconductance still exceeds the loss
+    write_params(tmp_path / "model.params", gm=8e-3, swings=(0.05, 0.1))
+    done, _ = model_rows(tmp_path)
+    assert "FATAL" in done.stdout + done.stderr
+
+
 @pytest.mark.parametrize("fault", [{"skip": ("amp",)}, {"skip": ("bank",)}, {"twice": ("wiring",)},
-                                   {"short": ("resonator",)}])
+                                   {"short": ("resonator",)}, {"swings": (0.25,)},
+                                   {"swings": (0.25, 0.125, 0.375)}, {"short": ("swing",)}])
 def test_incomplete_parameters_fail(tmp_path, fault):
     write_params(tmp_path / "model.params", gm=8e-3, **fault)
     done, _ = model_rows(tmp_path)
@@ -272,3 +284,73 @@ def test_reference_without_every_code_fails(tmp_path, cut):
     else:
         table[90] = "x"
     assert reference_table(tmp_path, table) is None
+
+
+def known_wave(time, phasor, frequency=model_bench.F_REF):
+    """Re(X exp(jwt)) with a second harmonic and an offset beside it"""
+    w = 2 * math.pi * frequency
+    return ((phasor * np.exp(1j * w * time)).real + 0.4 + 0.05 * np.cos(2 * w * time + 0.2))
+
+
+def uneven_time(periods=20.37, points=4001):
+    steps = 1.0 + 0.5 * np.sin(np.arange(points - 1))
+    return np.concatenate(([0.0], np.cumsum(steps))) * periods / model_bench.F_REF / steps.sum()
+
+
+def test_fundamental_of_a_known_wave():
+    time = uneven_time()
+    phasor = model_bench.fundamental(time, known_wave(time, 0.3 * np.exp(-0.7j)), model_bench.F_REF)
+    assert abs(phasor) == pytest.approx(0.3, rel=1e-4)
+    assert np.angle(phasor) == pytest.approx(-0.7, abs=1e-4)
+
+
+@pytest.mark.parametrize("time, values", [(np.array([0.0, 1e-12]), np.array([0.0, 1.0])),
+                                          (np.linspace(0, 1e-8, 50), np.zeros(49)),
+                                          (np.linspace(1e-8, 0, 50), np.zeros(50))])
+def test_fundamental_refuses(time, values):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.fundamental(time, values, model_bench.F_REF)
+
+
+AMP = {"y12_re": -2.5e-5, "y12_im": -4.9e-4, "y22_re": 1.0e-3, "y22_im": 3.2e-3}
+Y11, Y21 = complex(3.0e-4, 2.8e-3), complex(3.9e-3, -4.8e-4)
+
+
+def driven_plot(swings, drift=0.0):
+    """Ports of each copy driven at XD and at 0.966 of it near antiphase, with currents
+    from Y11 and Y21 and the small-signal y12 and y22; drift grows y21 over the record"""
+    time = uneven_time(periods=190.0, points=40001)
+    y12, y22 = complex(AMP["y12_re"], AMP["y12_im"]), complex(AMP["y22_re"], AMP["y22_im"])
+    plot = {"time": time}
+    for copy, swing in enumerate(swings, 1):
+        vd, vg = swing, -0.966 * swing * np.exp(0.24j)
+        y21 = Y21 * (1 + drift * time / time[-1])
+        plot[f"v(xg{copy})"] = known_wave(time, vg)
+        plot[f"v(xd{copy})"] = known_wave(time, vd)
+        # the deck records the current out of each port, through its source
+        plot[f"i(v.xs{copy}.vg)"] = -known_wave(time, Y11 * vg + y12 * vd)
+        plot[f"i(v.xs{copy}.vd)"] = -(((y21 * vg + y22 * vd) * np.exp(2j * math.pi * model_bench.F_REF * time)).real)
+    return plot
+
+
+SWINGS = (0.18, 0.24, 0.3, 0.336, 0.372, 0.408, 0.444, 0.48, 0.528)
+
+
+def test_swing_rows_recover_the_admittance():
+    rows = model_bench.swing_rows(driven_plot(SWINGS), AMP)
+    assert [row[0] for row in rows] == pytest.approx(SWINGS, rel=1e-4)
+    for _, y11, y21 in rows:
+        assert abs(y11 / Y11 - 1) < 1e-4
+        assert abs(y21 / Y21 - 1) < 1e-4
+
+
+@pytest.mark.parametrize("change", ["missing", "unsettled", "swapped", "no time"])
+def test_swing_rows_refuse(change):
+    swings = SWINGS[::-1] if change == "swapped" else SWINGS
+    plot = driven_plot(swings, drift=0.02 if change == "unsettled" else 0.0)
+    if change == "missing":
+        del plot["i(v.xs4.vd)"]
+    if change == "no time":
+        del plot["time"]
+    with pytest.raises(model_bench.BenchError):
+        model_bench.swing_rows(plot, AMP)

@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 CODES = 128
 AGREEMENT_CODES = (0, 64, 127)
@@ -23,6 +25,11 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$")
 MODEL_FIELDS = ("f_op", "f_run", "compression", "r_negative", "t_grow", "amplitude_resonator",
                 "amplitude_xd", "lo_pp", "arm_current", "phase_noise_dbc")
 MODEL_SOURCES = ("model/rf.sv", "model/fbar_osc.sv")
+F_REF = 1.945e9
+# swings of the large-signal drive at XD, as shares of the supply
+SWING_SHARES = (0.15, 0.2, 0.25, 0.28, 0.31, 0.34, 0.37, 0.4, 0.44)
+# largest change of y21 between the two halves of the drive's record
+SWING_SETTLED = 5e-3
 LANES = 41
 LANE = re.compile(r"resonator +([-+]\d+) ppm  behaviour \d  code +\d+ +[-+]\d+\.\d+ ppm"
                   r"  reference +\d+ +[-+]\d+\.\d+ ppm  best +\d+ +[-+]\d+\.\d+ ppm"
@@ -260,7 +267,62 @@ def rppd_instances(netlist):
     return names
 
 
-def write_params(path, supply, kelvin, resonator, wiring, amp, noise, buffer, bank):
+def fundamental(time, values, frequency):
+    """Phasor X of x = Re(X exp(jwt)) over the whole periods that end at the last sample."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.size < 2 or not np.all(np.diff(time) > 0):
+        raise BenchError("fundamental: time and values of unequal length or out of order")
+    periods = math.floor((time[-1] - time[0]) * frequency)
+    if periods < 1:
+        raise BenchError("fundamental: record shorter than one period")
+    start = time[-1] - periods / frequency
+    grid = np.append(start, time[time > start])
+    wave = np.interp(grid, time, values)
+    product = wave * np.exp(-2j * np.pi * frequency * grid)
+    return 2.0 * complex(np.sum(np.diff(grid) * (product[1:] + product[:-1]) / 2.0)) * frequency / periods
+
+
+def large_signal(time, vg, vd, ig, id_, amp):
+    """y11 and y21 of the amplifier under the drive: the port currents less the
+    small-signal y12 and y22 parts, over the drive at XG."""
+    y12 = complex(amp["y12_re"], amp["y12_im"])
+    y22 = complex(amp["y22_re"], amp["y22_im"])
+    phasors = [fundamental(time, wave, F_REF) for wave in (vg, vd, ig, id_)]
+    if abs(phasors[0]) == 0.0:
+        raise BenchError("model_swing: no drive at XG")
+    return (abs(phasors[1]), (phasors[2] - y12 * phasors[1]) / phasors[0],
+            (phasors[3] - y22 * phasors[1]) / phasors[0])
+
+
+def swing_rows(plot, amp):
+    """Rows of the swing table, each checked settled over the two halves of its record."""
+    vectors = {name.lower(): np.asarray(values) for name, values in plot.items()}
+    if "time" not in vectors:
+        raise BenchError("model_swing: no time in the record")
+    time = vectors["time"]
+    middle = 0.5 * (time[0] + time[-1])
+    rows = []
+    for copy in range(1, len(SWING_SHARES) + 1):
+        names = (f"v(xg{copy})", f"v(xd{copy})", f"i(v.xs{copy}.vg)", f"i(v.xs{copy}.vd)")
+        missing = [name for name in names if name not in vectors]
+        if missing:
+            raise BenchError(f"model_swing: no {missing[0]} in the record")
+        # port currents into the amplifier
+        waves = (vectors[names[0]], vectors[names[1]], -vectors[names[2]], -vectors[names[3]])
+        halves = []
+        for part in (time <= middle, time >= middle):
+            halves.append(large_signal(time[part], *(wave[part] for wave in waves), amp))
+        change = abs(halves[1][2] - halves[0][2]) / abs(halves[1][2])
+        if change > SWING_SETTLED:
+            raise BenchError(f"model_swing: swing {copy} not settled, y21 moved {change:.2%} "
+                             "between the halves of its record")
+        rows.append(halves[1])
+    if any(later[0] <= earlier[0] for earlier, later in zip(rows, rows[1:])):
+        raise BenchError("model_swing: swings at XD do not rise copy by copy")
+    return rows
+
+
+def write_params(path, supply, kelvin, resonator, wiring, amp, noise, buffer, bank, swing):
     lines = [
         "f_ref 1.945e9",
         f"supply {supply!r}",
@@ -271,10 +333,12 @@ def write_params(path, supply, kelvin, resonator, wiring, amp, noise, buffer, ba
                              ("r_pad", "r_bank", "r_buffer", "c_pad", "c_bank", "c_gd", "c_buffer")),
         "amp " + " ".join(repr(amp[f"y{entry}_{part}"]) for entry in ("11", "12", "21", "22")
                           for part in ("re", "im")),
-        "amp_op " + " ".join(repr(amp[name]) for name in ("vxg", "vxd", "vbb", "xd_low", "xd_high")),
+        "amp_op " + " ".join(repr(amp[name]) for name in ("vxg", "vxd", "vbb")),
         f"amp_noise {noise[0]!r} {noise[1]!r}",
         f"buffer {buffer['buffer_re']!r} {buffer['buffer_im']!r} {buffer['buffer_gain']!r}",
     ]
+    lines += [f"swing {xd!r} {y11.real!r} {y11.imag!r} {y21.real!r} {y21.imag!r}"
+              for xd, y11, y21 in swing]
     lines += [f"bank {code} " + " ".join(repr(value) for value in bank[code]) for code in range(CODES)]
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -301,7 +365,7 @@ def characterise(directory, header, netlist, supply, kelvin):
         "\n".join(line.replace("VSS", "0").lower() for line in bias) + "\n")
 
     # pierce_amp with its bias
-    amp_names = ["vxg", "vxd", "vbb", "xd_low", "xd_high"] + [
+    amp_names = ["vxg", "vxd", "vbb"] + [
         f"y{entry}_{part}" for entry in ("11", "12", "21", "22") for part in ("re", "im")]
     output = deck("model_amp", directory, header, netlist)
     amp = figures(output, amp_names + ["noise_xg", "noise_xd"], "model_amp")
@@ -319,8 +383,20 @@ def characterise(directory, header, netlist, supply, kelvin):
     bank = bank_rows(deck("model_bank", directory, header, netlist))
     buffer = figures(deck("model_buffer", directory, header, netlist),
                      ["buffer_re", "buffer_im", "buffer_gain"], "model_buffer")
+
+    # the amplifier's large-signal admittance at swings on XD in shares of the supply
+    (directory / "swing.inc").write_text(".param " + " ".join(
+        f"swing{copy}={share * supply!r}" for copy, share in enumerate(SWING_SHARES, 1)) + "\n")
+    deck("model_swing", directory, header, netlist)
+    sys.path.insert(0, str(ROOT / "tools"))
+    import oscmeas
+    try:
+        plot = oscmeas.read_raw(directory / "model_swing.raw")
+    except oscmeas.MeasureError as error:
+        raise BenchError(f"model_swing: {error}") from None
+    swing = swing_rows(plot, amp)
     write_params(directory / "model.params", supply, kelvin, resonator, wiring, amp, noise,
-                 buffer, bank)
+                 buffer, bank, swing)
     return shares
 
 

@@ -3,6 +3,8 @@ import math
 
 F_REF = 1.945e9
 LX, CX, RS, C0 = 187e-9, 37e-15, 1.87, 0.7e-12
+# swing at XD where the large-signal transconductance falls to zero
+SWING_ZERO = 0.5
 
 
 def admittance(conductance, capacitance):
@@ -11,9 +13,10 @@ def admittance(conductance, capacitance):
 
 
 def write_params(path, c1=0.55e-12, c2=0.50e-12, gm=0.0, buffer_c=1e-15, skip=(), twice=(),
-                 short=()):
+                 short=(), swings=(0.125, 0.25, 0.375, 0.5)):
     """Lossless bench network with pure capacitances: no wires, no pads, the amplifier an
-    ideal transconductance from XG to XD. buffer_c sits on XD beside c2."""
+    ideal transconductance from XG to XD that falls linearly to zero at SWING_ZERO on XD.
+    buffer_c sits on XD beside c2."""
     amp = [*admittance(0.0, c1 / 2), 0.0, 0.0, gm, 0.0, *admittance(0.0, c2 / 2 - buffer_c)]
     lines = {
         "f_ref": [F_REF],
@@ -22,7 +25,7 @@ def write_params(path, c1=0.55e-12, c2=0.50e-12, gm=0.0, buffer_c=1e-15, skip=()
         "resonator": [LX, CX, RS, C0, 0.0, 0.0, 0.0],
         "wiring": [0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0],
         "amp": amp,
-        "amp_op": [0.5, 0.5, 0.7, 0.1, 0.95],
+        "amp_op": [0.5, 0.5, 0.7],
         "amp_noise": [1e-24, 1e-22],
         "buffer": [*admittance(0.0, buffer_c), 0.6],
     }
@@ -34,6 +37,11 @@ def write_params(path, c1=0.55e-12, c2=0.50e-12, gm=0.0, buffer_c=1e-15, skip=()
             values = values[:-1]
         for _ in range(2 if key in twice else 1):
             text.append(key + " " + " ".join(repr(value) for value in values))
+    for row, swing in enumerate(swings):
+        values = [swing, amp[0], amp[1], gm * (1 - swing / SWING_ZERO), 0.0]
+        if "swing" in short and row == 0:
+            values = values[:-1]
+        text.append("swing " + " ".join(repr(value) for value in values))
     bank = [*admittance(0.0, c1 / 2), 0.0, 0.0, 0.0, 0.0, *admittance(0.0, c2 / 2)]
     for code in range(128):
         if "bank" in skip and code == 77:
