@@ -362,7 +362,7 @@ Frequency
      - 1943.956
      - 2499 ppm
 
-The oscillator runs below these frequencies, because in steady state the fundamental transconductance of M1 has compressed and Im Zc carries a term in gm^2. The model estimates the running frequency at 1946.40 MHz at code 0 and 1942.12 MHz at code 127 at tt, 860 to 1030 ppm below the operating point at code 0 and 360 to 600 ppm below at code 127 over the corners, with a running range of 2068 ppm at ff_cold. This is an estimate: it leaves out the drain-side loss of the headroom-limited swing and the amplitude-dependent capacitances, which by hand figures move it by 51 to 113 ppm at code 0. The transient check of the running frequency (``make running``, schematic of bias_mirror and lo_buffer, extracted pierce_amp and trim_bank) gives 1946.70 MHz at code 0 and 1942.31 MHz at code 127 at tt, 25 C and 1.2 V, 154 and 98 ppm above the estimate (doc/model.rst, section Running frequency on transistors). The receiver's target, 1944.40 MHz, is a running frequency, and by those transistor figures every resonator within ±500 ppm of nominal reaches it at tt, ss and ff at 25 C, with 191 ppm of margin at the code 127 end and 465 ppm at the code 0 end.
+The oscillator runs below these frequencies, because in steady state the swing has compressed M1's fundamental transconductance and turned its phase. The model estimates the running frequency with the amplifier's large-signal admittance at the running swing, from driven transients of pierce_amp: 1946.66 MHz at code 0 and 1942.25 MHz at code 127 at tt, 628 to 866 ppm below the operating point at code 0 and 329 to 498 ppm below at code 127 over the corners, with a running range of 2130 ppm at ff_cold (model bench, doc/model.rst, section Figures). The estimate is stated to within 50 ppm. The transient check of the running frequency (``make running``, schematic of bias_mirror and lo_buffer, extracted pierce_amp and trim_bank) gives 1946.70 MHz at code 0 and 1942.31 MHz at code 127 at tt, 25 C and 1.2 V, and lies -21.5 to +46.2 ppm from the estimate at tt, ss and ff (doc/model.rst, section Running frequency on transistors). The receiver's target, 1944.60 MHz, is a running frequency, and by those transistor figures every resonator within ±500 ppm of nominal reaches it at tt, ss and ff at 25 C, with 294 ppm of margin at the code 127 end and 362 ppm at the code 0 end.
 
 .. figure:: freq_vs_code.png
 
@@ -428,8 +428,8 @@ Known limitations
 
 - bias_mirror and lo_buffer are not drawn, so every macro figure is on their schematics with estimated wire loads.
 - Circuit drift is 110 to 129 ppm over -40 to 85 C against the stretch goal of 50 ppm.
-- The running frequency is a model estimate. A transient check on the whole macro at 25 C and 1.2 V (``make running``, doc/model.rst) finds the transistors 143 to 154 ppm above it at code 0 and 80 to 120 ppm at code 127, beyond its stated uncertainty. The target of 1944.40 MHz is still reached by every resonator of the ±500 ppm spread at tt, ss and ff, with 191 ppm of margin at the code 127 end.
-- The phase noise is an estimate by Leeson's formula from white .noise and the loaded Q, not a periodic noise analysis, and leaves out flicker noise. The model's headroom amplitude is about 25% above the osc transient's, so the estimate is about 2 dB optimistic.
+- The running frequency is a model estimate, stated to within 50 ppm. A transient check on the whole macro at 25 C and 1.2 V (``make running``, doc/model.rst) finds the transistors -21.5 to +46.2 ppm from it at tt, ss and ff. The target of 1944.60 MHz is reached by every resonator of the ±500 ppm spread there, with 294 ppm of margin at the code 127 end.
+- The phase noise is an estimate by Leeson's formula from white .noise and the loaded Q, not a periodic noise analysis, and leaves out flicker noise. Its arm current comes from the running solve's swing, 0.353 V at XD at tt and code 127 against 0.345 V in the osc transient.
 - EN rising while the resonator still rings from an earlier enable was not simulated.
 - In the macro's runs each bit's unit switches and weak holds share one mismatch draw. Per-unit mismatch is simulated only on the bank alone.
 - The 3 to 4 carry of the bank is 0.12 LSB large, from plate-to-plate coupling in the middle rows.

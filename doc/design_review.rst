@@ -250,7 +250,7 @@ The signed-off version was read again as a designer, a verification engineer and
      - after_trim trims on the model's running frequency, which no transistor run checked. At ff, 25 C and 1.2 V and code 127 the operating point gives 1943.87 MHz, and at that frequency resonators above about +272 ppm could not reach the target.
      - the trim coverage rested on an estimate
      - ``make running``, the whole macro in transient at codes 0 and 127 at tt, ss and ff at 25 C and 1.2 V, the arm started through Lx's current, two steps extrapolated to zero step, checked on a linear LC of the same Q (tests/test_runfreq.py). It found the transistors 143 to 154 ppm above the estimate at code 0 and 80 to 120 ppm at code 127, beyond its stated uncertainty. The model's running solve now takes the amplifier's large-signal y11 and y21 from driven transients of pierce_amp at nine swings (bench/model_swing.sp) and solves the frequency and the swing together (doc/failures/running_estimate.rst). The target moved from 1944.40 to 1944.60 MHz, the middle of the model's range.
-     - the table of doc/model.rst, section Running frequency on transistors: with the swing table the transistors lie -21.9 to +46.8 ppm from the estimate, within the 50 ppm now stated for it; the whole spread reaches 1944.60 MHz with 294 ppm of margin at the code 127 end and 362 ppm at the code 0 end by the transistors; the transient runs were not repeated, since only the model changed
+     - the table of doc/model.rst, section Running frequency on transistors: with the swing table the transistors lie -21.5 to +46.2 ppm from the estimate, within the 50 ppm now stated for it; the whole spread reaches 1944.60 MHz with 294 ppm of margin at the code 127 end and 362 ppm at the code 0 end by the transistors; the transient runs were not repeated, since only the model changed
    * - 32
      - The supply_current row counts the IREF branch, but the osc bench averaged the VDD current alone.
      - the row read about 20 uA low

@@ -157,7 +157,7 @@ Its tests (tests/test_model.py) run the model on networks with closed-form answe
 Figures
 -------
 
-From ``signoff sim signoff/fbar_osc.toml model --corner tt,ss_cold,ss_hot,ff_cold --samples 0`` on the version that introduced the model, pierce_amp and trim_bank extracted and reduced, bias_mirror and lo_buffer schematic. Frequencies in MHz. The transistor column is the whole macro at the operating point; the model's f_op is compared with it.
+From ``signoff sim signoff/fbar_osc.toml model --corner tt,ss_cold,ss_hot,ff_cold --samples 0`` on the version that introduced the swing table, pierce_amp and trim_bank extracted and reduced, bias_mirror and lo_buffer schematic, each corner at its own temperature and supply. Frequencies in MHz. The transistor column is the whole macro at the operating point; the model's f_op is compared with it.
 
 .. list-table::
    :header-rows: 1
@@ -172,61 +172,61 @@ From ``signoff sim signoff/fbar_osc.toml model --corner tt,ss_cold,ss_hot,ff_col
    * - tt
      - 0
      - 1948.074105
-     - 1948.075527
-     - 1946.398928
-     - 0.73 ppm
+     - 1948.077057
+     - 1946.662103
+     - 1.52 ppm
    * - tt
      - 64
      - 1945.326188
-     - 1945.327562
-     - 1944.103968
-     - 0.71 ppm
+     - 1945.328891
+     - 1944.293628
+     - 1.39 ppm
    * - tt
      - 127
      - 1943.018577
-     - 1943.020190
-     - 1942.116567
-     - 0.83 ppm
+     - 1943.021350
+     - 1942.249592
+     - 1.43 ppm
    * - ss_cold
      - 0
      - 1947.706402
-     - 1947.708943
-     - 1945.926022
-     - 1.30 ppm
+     - 1947.707891
+     - 1946.135099
+     - 0.76 ppm
    * - ss_cold
      - 127
      - 1942.332936
-     - 1942.335590
-     - 1941.408894
-     - 1.37 ppm
+     - 1942.334831
+     - 1941.494867
+     - 0.98 ppm
    * - ss_hot
      - 0
      - 1947.399858
-     - 1947.403826
-     - 1945.987027
-     - 2.04 ppm
+     - 1947.403194
+     - 1946.179396
+     - 1.71 ppm
    * - ss_hot
      - 127
      - 1942.170205
-     - 1942.173792
-     - 1941.468650
-     - 1.85 ppm
+     - 1942.173300
+     - 1941.534888
+     - 1.59 ppm
    * - ff_cold
      - 0
      - 1948.813093
-     - 1948.814543
-     - 1946.810918
-     - 0.74 ppm
+     - 1948.814186
+     - 1947.127432
+     - 0.56 ppm
    * - ff_cold
      - 127
      - 1943.955888
-     - 1943.957535
-     - 1942.794157
-     - 0.85 ppm
+     - 1943.957242
+     - 1942.989679
+     - 0.70 ppm
 
-The model reads 0.7 to 2.0 ppm high at every code and corner in these runs. With the amplifier's ports behind 1 uF rather than 1 F, which removes a rounding of its admittance, the CI run gives 0.68 to 1.71 ppm over the corners and after_trim 9.5 to 11.3 ppm. Its running estimate lies 860 to 1030 ppm below the operating point at code 0 and 360 to 600 ppm below at code 127, and its running range is 2205 ppm at tt, 2327 ppm at ss_cold and ss_hot and 2068 ppm at ff_cold. The phase-noise estimate is -130.2 to -132.5 dBc/Hz at 100 kHz over the corners.
+The model reads 0.56 to 1.71 ppm high at every code and corner in these runs (agree_ppm 0.70 to 1.71). Its running estimate lies 628 to 866 ppm below the operating point at code 0 and 329 to 498 ppm below at code 127, and its running range is 2272 ppm at tt, 2390 ppm at ss_cold, 2392 ppm at ss_hot and 2130 ppm at ff_cold. The phase-noise estimate is -130.5 to -132.3 dBc/Hz at 100 kHz over the corners. after_trim, at tt, ss_hot and ff_cold at 25 C and 1.2 V, gives 11.602, 9.998 and 9.064 ppm.
 
-The running estimate is stated to within 50 ppm, from the transient check of section Running frequency on transistors, where the transistors lie -22 to +47 ppm from it. The model leaves out the bank and the buffer under the swing: they are taken at the small-signal point and at the DC levels without the swing, which lowers XG and XD by about 0.1 V. It drives every copy of model_swing at one ratio of XG to XD, where the network's ratio differs by code and corner. Two prototype runs of the swing drive at tt, one at the ratio of code 0 and one at that of code 127, moved the estimate at code 127 by 8 ppm.
+The running estimate is stated to within 50 ppm, from the transient check of section Running frequency on transistors, where the transistors lie -21.5 to +46.2 ppm from it. The model leaves out the bank and the buffer under the swing: they are taken at the small-signal point and at the DC levels without the swing, which lowers XG and XD by about 0.1 V. It drives every copy of model_swing at one ratio of XG to XD, where the network's ratio differs by code and corner. Two prototype runs of the swing drive at tt, one at the ratio of code 0 and one at that of code 127, moved the estimate at code 127 by 8 ppm.
 
 The amplitude is the running solve's swing at XD: 0.353 V at tt and code 127 against 0.345 V in the osc transient (``make plots``), and 0.39 V at code 0. The headroom of the drain's DC sweep, which set it before the swing table, read about 25% high. lo_buffer's small-signal gain (0.56 at tt) leaves the model's LO swing below the osc bench's 0.876 V at tt. The model's LO serves the divider of sar_bench only, and the datasheet takes amplitudes from the transistors.
 
@@ -258,74 +258,74 @@ The 5 ps runs took about 46 minutes of one thread each and the 2.5 ps runs about
      - 0
      - 1948.0741
      - 1946.4002
-     - 1946.6626
+     - 1946.6621
      - 1946.0981
      - 1946.5499
      - 1946.7006
      - +154 ppm
-     - +19.5 ppm
+     - +19.8 ppm
      - -705 ppm
    * - tt
      - 127
      - 1943.0186
      - 1942.1176
-     - 1942.2508
+     - 1942.2496
      - 1941.7016
      - 1942.1559
      - 1942.3074
      - +98 ppm
-     - +29.1 ppm
+     - +29.8 ppm
      - -366 ppm
    * - ss
      - 0
      - 1947.6095
      - 1945.9768
-     - 1946.1858
+     - 1946.1870
      - 1945.6742
      - 1946.1262
      - 1946.2769
      - +154 ppm
-     - +46.8 ppm
+     - +46.2 ppm
      - -684 ppm
    * - ss
      - 127
      - 1942.2751
      - 1941.4385
-     - 1941.5221
+     - 1941.5217
      - 1940.9914
      - 1941.4428
      - 1941.5933
      - +80 ppm
-     - +36.7 ppm
+     - +36.9 ppm
      - -351 ppm
    * - ff
      - 0
      - 1948.6671
      - 1946.8346
-     - 1947.1547
+     - 1947.1539
      - 1946.5098
      - 1946.9615
      - 1947.1120
      - +143 ppm
-     - -21.9 ppm
+     - -21.5 ppm
      - -798 ppm
    * - ff
      - 127
      - 1943.8715
      - 1942.8242
-     - 1943.0202
+     - 1943.0196
      - 1942.4461
      - 1942.9041
      - 1943.0568
      - +120 ppm
-     - +18.8 ppm
+     - +19.1 ppm
      - -419 ppm
 
-The transistor figures and the first estimate's column are those of the runs above, on the version before the swing table. The estimate column is the model with the swing table, from ``signoff sim bench/running.toml model --corner tt_code0_5ps,ss_code0_5ps,ff_code0_5ps`` on the same circuits; the model bench computes codes 0, 64 and 127 at each corner, and the transient runs were not repeated, since the swing table changes the model alone.
+The transistor figures and the first estimate's column are those of the runs above, on the version before the swing table. The estimate column is the model with the swing table, from the runs at 25 C and 1.2 V of ``signoff sim signoff/fbar_osc.toml model --corner tt,ss_cold,ss_hot,ff_cold`` on the same circuits, where tt, ss_hot and ff_cold are taken at the conditions of the transient runs. The transient runs were not repeated, since the swing table changes the model alone.
 
-The first estimate lay 143 to 154 ppm below the transistors at code 0 and 80 to 120 ppm below at code 127, beyond the 51 to 113 ppm that its uncertainty allowed at code 0 (doc/failures/running_estimate.rst). With the swing table the transistors lie -21.9 to +46.8 ppm from the estimate, within the 50 ppm now stated for it. They run 684 to 798 ppm below the operating point at code 0 and 351 to 419 ppm below at code 127.
+The first estimate lay 143 to 154 ppm below the transistors at code 0 and 80 to 120 ppm below at code 127, beyond the 51 to 113 ppm that its uncertainty allowed at code 0 (doc/failures/running_estimate.rst). With the swing table the transistors lie -21.5 to +46.2 ppm from the estimate, within the 50 ppm now stated for it. They run 684 to 798 ppm below the operating point at code 0 and 351 to 419 ppm below at code 127.
 
-The trim target and the coverage were checked against both. Across the three processes, every resonator of the ±500 ppm spread can reach running frequencies between 1944.028 MHz (ff, code 127, resonator at +500 ppm) and 1945.304 MHz (ss, code 0, resonator at -500 ppm) by the transistors, and between 1943.992 and 1945.213 MHz by the model. The target, moved with the swing table from 1944.40 to 1944.60 MHz, the middle of the model's range, lies inside both: with 294 ppm of margin at the code 127 end and 362 ppm at the code 0 end by the transistors, and 313 and 315 ppm by the model. At 1944.40 MHz the transistor margins were 191 and 465 ppm. If the part ran at the operating-point frequency instead, the code 127 end would lie at 1944.843 MHz, above the target. after_trim trims on whatever frequency the tester counts, so the offset of the estimate moves the coverage margins and not the trimmed error.
+The trim target and the coverage were checked against both. Across the three processes, every resonator of the ±500 ppm spread can reach running frequencies between 1944.028 MHz (ff, code 127, resonator at +500 ppm) and 1945.304 MHz (ss, code 0, resonator at -500 ppm) by the transistors, and between 1943.991 and 1945.214 MHz by the model. The target, moved with the swing table from 1944.40 to 1944.60 MHz, the middle of the model's range, lies inside both: with 294 ppm of margin at the code 127 end and 362 ppm at the code 0 end by the transistors, and 313 and 316 ppm by the model. At 1944.40 MHz the transistor margins were 191 and 465 ppm. If the part ran at the operating-point frequency instead, the code 127 end would lie at 1944.843 MHz, above the target. after_trim trims on whatever frequency the tester counts, so the offset of the estimate moves the coverage margins and not the trimmed error.
 
 Controller bench
 ----------------
@@ -334,10 +334,10 @@ bench/sar_bench.sv runs 41 lanes at once, one resonator each, spread evenly over
 
 Lanes take the tester's behaviours in turn: a reply two clocks after the gate, a reply 300 clocks late, unasked replies of the opposite verdict on every clock of each wait, and a second reply of the opposite verdict one clock after the first. Every lane checks, clock by clock, that no output is unknown after reset, that ask rises no sooner than 256 clocks after a code change, that the code never moves while a verdict is asked and not yet taken or after done, that each trial code is the kept bits plus the bit under trial, and that done comes after exactly seven verdicts with the code that those verdicts give. A lane that trims more than 30 ppm from the target is printed as a miss and counted as a failure, a lane whose final code breaks the trim rule on the model's running frequency fails (Trim controller, section Verification), and a lane that is not done after 12000 clocks fails. sar_bench prints each resonator's final, reference and best codes with their errors, every failed check, and failures, misses, wrong_codes and off_reference.
 
-The target is 1944.40 MHz and the nominal step 17.4 ppm, the mean running step at tt (2205 ppm over 127 steps). The target is the middle of the running frequencies that every resonator of the spread can reach at tt, ss_hot and ff_cold at 25 C and 1.2 V, which by the model runs at those corners at 25 C and 1.2 V is 1943.795 to 1945.002 MHz, about 310 ppm of margin at each end.
+The target is 1944.60 MHz and the nominal step 17.9 ppm, the mean running step at tt (2271.9 ppm over 127 steps). The target is the middle of the running frequencies that every resonator of the spread can reach at tt, ss_hot and ff_cold at 25 C and 1.2 V, which by the model runs at those corners at 25 C and 1.2 V is 1943.991 to 1945.214 MHz, 313 and 316 ppm of margin at the two ends. It was 1944.40 MHz with a step of 17.4 ppm before the swing table.
 
 Every lane also checks that done rises on the edge that takes the seventh verdict. The tests of the tester's count (tests/test_model.py) feed it a pin of known period, timebase exact and off by 2 ppm either way, and check the reading to 0.3 ppm and its sign. Further tests run the reference and best codes on tables of known answer, with the best code on either side of the target, each neighbour of the reference just inside and just outside the 1.2 ppm resolution, and a table with a code missing or garbled, which stops the bench. They also read the lane lines of a stored sar_bench run with the offset reversed for trim_missed_lanes, in both orders, and refuse a garbled, dropped or repeated lane and counts that disagree with the lanes' marks.
 
-In the runs above, every resonator trimmed within 9.4 to 12.6 ppm, and sar_bench at tt (``signoff sim``, characterised at tt) gave failures = 0 and misses = 0 with errors from -8.8 to +10.6 ppm. With the planted fault tests/faults/sar_short_wait.patch applied to a copy of the RTL, every ask of every lane failed the wait check (287 failures).
+In the runs of section Figures, the worst trimmed error was 9.1 to 13.5 ppm over the corners, and sar_bench at tt (``signoff sim``, characterised at tt) gave failures = 0 and misses = 0 with errors from -9.42 to +11.60 ppm. With the planted fault tests/faults/sar_short_wait.patch applied to a copy of the RTL, every ask of every lane failed the wait check (287 failures).
 
-The model bench at tt on this version of the sources (``signoff sim signoff/fbar_osc.toml model --corner tt``, characterised from the schematics of bias_mirror and lo_buffer and the reduced extractions of pierce_amp and trim_bank) gave trim_error_ppm = 11.217, trim_wrong_codes = 0 and trim_missed_lanes: none. The other corners were not run on this version.
+The model bench on this version of the sources (``signoff sim signoff/fbar_osc.toml model --corner tt,ss_cold,ss_hot,ff_cold``, characterised from the schematics of bias_mirror and lo_buffer and the reduced extractions of pierce_amp and trim_bank) gave trim_wrong_codes = 0 and trim_missed_lanes: none at every corner, and trim_error_ppm = 11.602, 9.998 and 9.064 at tt, ss_hot and ff_cold at 25 C and 1.2 V, the corners of after_trim.

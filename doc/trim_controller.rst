@@ -159,31 +159,31 @@ The figures below are from sar_bench at tt (``signoff sim signoff/fbar_osc.toml 
    * - as designed
      - 0
      - 0
-     - 2
+     - 1
      - 0
-     - 11.217
+     - 11.602
    * - sar_offset_reversed
-     - 36
-     - 36
+     - 35
+     - 35
      - 38
      - 0
-     - 28.019
+     - 27.026
    * - sar_offset_missing
-     - 19
-     - 19
-     - 22
+     - 17
+     - 17
+     - 20
      - 0
-     - 19.480
+     - 21.833
    * - sar_short_wait
      - 287
      - 0
-     - 2
+     - 1
      - 0
-     - 11.217
+     - 11.602
 
-As designed, the lanes end on codes 28 to 84. Two lanes end beside the reference, both accepted. At +125 ppm the code is 63 where the reference is 62, because code 63 runs 0.9 ppm below the threshold and the tester's timebase, 1 ppm slow on that lane, read it fast. At +300 ppm the code is 72 where the reference is 73, which runs 0.13 ppm above the threshold. In three lanes the reference is not the best code, because the local step there differs from the nominal 17.4 ppm. The worst of them is the lane at -350 ppm, which ends on the reference, code 35, at +11.22 ppm, where code 36 gives -9.38 ppm. No best code lies more than 9.61 ppm from the target.
+As designed, the lanes end on codes 28 to 83. One lane ends beside the reference, accepted: at +225 ppm the code is 68 where the reference is 67, because code 68 runs 0.47 ppm below the threshold and the tester's timebase, 1 ppm slow on that lane, read it fast. In two lanes the reference is not the best code, because the local step there differs from the nominal 17.9 ppm. The worst of them is the lane at -400 ppm, which ends on the reference, code 33, at +11.60 ppm, where code 34 gives -9.25 ppm. No best code lies more than 10.11 ppm from the target.
 
-With the offset reversed, 40 lanes end off the best code. Of the 38 that end off the reference, two are accepted, because the reference runs within the resolution above the threshold (0.13 and 0.86 ppm), and 36 fail. Two of the failing lanes (-500 and +75 ppm) end two codes below the reference. The worst error is 28.02 ppm, inside the 30 ppm limit, so the limit alone would pass this tester. With the offset missing, the search ends on the last code above the target, 23 lanes end off the best code and 22 off the reference. Three of those are accepted, with the reference within 0.13 to 0.86 ppm above the threshold, and 19 fail, with a worst error of 19.48 ppm. With the short wait, every ask of every lane fails the wait check, and the codes are those of the design.
+With the offset reversed, 40 lanes end off the best code. Of the 38 that end off the reference, three are accepted, because the reference runs within the resolution above the threshold (0.29 to 1.13 ppm), and 35 fail. None ends two codes from the reference. The worst error is 27.03 ppm, inside the 30 ppm limit, so the limit alone would pass this tester. With the offset missing, the search ends on the last code above the target, 22 lanes end off the best code and 20 off the reference. The same three are accepted and 17 fail, with a worst error of 21.83 ppm. With the short wait, every ask of every lane fails the wait check, and the codes are those of the design.
 
 Implementation
 --------------

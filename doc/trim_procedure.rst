@@ -20,7 +20,7 @@ Constants
      - the receiver's LO, running frequency
    * - nominal step s
      - 17.9 ppm
-     - mean running step at tt, 2271.5 ppm over 127 steps
+     - mean running step at tt, 2271.9 ppm over 127 steps
    * - verdict threshold
      - T (1 - s/2) = 1944.5826 MHz
      - fast above it
@@ -52,7 +52,7 @@ Steps
 
 The controller waits 256 clocks after every code change before it asks. Switching a bit moves its bottom plates between VSS and VBB and steps XG and XD, and the frequency takes hundreds of nanoseconds to recover (562 ns to within 1 ppm in the code_change run, code 0 to 64 at tt, where the oscillation did not stop), so a count that overlaps the recovery reads wrong (design review finding 6). The tester must not open its gate before ask rises.
 
-Because the threshold lies half a nominal step below the target, the search ends on the last code above the threshold rather than the last code above the target. Where the local step is close to the nominal one, that is the code nearest the target, and the trimmed error is about half a step, 9 to 13 ppm in the model's runs over the corners (doc/model.rst). Where the local step differs, that code can be one step from the nearest. In sar_bench at tt on the model it was so for 3 of the 41 resonators, the worst at 11.22 ppm where the nearest code gives 9.38 ppm, and the resolution of the count left 2 more resonators one code from it (Trim controller, section Verification).
+Because the threshold lies half a nominal step below the target, the search ends on the last code above the threshold rather than the last code above the target. Where the local step is close to the nominal one, that is the code nearest the target, and the trimmed error is about half a step, 9.1 to 13.5 ppm in the model's runs over the corners (doc/model.rst). Where the local step differs, that code can be one step from the nearest. In sar_bench at tt on the model it was so for 2 of the 41 resonators, the worst at 11.60 ppm where the nearest code gives 9.25 ppm, and the resolution of the count left 1 more resonator one code from it (Trim controller, section Verification).
 
 Parts out of range
 ------------------
@@ -62,4 +62,4 @@ The trim range covers resonators within about 800 ppm of nominal at every proces
 Verification
 ------------
 
-sar_bench models this procedure around the real-number model with the divider at N = 64, with the gate and the time-stamp step both scaled down twenty times (5 us at 0.5 ps), which keeps the quantization of the count at 0.1 ppm, and with the timebase off by 1 ppm either way. It includes testers that answer late, early and twice. Each resonator's final code is checked against the code that this threshold gives on the model's running frequency at every code, and may differ from it only where the count cannot tell the two apart, within 1.2 ppm (Trim controller, section Verification). In the CI run it trims every one of its 41 resonators within the limit at the typical corner, and the model bench trims the same spread at tt, ss_hot and ff_cold at 25 C and 1.2 V (after_trim). In sar_bench at tt on this version every final code was accepted, and a tester with the half-step offset reversed or left out failed 36 and 19 of the 41 resonators. The tester program itself, the fuse latch and the receiver's divider are outside this project and were not simulated.
+sar_bench models this procedure around the real-number model with the divider at N = 64, with the gate and the time-stamp step both scaled down twenty times (5 us at 0.5 ps), which keeps the quantization of the count at 0.1 ppm, and with the timebase off by 1 ppm either way. It includes testers that answer late, early and twice. Each resonator's final code is checked against the code that this threshold gives on the model's running frequency at every code, and may differ from it only where the count cannot tell the two apart, within 1.2 ppm (Trim controller, section Verification). In the CI run it trims every one of its 41 resonators within the limit at the typical corner, and the model bench trims the same spread at tt, ss_hot and ff_cold at 25 C and 1.2 V (after_trim). In sar_bench at tt on this version every final code was accepted, and a tester with the half-step offset reversed or left out failed 35 and 17 of the 41 resonators. The tester program itself, the fuse latch and the receiver's divider are outside this project and were not simulated.

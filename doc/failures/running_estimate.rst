@@ -11,6 +11,6 @@ The running solve scaled the amplifier's non-reciprocal part, y21 = y12 + k (y21
 
 Fix
 ---
-The model bench drives nine copies of pierce_amp with its bias at nine swings on XD (bench/model_swing.sp) and writes the large-signal y11 and y21 of each into a swing table. The running solve now finds the frequency and the swing on XD together, with y11 and y21 taken from the table at that swing, and the model's amplitude is that swing (doc/model.rst, sections Equations and Characterisation). On the same transient runs the transistors now lie -22 to +47 ppm from the estimate (doc/model.rst, section Running frequency on transistors), and the swing at XD at tt and code 127 is 0.353 V against 0.345 V in the osc transient.
+The model bench drives nine copies of pierce_amp with its bias at nine swings on XD (bench/model_swing.sp) and writes the large-signal y11 and y21 of each into a swing table. The running solve now finds the frequency and the swing on XD together, with y11 and y21 taken from the table at that swing, and the model's amplitude is that swing (doc/model.rst, sections Equations and Characterisation). On the same transient runs the transistors now lie -21.5 to +46.2 ppm from the estimate (doc/model.rst, section Running frequency on transistors), and the swing at XD at tt and code 127 is 0.353 V against 0.345 V in the osc transient.
 
 A first swing table took its seven swings from the headroom of the drain's DC sweep, 0.5 to 1.15 times it. At ss_cold, -40 C and 1.08 V, where the headroom is set by the load stack at 0.32 V, the loop still grew at the largest swing, 0.367 V, and the model stopped (model bench, ``signoff sim`` at ss_cold). Under the swing the DC level falls and leaves the stack more room than the DC sweep sees. The swings are now nine shares of the supply, from 0.15 to 0.44, and the headroom sweep is gone.

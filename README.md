@@ -123,7 +123,7 @@ The crossings of the corners' ranges were run once outside CI with the same extr
 
 model/fbar_osc.sv is a timed real-number SystemVerilog model of the macro (doc/model.rst). It evaluates the benches' network around the two-ports of pierce_amp and trim_bank and the input of lo_buffer, each simulated alone at the corner by tools/model_bench.py through signoff's netlists, and gives the frequency at the operating point, which the rows use, and the running frequency, an estimate solved with the amplifier's large-signal admittance from driven transients of pierce_amp at nine swings. In the clean-clone CI run of 807f4ff it agrees with the whole macro on transistors within 0.68 to 1.71 ppm at codes 0, 64 and 127 over the corners.
 
-rtl/trim_sar.sv is the successive-approximation trim controller, clocked by the tester at 50 MHz (doc/trim_controller.rst). bench/sar_bench.sv runs it against the model for 41 resonators over -500 to +500 ppm, with the receiver's divide-by-64 test pin and a tester that counts it by reciprocal timing. It checks every step of the sequence, and checks each resonator's final code against the code that the trim threshold gives on the model's running frequency at every code, within the tester's resolution of 1.2 ppm. flow/run.sh takes it through the kit's stock OpenROAD flow. The model's running frequency, on which after_trim trims, is checked on transistors outside CI by `make running`: the whole macro in transient at codes 0 and 127 at tt, ss and ff, 25 C and 1.2 V, with the trapezoidal method's error removed by runs at two steps. There the transistors lie -21.9 to +46.8 ppm from the model's estimate (doc/model.rst, section Running frequency on transistors). The production trim is doc/trim_procedure.rst, and doc/datasheet.rst collects the macro's figures, plots and limitations.
+rtl/trim_sar.sv is the successive-approximation trim controller, clocked by the tester at 50 MHz (doc/trim_controller.rst). bench/sar_bench.sv runs it against the model for 41 resonators over -500 to +500 ppm, with the receiver's divide-by-64 test pin and a tester that counts it by reciprocal timing. It checks every step of the sequence, and checks each resonator's final code against the code that the trim threshold gives on the model's running frequency at every code, within the tester's resolution of 1.2 ppm. flow/run.sh takes it through the kit's stock OpenROAD flow. The model's running frequency, on which after_trim trims, is checked on transistors outside CI by `make running`: the whole macro in transient at codes 0 and 127 at tt, ss and ff, 25 C and 1.2 V, with the trapezoidal method's error removed by runs at two steps. There the transistors lie -21.5 to +46.2 ppm from the model's estimate (doc/model.rst, section Running frequency on transistors). The production trim is doc/trim_procedure.rst, and doc/datasheet.rst collects the macro's figures, plots and limitations.
 
 ## Layouts
 
