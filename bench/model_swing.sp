@@ -8,16 +8,15 @@ iref nref 0 20u
 xrefd nref nref vref vref sg13_lv_pmos w=20u l=4u ng=4
 ven en 0 {vdd}
 
-* one copy a swing, each on its own mirror branch and bias. xg and xd ride on m,
-* whose dc settles where the copy's mean current balances, as the feedback bias lets
-* it in the oscillator; xg at the network's ratio to xd at the running point at tt,
-* 0.960 at -165.6 deg for code 0 and 0.972 at -167.4 deg for code 127
+* one copy a swing, on its own mirror branch and bias
+* m: dc free, settles at the copy's mean current
+* xg at 0.966 of xd, -166.5 deg: between the network's ratios at tt, codes 0 and 127
 .subckt swing_copy nref vref en vdd xg xd a=0.3
 .include wiring.inc
 xrefo irefp nref vref vref sg13_lv_pmos w=20u l=4u ng=4
 xbias irefp en vbp vcp rd vbn vbs vbb vdd 0 bias_mirror
 xamp xg xd vbp vcp rd vdd 0 pierce_amp
-* y21 settles to 0.1% by 120 ns, and the ripple of m turns xg by under 0.4 deg
+* y21 settled to 0.1% by 120 ns; ripple of m under 0.4 deg
 cm m 0 100p
 vd xd m dc 0 sin(0 {a} 1.945g)
 vg xg m dc 0 sin(0 {0.966 * a} 1.945g 0 0 -166.5)

@@ -127,7 +127,7 @@ tools/model_bench.py is the command of the model bench. It writes each deck belo
      - the whole macro
      - f_op on transistors at codes 0, 64 and 127, by the method of the trim bench
 
-model_swing drives its nine copies at swings on XD of 0.15, 0.2, 0.25, 0.28, 0.31, 0.34, 0.37, 0.40 and 0.44 times the supply, closest where the running swing lies over the corners. Each copy's XG and XD ride on one node through sine sources at f_ref. The node has 100 pF to ground and no other DC path, so its level settles where the copy's mean current balances, as the feedback bias lets it in the oscillator. XG is driven at 0.966 times the swing at XD and 166.5 deg from it, between the network's ratios at the running point at tt (0.960 at -165.6 deg for code 0, 0.972 at -167.4 deg for code 127). The deck runs 180 ns at 5 ps and records the last 60 ns; at ss_cold y21 has settled to 0.1% by 120 ns. For each copy the script takes the fundamentals over the whole periods of each half of the record and stops when y21 differs between the halves by more than 0.5%, or when the swings at XD do not rise copy by copy.
+model_swing drives its nine copies at swings on XD of 0.15, 0.2, 0.25, 0.28, 0.31, 0.34, 0.37, 0.40 and 0.44 times the supply, closest where the running swing lies over the corners. Each copy's XG and XD ride on one node through sine sources at f_ref. The node has 100 pF to ground and no other DC path, so its level settles where the copy's mean current balances, as the feedback bias lets it in the oscillator. XG is driven at 0.966 times the swing at XD and -166.5 deg from it, between the network's ratios of XG to XD at tt (0.960 at -165.6 deg for code 0 and 0.972 at -167.4 deg for code 127, at the running point of the model before the swing table). The deck runs 180 ns at 5 ps and records the last 60 ns; at ss_cold y21 has settled to 0.1% by 120 ns. For each copy the script takes the fundamentals over the whole periods of each half of the record and stops when y21 differs between the halves by more than 0.5%, or when the swings at XD do not rise copy by copy.
 
 The blocks that hold bias_mirror also carry the top level's bias-line capacitances. The script reads the top level's wire loads by the nets they join, and stops when an element sits where the model does not place one, when the two sides differ, or when a block is on other nets. It then compiles the model with bench/model_tb.sv and bench/sar_bench.sv and prints:
 
