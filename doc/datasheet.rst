@@ -107,7 +107,7 @@ The rows come from these circuits, named by the bench of each row in the tables:
 
 .. results: fbar_osc/spec
 
-Written by tools/results.py from the signoff tables of the clean-clone .ci/run of 807f4ff, kept in doc/results/fbar_osc.csv.
+Written by tools/results.py from the signoff tables of the clean-clone .ci/run of 0d72102, kept in doc/results/fbar_osc.csv.
 
 .. list-table::
    :header-rows: 1
@@ -181,8 +181,8 @@ Written by tools/results.py from the signoff tables of the clean-clone .ci/run o
      - met
    * - after_trim
      - at most 30 ppm
-     - 11.31 ppm
-     - ss_hot at 25 C and 1.2 V
+     - 11.6 ppm
+     - tt at 25 C and 1.2 V
      - model
      - met
    * - supply_pushing
@@ -205,7 +205,7 @@ Written by tools/results.py from the signoff tables of the clean-clone .ci/run o
      - met
    * - model_agreement
      - at most 15 ppm
-     - 1.707 ppm
+     - 1.713 ppm
      - ss_hot
      - model
      - met
@@ -241,7 +241,7 @@ Written by tools/results.py from the signoff tables of the clean-clone .ci/run o
      - met
    * - phase_noise
      - at most -120 dBc/Hz
-     - -130.2 dBc/Hz
+     - -130.5 dBc/Hz
      - ss_hot
      - model
      - met (stretch)
@@ -254,13 +254,13 @@ Written by tools/results.py from the signoff tables of the clean-clone .ci/run o
 
 .. end results
 
-In the clean-clone CI run of 807f4ff, signoff/fbar_osc.toml ends in SIGNOFF PASS. circuit_drift is unmet there, but it is a stretch row, which is printed and gates nothing, so it does not stop SIGNOFF PASS.
+In the clean-clone CI run of 0d72102, signoff/fbar_osc.toml ends in SIGNOFF PASS. circuit_drift is unmet there, but it is a stretch row, which is printed and gates nothing, so it does not stop SIGNOFF PASS.
 
 The project's own rows hold the devices, the disabled state and the bias loop. The device-voltage rows hold the largest voltage across any sg13_lv terminal pair against the kit's 1.5 V, from enable through steady oscillation at code 127 (osc) and at code 0 (disable), and through the ring-down after EN falls.
 
 .. results: fbar_osc/project
 
-Written by tools/results.py from the signoff tables of the clean-clone .ci/run of 807f4ff, kept in doc/results/fbar_osc.csv.
+Written by tools/results.py from the signoff tables of the clean-clone .ci/run of 0d72102, kept in doc/results/fbar_osc.csv.
 
 .. list-table::
    :header-rows: 1

@@ -207,7 +207,7 @@ The real-number model, its characterisation and the controller's self-checking b
      - rewritten to the bench as built
      - doc/model.rst and doc/trim_controller.rst
    * - 26
-     - The typical spread reaches only codes 28 to 84 in sar_bench, so a controller fault confined to higher codes passes.
+     - The typical spread reaches only codes 28 to 84 in sar_bench (28 to 83 at the target of 1944.60 MHz), so a controller fault confined to higher codes passes.
      - latent
      - *open*
      - signoff/pending, controller_bench_codes

@@ -64,7 +64,7 @@ The first table holds the rows of the specification, and the second the project'
 
 <!-- results: fbar_osc/spec -->
 
-Written by tools/results.py from the signoff tables of the clean-clone .ci/run of 807f4ff, kept in doc/results/fbar_osc.csv.
+Written by tools/results.py from the signoff tables of the clean-clone .ci/run of 0d72102, kept in doc/results/fbar_osc.csv.
 
 | Row | Limit | Worst | Where | Bench | Status |
 |---|---|---|---|---|---|
@@ -78,24 +78,24 @@ Written by tools/results.py from the signoff tables of the clean-clone .ci/run o
 | trim_range | at least 2400 ppm | 2499 ppm | ff_cold | trim | met |
 | trim_step | at most 30 ppm | 28.43 ppm | ss_cold | trim | met |
 | trim_monotonic | at most 0 | 0 | tt, 16 samples | trim | met |
-| after_trim | at most 30 ppm | 11.31 ppm | ss_hot at 25 C and 1.2 V | model | met |
+| after_trim | at most 30 ppm | 11.6 ppm | tt at 25 C and 1.2 V | model | met |
 | supply_pushing | at most 50 ppm | 25.41 ppm | ss_cold | pushing | met |
 | buffer_loop_stability | at least 45 deg | 67.75 deg | tt | buffer_loop | met |
 | buffer_startup | at most 200 ns | 68.67 ns | ss_hot | buffer_start | met |
-| model_agreement | at most 15 ppm | 1.707 ppm | ss_hot | model | met |
+| model_agreement | at most 15 ppm | 1.713 ppm | ss_hot | model | met |
 | controller_bench | at most 0 | 0 | tt | sar_bench | met |
 | controller_reset | at most 0 | 0 | tt | sar_reset | met |
 | controller_setup_slack | at least 0 ns | 14.55 ns | tt | sar_flow | met |
 | controller_hold_slack | at least 0 ns | 0.129 ns | tt | sar_flow | met |
 | controller_routing | at most 0 | 0 | tt | sar_flow | met |
-| phase_noise | at most -120 dBc/Hz | -130.2 dBc/Hz | ss_hot | model | met (stretch) |
+| phase_noise | at most -120 dBc/Hz | -130.5 dBc/Hz | ss_hot | model | met (stretch) |
 | circuit_drift | at most 50 ppm | 129 ppm | ff_cold | drift | unmet (stretch) |
 
 <!-- end results -->
 
 <!-- results: fbar_osc/project -->
 
-Written by tools/results.py from the signoff tables of the clean-clone .ci/run of 807f4ff, kept in doc/results/fbar_osc.csv.
+Written by tools/results.py from the signoff tables of the clean-clone .ci/run of 0d72102, kept in doc/results/fbar_osc.csv.
 
 | Row | Limit | Worst | Where | Bench | Status |
 |---|---|---|---|---|---|
@@ -111,7 +111,7 @@ Written by tools/results.py from the signoff tables of the clean-clone .ci/run o
 
 <!-- end results -->
 
-In the clean-clone CI run of 807f4ff, signoff/fbar_osc.toml, signoff/pierce_amp.toml and signoff/trim_bank.toml each end in SIGNOFF PASS, and all five planted faults of signoff/fbar_osc.toml are caught. The stretch row circuit_drift is unmet there. A stretch row is printed and gates nothing, so an unmet stretch row does not stop SIGNOFF PASS.
+In the clean-clone CI run of 0d72102, signoff/fbar_osc.toml, signoff/pierce_amp.toml and signoff/trim_bank.toml each end in SIGNOFF PASS, and all five planted faults of signoff/fbar_osc.toml are caught. The stretch row circuit_drift is unmet there. A stretch row is printed and gates nothing, so an unmet stretch row does not stop SIGNOFF PASS.
 
 Frequencies come from the small-signal loop impedance Zc at the operating point, with the motional arm removed and the pads and bondwires in place, never from a transient period. In the same run the trim bench gives 1948.07, 1945.33 and 1943.02 MHz at codes 0, 64 and 127 at tt.
 
@@ -121,13 +121,13 @@ The crossings of the corners' ranges were run once outside CI with the same extr
 
 ## Model, controller and trim
 
-model/fbar_osc.sv is a timed real-number SystemVerilog model of the macro (doc/model.rst). It evaluates the benches' network around the two-ports of pierce_amp and trim_bank and the input of lo_buffer, each simulated alone at the corner by tools/model_bench.py through signoff's netlists, and gives the frequency at the operating point, which the rows use, and the running frequency, an estimate solved with the amplifier's large-signal admittance from driven transients of pierce_amp at nine swings. In the clean-clone CI run of 807f4ff it agrees with the whole macro on transistors within 0.68 to 1.71 ppm at codes 0, 64 and 127 over the corners.
+model/fbar_osc.sv is a timed real-number SystemVerilog model of the macro (doc/model.rst). It evaluates the benches' network around the two-ports of pierce_amp and trim_bank and the input of lo_buffer, each simulated alone at the corner by tools/model_bench.py through signoff's netlists, and gives the frequency at the operating point, which the rows use, and the running frequency, an estimate solved with the amplifier's large-signal admittance from driven transients of pierce_amp at nine swings. In the clean-clone CI run of 0d72102 it agrees with the whole macro on transistors within 0.70 to 1.71 ppm at codes 0, 64 and 127 at the worst code of each corner.
 
 rtl/trim_sar.sv is the successive-approximation trim controller, clocked by the tester at 50 MHz (doc/trim_controller.rst). bench/sar_bench.sv runs it against the model for 41 resonators over -500 to +500 ppm, with the receiver's divide-by-64 test pin and a tester that counts it by reciprocal timing. It checks every step of the sequence, and checks each resonator's final code against the code that the trim threshold gives on the model's running frequency at every code, within the tester's resolution of 1.2 ppm. flow/run.sh takes it through the kit's stock OpenROAD flow. The model's running frequency, on which after_trim trims, is checked on transistors outside CI by `make running`: the whole macro in transient at codes 0 and 127 at tt, ss and ff, 25 C and 1.2 V, with the trapezoidal method's error removed by runs at two steps. There the transistors lie -21.5 to +46.2 ppm from the model's estimate (doc/model.rst, section Running frequency on transistors). The production trim is doc/trim_procedure.rst, and doc/datasheet.rst collects the macro's figures, plots and limitations.
 
 ## Layouts
 
-pierce_amp and trim_bank are drawn by layout/pierce_amp.py and layout/trim_bank.py and signed off in configurations of kind analog of their own. In the clean-clone CI run of 807f4ff both end in SIGNOFF PASS: zero DRC errors, an LVS match and their rows met on the extracted netlists.
+pierce_amp and trim_bank are drawn by layout/pierce_amp.py and layout/trim_bank.py and signed off in configurations of kind analog of their own. In the clean-clone CI run of 0d72102 both end in SIGNOFF PASS: zero DRC errors, an LVS match and their rows met on the extracted netlists.
 
 | Block | Configuration | Area | Rows on the block alone |
 |---|---|---|---|
@@ -136,7 +136,7 @@ pierce_amp and trim_bank are drawn by layout/pierce_amp.py and layout/trim_bank.
 
 <!-- results: pierce_amp trim_bank -->
 
-Written by tools/results.py from the signoff tables of the clean-clone .ci/run of 807f4ff, kept in doc/results/pierce_amp.csv and doc/results/trim_bank.csv.
+Written by tools/results.py from the signoff tables of the clean-clone .ci/run of 0d72102, kept in doc/results/pierce_amp.csv and doc/results/trim_bank.csv.
 
 | Row | Limit | Worst | Where | Bench | Status |
 |---|---|---|---|---|---|
@@ -175,4 +175,4 @@ Two commands do everything on a fresh machine of this kind, from the project's r
 
 `signoff` is the project's sign-off, and only its last line SIGNOFF PASS is signed off. signoff/pending lists what is still open, with its reason. Five planted faults belong to signoff/fbar_osc.toml. tests/faults/msb_extra_unit.patch writes the unit count of the MSB on XD one too high in the bank's generator, so the drawn and extracted bank gets a 65th unit there, and trim_step catches it. tests/faults/xd_fixed_stale.patch leaves the XD fixed capacitor of the bank at its size from before the bank was set against its extraction, which unbalances C1 and C2 and lowers every frequency by about 670 ppm, and after_trim catches it in the model. tests/faults/sar_short_wait.patch ends the controller's settling count one clock early, and controller_bench catches it. tests/faults/sar_offset_reversed.patch puts the tester's threshold at the target plus half a nominal step, and tests/faults/sar_offset_missing.patch puts it at the target. Neither moves a lane past 30 ppm, and controller_bench catches both through the final-code check.
 
-CI wall time: 76.1 minutes on 8 cores for the whole of `.ci/run` on a clean clone of 807f4ff, with CI=true and an empty HOME, on a machine shared for most of the run with five osc transients at the crossings and twelve lower-priority transients of `make running`. The osc transient took 42 to 44 minutes at each corner there, the signoff run of signoff/fbar_osc.toml 64 minutes (44 for its rows and 17 for its five faults), and the run of 28.4 minutes on d889d1d was made on an otherwise idle machine. The CI run's time on an idle machine was not measured for this version (doc/failures/osc_runtime.rst).
+CI wall time: 75.5 minutes on 8 cores for the whole of `.ci/run` on a clean clone of 0d72102, with CI=true and an empty HOME, on an otherwise idle machine. The osc transient took 30 to 32 minutes at each corner there, and the signoff run of signoff/fbar_osc.toml about 65 minutes: 35 for its rows and 30 for its five faults, whose sar_bench and after_trim runs each characterise the model with its swing table. The run of 76.1 minutes on 807f4ff was made on a machine shared with other transients (doc/failures/osc_runtime.rst).
