@@ -127,7 +127,7 @@ tools/model_bench.py is the command of the model bench. It writes each deck belo
      - the whole macro
      - f_op on transistors at codes 0, 64 and 127, by the method of the trim bench
 
-model_swing drives its nine copies at swings on XD of 0.15, 0.2, 0.25, 0.28, 0.31, 0.34, 0.37, 0.40 and 0.44 times the supply, closest where the running swing lies over the corners. Each copy's XG and XD ride on one node through sine sources at f_ref. The node has 100 pF to ground and no other DC path, so its level settles where the copy's mean current balances, as the feedback bias lets it in the oscillator. XG is driven at 0.966 times the swing at XD and -166.5 deg from it, between the network's ratios of XG to XD at tt (0.960 at -165.6 deg for code 0 and 0.972 at -167.4 deg for code 127, at the running point of the model before the swing table). The deck runs 180 ns at 5 ps and records the last 60 ns; at ss_cold y21 has settled to 0.1% by 120 ns. For each copy the script takes the fundamentals over the whole periods of each half of the record and stops when y21 differs between the halves by more than 0.5%, or when the swings at XD do not rise copy by copy.
+model_swing drives its nine copies at swings on XD of 0.15, 0.2, 0.25, 0.28, 0.31, 0.34, 0.37, 0.40 and 0.44 times the supply, closest where the running swing lies over the corners. Each copy's XG and XD ride on one node through sine sources at f_ref. The node has 100 pF to ground and no other DC path, so its level settles where the copy's mean current balances, as the feedback bias lets it in the oscillator. XG is driven at 0.966 times the swing at XD and -166.5 deg from it, between the network's ratios of XG to XD at tt (0.960 at -165.6 deg for code 0 and 0.972 at -167.4 deg for code 127, at the running point of the model before the swing table). The deck runs 180 ns at 5 ps and records the last 60 ns; at ss_cold y21 has settled to 0.1% by 120 ns. For each copy the script takes the fundamentals over the whole periods of each half of the record and stops when y21 differs between the halves by more than 0.5%, when a swing at XD misses its drive by more than 5%, or when the swings at XD do not rise copy by copy.
 
 The blocks that hold bias_mirror also carry the top level's bias-line capacitances. The script reads the top level's wire loads by the nets they join, and stops when an element sits where the model does not place one, when the two sides differ, or when a block is on other nets. It then compiles the model with bench/model_tb.sv and bench/sar_bench.sv and prints:
 
@@ -152,7 +152,7 @@ The blocks that hold bias_mirror also carry the top level's bias-line capacitanc
    * - trim_missed_lanes
      - the resonators, in ppm, that missed the limit or broke the trim rule, or none; printed as a list after trim_error_ppm rather than as a figure
 
-Its tests (tests/test_model.py) run the model on networks with closed-form answers: a capacitive loop whose frequency is the pulling of the series pair and C0 with the series pair's negative resistance, a network with C1 four times C2, and the running point of a pure transconductance that falls linearly with the swing, whose frequency, compression and swing they check. They also check that an amplifier of the wrong sign stops the model, that a swing table ending where the loop still grows stops it, that a missing, repeated or short entry of the parameter file, a swing table of one row and one out of order stop it, and the reading of the top level, the decks' figures and the bank's rows, and the worst-code choice of agree_ppm in both orders. The fundamental is tested on a wave of known phasor with an offset and a second harmonic, sampled unevenly over a fraction of a period more than 20, to 10^-4 in amplitude and phase; a record of unequal length, one shorter than a period and one with time running backwards stop it. The swing table is tested on port waves made from a known y11 and y21, which it recovers to 10^-4, and on records with a current missing, with y21 drifting 2% over the record, with the copies' swings falling and without time, each of which stops it.
+Its tests (tests/test_model.py) run the model on networks with closed-form answers: a capacitive loop whose frequency is the pulling of the series pair and C0 with the series pair's negative resistance, a network with C1 four times C2, and the running point of a pure transconductance that falls linearly with the swing, whose frequency, compression and swing they check. They also check that an amplifier of the wrong sign stops the model, that a swing table ending where the loop still grows stops it, that a missing, repeated or short entry of the parameter file, a swing table of one row and one out of order stop it, and the reading of the top level, the decks' figures and the bank's rows, and the worst-code choice of agree_ppm in both orders. The fundamental is tested on a wave of known phasor with an offset and a second harmonic, sampled unevenly over a fraction of a period more than 20, to 10^-4 in amplitude and phase; a record of unequal length, one shorter than a period and one with time running backwards stop it. The swing table is tested on port waves made from a known y11 and y21, which it recovers to 10^-4, and on records with a current missing, with y21 drifting 2% over the record, with the copies' swings falling, with the swings 10% off their drives and without time, each of which stops it. A further test runs the drive of model_swing in ngspice on a linear two-port of resistors, capacitors and a transconductance (tests/cases/swing_linear.sp) and recovers its y11 and y21 within 10^-3; the error seen was 3 10^-4, the trapezoidal method's (w h)^2 / 12 at 5 ps.
 
 Figures
 -------

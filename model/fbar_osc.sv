@@ -28,6 +28,7 @@ module fbar_osc #(
   import rf::*;
 
   localparam int CODES = 128;
+  // rows of the swing table, at most
   localparam int SWINGS = 16;
 
   // block parameters
@@ -90,7 +91,8 @@ module fbar_osc #(
       if (key == "swing") begin
         count = $fscanf(fd, "%f %f %f %f %f\n", values[0], values[1], values[2], values[3],
                         values[4]);
-        if (count != 5 || swings == SWINGS || values[0] <= (swings == 0 ? 0.0 : swing_xd[swings - 1]))
+        if (count != 5 || swings == SWINGS
+            || values[0] <= (swings == 0 ? 0.0 : swing_xd[swings - 1]))
           $fatal(1, "fbar_osc model: short, surplus or unordered swing row in %s", PARAMS);
         swing_xd[swings] = values[0];
         swing_re[swings][0] = values[1];
@@ -132,8 +134,8 @@ module fbar_osc #(
     $fclose(fd);
 
     if (seen != '1 || seen_codes != CODES || swings < 2)
-      $fatal(1, "fbar_osc model: %s lacks keys (%b) or holds %0d of %0d bank codes or %0d swing rows",
-             PARAMS, seen, seen_codes, CODES, swings);
+      $fatal(1, "fbar_osc model: %s lacks keys (%b) or holds %0d of %0d bank codes or %0d %s",
+             PARAMS, seen, seen_codes, CODES, swings, "swing rows");
   endtask
 
   function automatic int key_index(string key);

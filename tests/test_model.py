@@ -337,14 +337,14 @@ SWINGS = (0.18, 0.24, 0.3, 0.336, 0.372, 0.408, 0.444, 0.48, 0.528)
 
 
 def test_swing_rows_recover_the_admittance():
-    rows = model_bench.swing_rows(driven_plot(SWINGS), AMP)
+    rows = model_bench.swing_rows(driven_plot(SWINGS), AMP, SWINGS)
     assert [row[0] for row in rows] == pytest.approx(SWINGS, rel=1e-4)
     for _, y11, y21 in rows:
         assert abs(y11 / Y11 - 1) < 1e-4
         assert abs(y21 / Y21 - 1) < 1e-4
 
 
-@pytest.mark.parametrize("change", ["missing", "unsettled", "swapped", "no time"])
+@pytest.mark.parametrize("change", ["missing", "unsettled", "swapped", "no time", "off its drive"])
 def test_swing_rows_refuse(change):
     swings = SWINGS[::-1] if change == "swapped" else SWINGS
     plot = driven_plot(swings, drift=0.02 if change == "unsettled" else 0.0)
@@ -352,5 +352,27 @@ def test_swing_rows_refuse(change):
         del plot["i(v.xs4.vd)"]
     if change == "no time":
         del plot["time"]
+    drives = [swing * (1.1 if change == "off its drive" else 1.0) for swing in swings]
     with pytest.raises(model_bench.BenchError):
-        model_bench.swing_rows(plot, AMP)
+        model_bench.swing_rows(plot, AMP, drives)
+
+
+def test_swing_rows_of_a_linear_two_port_in_ngspice(tmp_path):
+    """The drive of model_swing in ngspice, on rg, cg, gm, rd and cd of known admittance:
+    catches a sign of the source currents or a wrong scale of the fundamental."""
+    drives = [share * 1.2 for share in model_bench.SWING_SHARES]
+    (tmp_path / "swing.inc").write_text(".param " + " ".join(
+        f"swing{copy}={drive!r}" for copy, drive in enumerate(drives, 1)) + "\n")
+    (tmp_path / "swing_linear.sp").write_text((CASES / "swing_linear.sp").read_text())
+    done = subprocess.run(["ngspice", "-b", "swing_linear.sp"], cwd=tmp_path,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    sys.path.insert(0, str(ROOT / "tools"))
+    import oscmeas
+    w = 2 * math.pi * model_bench.F_REF
+    amp = {"y12_re": 0.0, "y12_im": 0.0, "y22_re": 1e-3, "y22_im": w * 250e-15}
+    rows = model_bench.swing_rows(oscmeas.read_raw(tmp_path / "model_swing.raw"), amp, drives)
+    for (swing, y11, y21), drive in zip(rows, drives):
+        assert abs(swing / drive - 1) < 0.01
+        assert abs(y11 / complex(0.5e-3, w * 200e-15) - 1) < 1e-3
+        assert abs(y21 / 4e-3 - 1) < 1e-3

@@ -30,6 +30,8 @@ F_REF = 1.945e9
 SWING_SHARES = (0.15, 0.2, 0.25, 0.28, 0.31, 0.34, 0.37, 0.4, 0.44)
 # largest change of y21 between the two halves of the drive's record
 SWING_SETTLED = 5e-3
+# largest share by which a swing at XD may miss its drive
+SWING_DRIVE = 0.05
 LANES = 41
 LANE = re.compile(r"resonator +([-+]\d+) ppm  behaviour \d  code +\d+ +[-+]\d+\.\d+ ppm"
                   r"  reference +\d+ +[-+]\d+\.\d+ ppm  best +\d+ +[-+]\d+\.\d+ ppm"
@@ -294,15 +296,16 @@ def large_signal(time, vg, vd, ig, id_, amp):
             (phasors[3] - y22 * phasors[1]) / phasors[0])
 
 
-def swing_rows(plot, amp):
-    """Rows of the swing table, each checked settled over the two halves of its record."""
+def swing_rows(plot, amp, drives):
+    """Rows of the swing table, each checked against its drive at XD and settled over
+    the two halves of its record."""
     vectors = {name.lower(): np.asarray(values) for name, values in plot.items()}
     if "time" not in vectors:
         raise BenchError("model_swing: no time in the record")
     time = vectors["time"]
     middle = 0.5 * (time[0] + time[-1])
     rows = []
-    for copy in range(1, len(SWING_SHARES) + 1):
+    for copy, drive in enumerate(drives, 1):
         names = (f"v(xg{copy})", f"v(xd{copy})", f"i(v.xs{copy}.vg)", f"i(v.xs{copy}.vd)")
         missing = [name for name in names if name not in vectors]
         if missing:
@@ -316,6 +319,9 @@ def swing_rows(plot, amp):
         if change > SWING_SETTLED:
             raise BenchError(f"model_swing: swing {copy} not settled, y21 moved {change:.2%} "
                              "between the halves of its record")
+        if abs(halves[1][0] / drive - 1.0) > SWING_DRIVE:
+            raise BenchError(f"model_swing: swing {copy} is {halves[1][0]:.4f} V at XD, "
+                             f"driven at {drive:.4f} V")
         rows.append(halves[1])
     if any(later[0] <= earlier[0] for earlier, later in zip(rows, rows[1:])):
         raise BenchError("model_swing: swings at XD do not rise copy by copy")
@@ -385,8 +391,9 @@ def characterise(directory, header, netlist, supply, kelvin):
                      ["buffer_re", "buffer_im", "buffer_gain"], "model_buffer")
 
     # the amplifier's large-signal admittance at swings on XD in shares of the supply
+    drives = [share * supply for share in SWING_SHARES]
     (directory / "swing.inc").write_text(".param " + " ".join(
-        f"swing{copy}={share * supply!r}" for copy, share in enumerate(SWING_SHARES, 1)) + "\n")
+        f"swing{copy}={drive!r}" for copy, drive in enumerate(drives, 1)) + "\n")
     deck("model_swing", directory, header, netlist)
     sys.path.insert(0, str(ROOT / "tools"))
     import oscmeas
@@ -394,7 +401,7 @@ def characterise(directory, header, netlist, supply, kelvin):
         plot = oscmeas.read_raw(directory / "model_swing.raw")
     except oscmeas.MeasureError as error:
         raise BenchError(f"model_swing: {error}") from None
-    swing = swing_rows(plot, amp)
+    swing = swing_rows(plot, amp, drives)
     write_params(directory / "model.params", supply, kelvin, resonator, wiring, amp, noise,
                  buffer, bank, swing)
     return shares
