@@ -429,7 +429,7 @@ Known limitations
 - bias_mirror and lo_buffer are not drawn, so every macro figure is on their schematics with estimated wire loads.
 - Circuit drift is 110 to 129 ppm over -40 to 85 C against the stretch goal of 50 ppm.
 - The running frequency is a model estimate, stated to within 50 ppm. A transient check on the whole macro at 25 C and 1.2 V (``make running``, doc/model.rst) finds the transistors -21.5 to +46.2 ppm from it at tt, ss and ff. The target of 1944.60 MHz is reached by every resonator of the ±500 ppm spread there, with 294 ppm of margin at the code 127 end.
-- The phase noise is an estimate by Leeson's formula from white .noise and the loaded Q, not a periodic noise analysis, and leaves out flicker noise. Its arm current comes from the running solve's swing, 0.353 V at XD at tt and code 127 against 0.345 V in the osc transient.
+- The phase noise is an estimate by Leeson's formula from white .noise and the loaded Q, not a periodic noise analysis, and leaves out flicker noise. Its arm current comes from the running solve's swing, 0.353 V at XD at tt and code 127 (model bench at tt, doc/model.rst, section Figures) against 0.345 V in the osc transient of ``make plots`` (schematic of bias_mirror and lo_buffer, extracted pierce_amp and trim_bank).
 - EN rising while the resonator still rings from an earlier enable was not simulated.
 - In the macro's runs each bit's unit switches and weak holds share one mismatch draw. Per-unit mismatch is simulated only on the bank alone.
 - The 3 to 4 carry of the bank is 0.12 LSB large, from plate-to-plate coupling in the middle rows.
