@@ -96,6 +96,6 @@ if across > vmax
 end
 echo "vmax_lv_v = $&vmax"
 
-write osc.raw v(en) v(xg) v(xd) v(lo)
+write osc.raw v(en) v(xg) v(xd) v(lo) i(vdd) i(viref)
 .endc
 .end

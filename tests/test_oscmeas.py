@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from synthetic import enable_half, exponential, logistic, oscillator, piecewise, squegging, write_raw
+from synthetic import enable_half, exponential, logistic, oscillator, piecewise, pulled, ramp, squegging, write_raw
 
 PROGRAM = Path(__file__).resolve().parents[1] / "tools" / "oscmeas.py"
 CASES = Path(__file__).resolve().parent / "cases"
@@ -30,7 +30,7 @@ def run(path, **environment):
 def measure(tmp_path, columns, name="osc.raw", **environment):
     done, figures, notes = run(write_raw(tmp_path / name, columns), **environment)
     assert done.returncode == 0, done.stderr
-    assert set(figures) == {"t_start_us", "res_amp_v", "out_pp_v", "lo_cycles", "lo_duty_pct"}
+    assert set(figures) == {"t_start_us", "t_10ppm_us", "start_energy_pj", "res_amp_v", "out_pp_v", "lo_cycles", "lo_duty_pct"}
     return figures, notes
 
 
@@ -56,6 +56,49 @@ def test_startup_time(tmp_path, envelope, settled):
     assert not notes
 
 
+# start-up energy
+
+
+@pytest.mark.parametrize("supply_ma, iref_ua", [(1.5, 20.0), (3.0, 0.0), (0.5, 200.0)])
+def test_start_energy(tmp_path, supply_ma, iref_ua):
+    columns = oscillator(exponential(150e-9, BEGIN), supply_ma=supply_ma, iref_ua=iref_ua)
+    figures, _ = measure(tmp_path, columns)
+    drawn = supply_ma * 1e-3 + iref_ua * 1e-6
+    assert figures["start_energy_pj"] == pytest.approx(1.2 * drawn * 150e-9 * math.log(10) * 1e12, rel=0.02)
+
+
+def test_start_energy_of_an_unsettled_run_is_a_lower_bound(tmp_path):
+    figures, notes = measure(tmp_path, oscillator(exponential(150e-9, BEGIN), stop=300e-9))
+    assert figures["start_energy_pj"] == pytest.approx(1.2 * 1.52e-3 * (300e-9 - BEGIN) * 1e12, rel=0.01)
+    assert any("start_energy_pj is a lower bound" in note for note in notes)
+
+
+# frequency within 10 ppm of its final value
+
+
+@pytest.mark.parametrize("offset", [2000e-6, -2000e-6], ids=["from_above", "from_below"])
+def test_frequency_settling(tmp_path, offset):
+    # 2000 ppm decaying at 150 ns falls to 10 ppm after 150 ns ln 200; each 20 ns window is stamped at its end
+    columns = oscillator(exponential(30e-9, BEGIN), stop=2e-6, step=0.02e-9, detune=pulled(offset, 150e-9, BEGIN))
+    figures, notes = measure(tmp_path, columns)
+    assert figures["t_10ppm_us"] == pytest.approx((150e-9 * math.log(200) + 10e-9) * 1e6, rel=0.02)
+    assert not notes
+
+
+def test_frequency_settling_follows_the_time_constant(tmp_path):
+    columns = oscillator(exponential(30e-9, BEGIN), stop=2e-6, step=0.02e-9, detune=pulled(2000e-6, 75e-9, BEGIN))
+    figures, _ = measure(tmp_path, columns)
+    assert figures["t_10ppm_us"] == pytest.approx((75e-9 * math.log(200) + 10e-9) * 1e6, rel=0.03)
+
+
+def test_frequency_still_moving_gives_the_lower_bound(tmp_path):
+    # 1 ppm per 10 ns leaves 10 ppm of drift across the last 100 ns
+    columns = oscillator(exponential(30e-9, BEGIN), stop=1.5e-6, step=0.02e-9, detune=ramp(100.0, BEGIN))
+    figures, notes = measure(tmp_path, columns)
+    assert figures["t_10ppm_us"] == pytest.approx(1.5 - BEGIN * 1e6, rel=1e-3)
+    assert any("t_10ppm_us" in note and "still moves" in note for note in notes)
+
+
 def test_file_written_by_ngspice(tmp_path):
     deck = tmp_path / "ngspice_startup.sp"
     deck.write_text((CASES / "ngspice_startup.sp").read_text())
@@ -64,6 +107,7 @@ def test_file_written_by_ngspice(tmp_path):
     done, figures, _ = run(tmp_path / "ngspice_startup.raw")
     assert done.returncode == 0, done.stderr
     assert figures["t_start_us"] == pytest.approx(30e-3 * math.log(10), rel=0.02)
+    assert figures["start_energy_pj"] == pytest.approx(1.2 * 1.52e-3 * 30e-9 * math.log(10) * 1e12, rel=0.02)
     assert figures["res_amp_v"] == pytest.approx(0.2, rel=0.01)
     assert figures["out_pp_v"] == pytest.approx(0.9, rel=0.01)
     assert figures["lo_cycles"] == 13
@@ -115,7 +159,7 @@ def test_resonator_amplitude_is_the_smaller_terminal(tmp_path, xg_amp, xd_amp, s
 
 def test_trace_order_does_not_matter(tmp_path):
     columns = oscillator(exponential(120e-9, BEGIN), stop=1e-6, xg_amp=0.2, xd_amp=0.3)
-    shuffled = {name: columns[name] for name in ("time", "v(lo)", "v(xd)", "v(en)", "v(xg)")}
+    shuffled = {name: columns[name] for name in ("time", "i(viref)", "v(lo)", "v(xd)", "i(vdd)", "v(en)", "v(xg)")}
     assert measure(tmp_path, columns, "plain.raw") == measure(tmp_path, shuffled, "shuffled.raw")
 
 
@@ -223,6 +267,13 @@ def test_missing_trace(tmp_path):
     columns = oscillator(exponential(50e-9, BEGIN), stop=400e-9)
     del columns["v(lo)"]
     refused(write_raw(tmp_path / "osc.raw", columns), "no trace v(lo)")
+
+
+@pytest.mark.parametrize("source", ["vdd", "viref"])
+def test_missing_current(tmp_path, source):
+    columns = oscillator(exponential(50e-9, BEGIN), stop=400e-9)
+    del columns[f"i({source})"]
+    refused(write_raw(tmp_path / "osc.raw", columns), f"no trace i({source})")
 
 
 def test_short_run(tmp_path):

@@ -13,7 +13,11 @@ BAND = 0.10
 SETTLED_SPREAD = 0.03
 SMALLEST_ENVELOPE = 1e-3
 HYSTERESIS = 0.10
+FREQUENCY_WINDOW = 20e-9
+FREQUENCY_BAND = 10e-6
+FINAL_DRIFT = 2e-6
 NODES = ("en", "xg", "xd", "lo")
+SOURCES = ("vdd", "viref")
 
 
 class MeasureError(Exception):
@@ -82,6 +86,13 @@ def trace(plot, node, path):
         if name in plot:
             return np.asarray(plot[name], dtype=float)
     raise MeasureError(f"{path} has no trace v({node}) (it holds {', '.join(plot)})")
+
+
+def current(plot, source, path):
+    name = f"i({source})"
+    if name not in plot:
+        raise MeasureError(f"{path} has no trace {name} (it holds {', '.join(plot)})")
+    return np.asarray(plot[name], dtype=float)
 
 
 def crossings(time, values, hysteresis):
@@ -209,6 +220,45 @@ def settling_time(time, resonator):
     return middles[last] + fraction * (middles[last + 1] - middles[last]), None
 
 
+def frequency_settling(time, resonator):
+    """Time after which the mean frequency of every 20 ns window stays within 10 ppm of the last 100 ns.
+
+    Relative to the run's own final frequency, so the integration method's fixed offset cancels."""
+    period, reason = carrier_period(time, resonator)
+    if period is None:
+        return None, reason
+    offset = resonator - moving_mean(time, resonator, period)
+    window = time >= time[-1] - WINDOW
+    rough = 0.5 * (offset[window].max() - offset[window].min())
+    rises, _ = crossings(time, offset, HYSTERESIS * rough)
+
+    def mean_frequency(first, last):
+        return (last - first) / (rises[last] - rises[first])
+
+    # final frequency, and whether it still moves
+    tail = np.flatnonzero(rises >= time[-1] - WINDOW)
+    if tail.size < 5:
+        return None, "the resonator completes too few cycles in the last 100 ns"
+    middle = tail[tail.size // 2]
+    final = mean_frequency(tail[0], tail[-1])
+    drift = abs(mean_frequency(middle, tail[-1]) / mean_frequency(tail[0], middle) - 1)
+    if drift > FINAL_DRIFT:
+        return None, f"the frequency still moves {drift * 1e6:.1f} ppm across the last 100 ns"
+
+    # sliding windows of whole cycles, each stamped at its end
+    span = max(1, int(round(FREQUENCY_WINDOW / period)))
+    if rises.size <= span:
+        return None, "the resonator completes fewer cycles than one frequency window"
+    frequency = span / (rises[span:] - rises[:-span])
+    bad = np.abs(frequency / final - 1) > FREQUENCY_BAND
+    if not bad.any():
+        return rises[span], None
+    last = np.flatnonzero(bad)[-1]
+    if last == bad.size - 1:
+        return None, "the last frequency window is outside 10 ppm"
+    return rises[span + last + 1], None
+
+
 def supply_level(given, time, enable):
     if given is None:
         # the osc bench drives EN to the supply through a resistor into gates
@@ -242,8 +292,10 @@ def measure(path, given_supply=None):
         raise MeasureError(f"{path} holds no transient (no time scale)")
     time = np.asarray(plot["time"], dtype=float)
     traces = {node: trace(plot, node, path) for node in NODES}
+    currents = {source: current(plot, source, path) for source in SOURCES}
 
-    for name, values in (("time", time), *((f"v({node})", values) for node, values in traces.items())):
+    for name, values in (("time", time), *((f"v({node})", values) for node, values in traces.items()),
+                         *((f"i({source})", values) for source, values in currents.items())):
         if not np.all(np.isfinite(values)):
             raise MeasureError(f"{name} holds non-finite values")
     if time.size < 2 or np.any(np.diff(time) < 0):
@@ -261,6 +313,22 @@ def measure(path, given_supply=None):
         notes.append(f"t_start_us is the whole run after EN and only a lower bound, because {reason}")
     else:
         start = settled - enabled
+
+    # energy drawn from EN to the settled envelope, the iref pin counted at the supply
+    supply = supply_level(given_supply, time, traces["en"])
+    drawn = currents["viref"] - currents["vdd"]
+    keep = (time >= enabled) & (time <= enabled + start)
+    energy = supply * float(np.sum(0.5 * (drawn[keep][1:] + drawn[keep][:-1]) * np.diff(time[keep])))
+    if settled is None:
+        notes.append("start_energy_pj is a lower bound, as t_start_us is")
+
+    # frequency within 10 ppm of the run's own final value
+    steady, reason = frequency_settling(time, traces["xg"] - traces["xd"])
+    if steady is None:
+        within = time[-1] - enabled
+        notes.append(f"t_10ppm_us is the whole run after EN and only a lower bound, because {reason}")
+    else:
+        within = steady - enabled
 
     # resonator amplitude
     amplitudes = []
@@ -283,7 +351,7 @@ def measure(path, given_supply=None):
     cycles, _ = crossings(window_time, window - middle, HYSTERESIS * half_range)
 
     # share of each period above half the supply
-    half_supply = 0.5 * supply_level(given_supply, time, traces["en"])
+    half_supply = 0.5 * supply
     duty = duty_cycle(window_time, window, half_supply)
     if duty is None:
         duty = time_average(window_time, (window > half_supply).astype(float))
@@ -291,6 +359,8 @@ def measure(path, given_supply=None):
                      "so lo_duty_pct is the share of that time above it")
 
     lines = [f"t_start_us = {start * 1e6:.4f}",
+             f"t_10ppm_us = {within * 1e6:.4f}",
+             f"start_energy_pj = {energy * 1e12:.3f}",
              f"res_amp_v = {min(amplitudes):.4f}",
              f"out_pp_v = {float(swings.min()) if swings.size else 0.0:.4f}",
              f"lo_cycles = {cycles.size:d}",

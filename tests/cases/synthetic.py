@@ -39,6 +39,16 @@ def piecewise(times, levels):
     return lambda time: np.interp(time, times, levels, left=0.0)
 
 
+def pulled(offset, tau, begin):
+    """Integral of a fractional frequency offset that decays from offset with time constant tau."""
+    return lambda time: offset * tau * -np.expm1(-np.clip(time - begin, 0, None) / tau)
+
+
+def ramp(slope, begin):
+    """Integral of a fractional frequency offset that grows by slope per second after begin."""
+    return lambda time: 0.5 * slope * np.clip(time - begin, 0, None) ** 2
+
+
 def square(carrier_phase, duty, sharpness=2.0):
     """Square-ish wave between -1 and 1 with straight edges, above zero for the share duty of each period."""
     position = np.mod(carrier_phase / (2 * np.pi), 1.0)
@@ -47,12 +57,16 @@ def square(carrier_phase, duty, sharpness=2.0):
 
 
 def oscillator(envelope, stop=3e-6, step=0.1e-9, carrier=250e6, en_time=10e-9, xg_amp=0.25, xd_amp=0.35,
-               lo_pp=0.9, lo_ripple=0.0, phase=0.3, lo_duty=None, en_level=VDD):
-    """XG and XD swing in antiphase about drifting bias points, and LO is a clipped copy about VDD/2."""
+               lo_pp=0.9, lo_ripple=0.0, phase=0.3, lo_duty=None, en_level=VDD, detune=None,
+               supply_ma=1.5, iref_ua=20.0):
+    """XG and XD swing in antiphase about drifting bias points, and LO is a clipped copy about VDD/2.
+
+    detune, if given, returns the time integral of the carrier's fractional frequency offset."""
     time = np.arange(0, stop + step / 2, step)
     en = en_level * np.clip((time - en_time) / EDGE, 0, 1)
     shape = envelope(time)
-    carrier_phase = 2 * np.pi * carrier * time + phase
+    drift = 0.0 if detune is None else detune(time)
+    carrier_phase = 2 * np.pi * carrier * (time + drift) + phase
 
     # bias points settle after enable
     settle = np.where(time > en_time, 1 - np.exp(-np.clip(time - en_time, 0, None) / 80e-9), 0.0)
@@ -66,4 +80,8 @@ def oscillator(envelope, stop=3e-6, step=0.1e-9, carrier=250e6, en_time=10e-9, x
     else:
         wave = square(carrier_phase - 1.0, lo_duty)
     lo = VDD / 2 + 0.5 * swing * shape * wave
-    return {"time": time, "v(en)": en, "v(xg)": xg, "v(xd)": xd, "v(lo)": lo}
+
+    # supply and iref pin currents, on from the enable edge; ngspice counts current into a source
+    on = np.clip((time - en_time) / EDGE, 0, 1)
+    return {"time": time, "v(en)": en, "v(xg)": xg, "v(xd)": xd, "v(lo)": lo,
+            "i(vdd)": -supply_ma * 1e-3 * on, "i(viref)": iref_ua * 1e-6 * on}
