@@ -56,7 +56,7 @@ doc/%_layout.png: build/gds/%.gds layout/snapshot.py
 # datasheet plots from runs of their own, outside CI
 plots: setup pex
 	signoff sim bench/plots.toml trim --corner $(PLOT_CORNERS) --samples 0 -j 2 --out build/plots/trim
-	signoff sim bench/plots.toml osc pushing_sweep --corner tt --samples 0 -j 2 --out build/plots/tt
+	signoff sim bench/plots.toml osc pushing_sweep drift disable --corner tt --samples 0 -j 2 --out build/plots/tt
 	python3 tools/plots.py build/plots doc
 
 # python packages of the measurement program, the plots and the tests

@@ -39,7 +39,9 @@ rs m4 mb {rs}
 
 .control
 set num_threads=1
+set filetype=binary
 tran 5p 500n 0 5p
+write disable.raw v(en) v(xg) v(xd) v(lo) v(xdut.vbp) v(xdut.vbn)
 
 * edges of en
 let supply = v(vdd)[0]

@@ -78,3 +78,39 @@ def test_broken_sweep(sweep, old, new, reason):
     sweep.write_text(sweep.read_text().replace(old, new, 1))
     with pytest.raises(plots.PlotError, match=reason):
         plots.read_pushing(sweep)
+
+
+# drift bench
+
+@pytest.fixture
+def drift_log(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text((CASES / "drift_run.log").read_text())
+    return path
+
+
+def test_drift_is_read_by_code_and_temperature(drift_log):
+    frequency = plots.read_drift(drift_log)
+    assert sorted(frequency) == [0, 64, 127]
+    assert frequency[0][0] == pytest.approx(1948.1871e6, abs=1)
+    assert frequency[0][6] == pytest.approx(1948.1871e6 - 240e3, abs=1)
+    assert frequency[127][6] == pytest.approx(1943.0797e6 - 480e3, abs=1)
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("code 64 at 45 C: 1.9 GHz + 45169.8 kHz\n", "", "holds no code 64 at 45 C"),
+    ("code 64 at 45 C: 1.9 GHz + 45169.8 kHz", "code 64 at 45 C: 1.9 GHz + 45x169 kHz", "garbled"),
+    ("code 64 at 45 C: 1.9 GHz + 45169.8 kHz", "code 64 at 45 C: 1.9 GHz + 45169.8", "garbled"),
+    ("code 0 at 25 C: 1.9 GHz + 48067.1 kHz", "code 0 at -20 C: 1.9 GHz + 48067.1 kHz", "repeats code 0 at -20 C"),
+])
+def test_broken_drift(drift_log, old, new, reason):
+    text = drift_log.read_text()
+    assert old in text
+    drift_log.write_text(text.replace(old, new))
+    with pytest.raises(plots.PlotError, match=reason):
+        plots.read_drift(drift_log)
+
+
+def test_drift_missing(tmp_path):
+    with pytest.raises(plots.PlotError, match="missing"):
+        plots.read_drift(tmp_path / "run.log")

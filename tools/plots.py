@@ -21,6 +21,7 @@ CELLS = ("pierce_amp", "trim_bank", "bias_mirror", "lo_buffer")
 PUSHING_HEADER = "code supply_v offset_from_1.94ghz_hz"
 PUSHING_REFERENCE = 1.94e9
 LO_SPAN = 5e-9
+TEMPERATURES = (-40, -20, 0, 25, 45, 65, 85)
 SIZE = (6.4, 4.2)
 DPI = 100
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green"}
@@ -246,6 +247,93 @@ def plot_pushing(pushing, out):
     save(fig, out / "pushing.png", text)
 
 
+# drift bench
+
+def read_drift(path):
+    """Frequency at each code and temperature from the lines 'code C at T C: 1.9 GHz + X kHz' of a drift run."""
+    found = {}
+    for line in required(path).read_text(errors="replace").splitlines():
+        if not line.startswith("code ") or " at " not in line:
+            continue
+        match = re.fullmatch(r"code (\d+) at (-?\d+) C: 1\.9 GHz \+ (\S+) kHz", line.strip())
+        if not match:
+            raise PlotError(f"{path} has a garbled line '{line.strip()}'")
+        try:
+            offset = float(match[3])
+        except ValueError:
+            raise PlotError(f"{path} has a garbled line '{line.strip()}'") from None
+        key = (int(match[1]), int(match[2]))
+        if key in found:
+            raise PlotError(f"{path} repeats code {key[0]} at {key[1]} C")
+        found[key] = 1.9e9 + offset * 1e3
+    missing = [f"code {code} at {celsius} C" for code in CODES for celsius in TEMPERATURES
+               if (code, celsius) not in found]
+    if missing:
+        raise PlotError(f"{path} holds no {', '.join(missing)}")
+    return {code: np.array([found[code, celsius] for celsius in TEMPERATURES]) for code in CODES}
+
+
+def drift_run(runs):
+    folder = run_folder(runs, "tt", "drift", "tt")
+    return {"folder": folder, "frequency": read_drift(folder / "run.log"), "netlist": netlists(folder)}
+
+
+def plot_drift(drift, out):
+    fig, axes = plt.subplots(figsize=SIZE)
+    reference = TEMPERATURES.index(25)
+    for code, colour in zip(CODES, ("tab:blue", "black", "tab:red")):
+        frequency = drift["frequency"][code]
+        shift = (frequency / frequency[reference] - 1) * 1e6
+        spread = (frequency.max() / frequency.min() - 1) * 1e6
+        axes.plot(TEMPERATURES, shift, marker="o", color=colour,
+                  label=f"code {code}, {frequency[reference] / 1e6:.2f} MHz at 25 C, {spread:.0f} ppm over the range")
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("frequency from its value at 25 C (ppm)")
+    axes.set_title("Circuit drift at tt, 1.2 V, resonator held constant (drift bench)", fontsize=10)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    text = provenance("drift", "tt", [drift["folder"]], drift["netlist"]) + "; operating-point frequency"
+    footer(fig, text)
+    fig.tight_layout(rect=(0, 0.07, 1, 1))
+    save(fig, out / "drift.png", text)
+
+
+# disable bench
+
+def disable_run(runs):
+    folder = run_folder(runs, "tt", "disable", "tt")
+    raw = required(folder / "disable.raw")
+    try:
+        plot = oscmeas.read_raw(raw)
+        time = np.asarray(plot["time"], dtype=float)
+        traces = {node: oscmeas.trace(plot, node, raw) for node in ("en", "xg", "xd", "lo", "xdut.vbp", "xdut.vbn")}
+    except (oscmeas.MeasureError, KeyError) as error:
+        raise PlotError(f"{raw}: {error}") from None
+    measured = figures(folder / "run.log")
+    figure(measured, "t_lo_low_ns", folder / "run.log")
+    return {"folder": folder, "time": time, "traces": traces, "measured": measured, "netlist": netlists(folder)}
+
+
+def plot_enable(disable, out):
+    time, traces = disable["time"] * 1e9, disable["traces"]
+    fig, axes = plt.subplots(figsize=SIZE)
+    for node, label, colour, width in (("en", "EN", "grey", 1.5), ("lo", "LO", "black", 0.6),
+                                       ("xd", "XD", "tab:red", 0.6), ("xg", "XG", "tab:blue", 0.6),
+                                       ("xdut.vbp", "VBP", "tab:green", 1.2), ("xdut.vbn", "VBN", "tab:purple", 1.2)):
+        axes.plot(time, traces[node], color=colour, linewidth=width, label=label)
+    axes.set_xlim(0, time[-1])
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel("voltage (V)")
+    axes.set_title("Enable and disable at tt, code 0; resonator charged by a burst at 80 ns, "
+                   f"LO low {disable['measured']['t_lo_low_ns']:.1f} ns after EN falls (disable bench)", fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8, loc="upper right", ncol=3)
+    text = provenance("disable", "tt", [disable["folder"]], disable["netlist"])
+    footer(fig, text)
+    fig.tight_layout(rect=(0, 0.07, 1, 1))
+    save(fig, out / "enable_disable.png", text)
+
+
 # osc bench
 
 def envelope(time, values, period):
@@ -346,6 +434,8 @@ def main(argv):
         trim = trim_runs(runs)
         pushing = pushing_run(runs)
         osc = osc_run(runs)
+        drift = drift_run(runs)
+        disable = disable_run(runs)
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
@@ -354,6 +444,8 @@ def main(argv):
     plot_pushing(pushing, out)
     plot_startup(osc, out)
     plot_lo(osc, out)
+    plot_drift(drift, out)
+    plot_enable(disable, out)
 
     for corner, (_, frequency, _) in trim[0].items():
         print(f"{corner}: " + ", ".join(f"code {code} {frequency[code] / 1e6:.3f} MHz" for code in CODES))
