@@ -30,7 +30,8 @@ def run(path, **environment):
 def measure(tmp_path, columns, name="osc.raw", **environment):
     done, figures, notes = run(write_raw(tmp_path / name, columns), **environment)
     assert done.returncode == 0, done.stderr
-    assert set(figures) == {"t_start_us", "t_10ppm_us", "start_energy_pj", "res_amp_v", "out_pp_v", "lo_cycles", "lo_duty_pct"}
+    assert set(figures) == {"t_start_us", "t_10ppm_us", "start_energy_pj", "res_amp_v", "out_pp_v", "lo_cycles",
+                            "lo_high_v", "lo_low_v", "lo_duty_pct"}
     return figures, notes
 
 
@@ -111,6 +112,8 @@ def test_file_written_by_ngspice(tmp_path):
     assert figures["res_amp_v"] == pytest.approx(0.2, rel=0.01)
     assert figures["out_pp_v"] == pytest.approx(0.9, rel=0.01)
     assert figures["lo_cycles"] == 13
+    assert figures["lo_high_v"] == pytest.approx(1.05, abs=0.005)
+    assert figures["lo_low_v"] == pytest.approx(0.15, abs=0.005)
     assert figures["lo_duty_pct"] == pytest.approx(50, abs=0.5)
 
 
@@ -171,6 +174,15 @@ def test_lo_swing_and_cycles_at_the_carrier(tmp_path):
     assert figures["out_pp_v"] == pytest.approx(0.81, rel=0.01)
     assert figures["lo_cycles"] == rising_count(carrier, phase, stop)
     assert figures["lo_cycles"] in (194, 195)
+
+
+def test_lo_levels_are_the_worst_cycle(tmp_path):
+    # a 10% ripple on 0.8 V about 0.5 V: highs from 0.86 to 0.94 V, lows from 0.06 to 0.14 V
+    columns = oscillator(exponential(10e-9, BEGIN), stop=320e-9, step=5e-12, carrier=1.9425e9,
+                         lo_pp=0.8, lo_ripple=0.1, lo_middle=0.5)
+    figures, _ = measure(tmp_path, columns)
+    assert figures["lo_high_v"] == pytest.approx(0.86, abs=0.003)
+    assert figures["lo_low_v"] == pytest.approx(0.14, abs=0.003)
 
 
 # duty cycle of lo

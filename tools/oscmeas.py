@@ -348,7 +348,14 @@ def measure(path, given_supply=None):
     if swings.size == 0:
         notes.append("v(lo) completes no cycle in the last 100 ns")
     half_range = 0.5 * (window.max() - window.min())
-    cycles, _ = crossings(window_time, window - middle, HYSTERESIS * half_range)
+    cycles, starts = crossings(window_time, window - middle, HYSTERESIS * half_range)
+
+    # lo levels, the lowest high and the highest low of any whole cycle
+    if starts.size >= 2:
+        lo_high = float(np.maximum.reduceat(window, starts)[:-1].min())
+        lo_low = float(np.minimum.reduceat(window, starts)[:-1].max())
+    else:
+        lo_high = lo_low = middle
 
     # share of each period above half the supply
     half_supply = 0.5 * supply
@@ -364,6 +371,8 @@ def measure(path, given_supply=None):
              f"res_amp_v = {min(amplitudes):.4f}",
              f"out_pp_v = {float(swings.min()) if swings.size else 0.0:.4f}",
              f"lo_cycles = {cycles.size:d}",
+             f"lo_high_v = {lo_high:.4f}",
+             f"lo_low_v = {lo_low:.4f}",
              f"lo_duty_pct = {duty * 100:.2f}"]
     return lines + [f"note: {note}" for note in notes]
 

@@ -58,7 +58,7 @@ def square(carrier_phase, duty, sharpness=2.0):
 
 def oscillator(envelope, stop=3e-6, step=0.1e-9, carrier=250e6, en_time=10e-9, xg_amp=0.25, xd_amp=0.35,
                lo_pp=0.9, lo_ripple=0.0, phase=0.3, lo_duty=None, en_level=VDD, detune=None,
-               supply_ma=1.5, iref_ua=20.0):
+               supply_ma=1.5, iref_ua=20.0, lo_middle=VDD / 2):
     """XG and XD swing in antiphase about drifting bias points, and LO is a clipped copy about VDD/2.
 
     detune, if given, returns the time integral of the carrier's fractional frequency offset."""
@@ -79,7 +79,7 @@ def oscillator(envelope, stop=3e-6, step=0.1e-9, carrier=250e6, en_time=10e-9, x
         wave = np.tanh(3 * np.sin(carrier_phase - 1.0)) / np.tanh(3)
     else:
         wave = square(carrier_phase - 1.0, lo_duty)
-    lo = VDD / 2 + 0.5 * swing * shape * wave
+    lo = lo_middle + 0.5 * swing * shape * wave
 
     # supply and iref pin currents, on from the enable edge; ngspice counts current into a source
     on = np.clip((time - en_time) / EDGE, 0, 1)
