@@ -25,11 +25,14 @@ The motional arm is removed and 1 A of AC current drives its two nodes, so v(ma)
      - all 128 codes in one run; the 128 frequencies also go to trim_codes.txt in the run's folder
      - range_ppm, step_max_ppm, reversals
    * - pushing
-     - codes 0, 64 and 127 at 1.08 and 1.32 V, with the supply, the load's supply, EN and the code levels all moved
-     - ppm, the worst code
+     - codes 0, 64 and 127 at 1.08 and 1.32 V, with the supply, the load's supply, EN and the code levels all moved. Two more copies of the macro in the same deck carry the receiver's ESD on XG and XD, the kit's diodevdd_2kv and diodevss_2kv (about 30 fF each) biased from the bench supply, and diodevss_2kv alone.
+     - ppm, the worst code; esd_ppm with both diodes; esd_vss_ppm with the diode to VSS alone
    * - drift
-     - code 64 at -40, 25 and 85 C, resonator held constant
-     - ppm
+     - codes 0, 64 and 127 at seven temperatures from -40 to 85 C, resonator held constant; each frequency and each code's drift is printed
+     - ppm, the worst code
+   * - headroom
+     - operating point at code 0: |vds| less the model's saturation voltage vdss for each current-setting device of bias_mirror and lo_buffer, each printed with its current
+     - margin_min_mv
    * - buffer_loop
      - lo_buffer alone: return ratio of the rppd feedback resistor, phase margin at its unity gain
      - phase_margin_deg
@@ -51,12 +54,18 @@ osc runs the whole macro at code 127 (the most capacitance, the highest gm_crit)
      - zero-to-peak amplitude over the last 100 ns, the smaller of XG and XD
    * - out_pp_v
      - peak-to-peak of LO over the last 100 ns, the smallest cycle
+   * - t_10ppm_us
+     - from the 50% crossing of EN to the end of the last 20 ns window whose mean frequency (whole cycles of v(xg) - v(xd) between rising crossings) lies more than 10 ppm from the mean frequency of the last 100 ns. It is relative to the run's own final frequency, so the trapezoidal method's offset cancels. A run whose frequency still moves more than 2 ppm between the two halves of the last 100 ns prints the whole run after EN as a lower bound, with a note.
+   * - start_energy_pj
+     - the supply voltage times the current into VDD and the IREF pin, integrated from the 50% crossing of EN to t_start; a lower bound, with a note, where t_start is one
    * - lo_cycles
      - rising crossings of LO through the middle of its range in the last 100 ns; about 194 for the FBAR mode
+   * - lo_high_v, lo_low_v
+     - the lowest maximum and the highest minimum of LO over the whole cycles of the last 100 ns
    * - lo_duty_pct
      - share of each LO period spent above half the supply, from one rising crossing of that level to the next, averaged over the periods of the last 100 ns. The supply is the corner's VDD (SIGNOFF_VDD), or the final level of EN when the program is run by hand. An LO that completes no period about that level prints the share of the last 100 ns above it, with a note.
 
-The program exits non-zero for a missing, truncated or garbled file, a missing trace, a run shorter than 200 ns after EN, non-finite values and a SIGNOFF_VDD that is not a positive voltage. Its tests (``make test``) feed it synthetic waveforms with known answers and one file written by ngspice from tests/cases/ngspice_startup.sp.
+The program exits non-zero for a missing, truncated or garbled file, a missing trace (the four voltages and the currents into VDD and the IREF ammeter), a run shorter than 200 ns after EN, non-finite values and a SIGNOFF_VDD that is not a positive voltage. Its tests (``make test``) feed it synthetic waveforms with known answers and one file written by ngspice from tests/cases/ngspice_startup.sp.
 
 buffer_start drives lo_buffer alone from a 1.94 GHz sine behind 500 ohm and 0.7 pF, the drain node's impedance, and prints t_settle_ns from EN to a LO swing within 10% of its final value, measured by meas.
 
@@ -78,6 +87,8 @@ disable runs the whole macro at code 0 through an enable, steady oscillation and
      - the same from the 50% fall of EN to the end of the run
    * - idd_off_ua
      - mean VDD current from 1 to 2 us of a second transient with EN held low and no burst, run after the first one (1 ns step)
+
+The first transient's EN, XG, XD, LO, VBP and VBN go to disable.raw for the datasheet's enable plot.
    * - cx_amp_v
      - half the peak-to-peak voltage across Cx over the 20 ns before EN falls, to compare with the 25 V given
 
@@ -137,7 +148,7 @@ sar_reset (bench/sar_reset.sh) is the controller's reset test in Icarus, and sar
 Plot runs
 ---------
 
-``make plots`` runs the benches behind the datasheet's plots, outside CI, through bench/plots.toml, which includes signoff/fbar_osc.toml and adds the plot deck bench/pushing_sweep.sp. It runs trim at tt, ss_cold, ss_hot and ff_cold, and osc and pushing_sweep at tt, each with ``signoff sim ... --samples 0 -j 2`` into build/plots, and then tools/plots.py draws these pictures in doc/:
+``make plots`` runs the benches behind the datasheet's plots, outside CI, through bench/plots.toml, which includes signoff/fbar_osc.toml and adds the plot decks bench/pushing_sweep.sp and bench/drift_split.sp. It runs trim at tt, ss_cold, ss_hot and ff_cold, and osc, pushing_sweep, drift and disable at tt, each with ``signoff sim ... --samples 0 -j 2`` into build/plots, and then tools/plots.py draws these pictures in doc/:
 
 .. list-table::
    :header-rows: 1
@@ -153,7 +164,11 @@ Plot runs
      - envelope of XG, XD and XG - XD from osc.raw at tt (half the peak-to-peak over a sliding carrier period), with the 10% band of tools/oscmeas.py and its t_start_us
    * - lo_waveform.png
      - LO and XD over the last 5 ns of the osc run at tt, with half the supply and lo_duty_pct
+   * - drift.png
+     - frequency against temperature at codes 0, 64 and 127 at tt, from the drift run's printed frequencies, each relative to its value at 25 C
+   * - enable_disable.png
+     - EN, XG, XD, LO, VBP and VBN through the disable run at tt, code 0, from disable.raw
 
-pushing_sweep takes the frequency by the method of the pushing bench at seven supplies from 1.08 to 1.32 V in 40 mV steps, with the supply, the load's supply, EN and the code levels all moved. It writes each point to pushing_sweep.txt as its offset from 1.94 GHz and prints ppm_code0, ppm_code64 and ppm_code127, the change between the two ends. Each picture names its runs and whether each block came from its reduced extraction or its schematic, which tools/plots.py finds by matching the run's cells.spice against build/pex and circuit/. The script stops with an error when a run or one of its files is missing or garbled, when a run's cells match neither, and when trim_codes.txt or pushing_sweep.txt disagrees with the figures that the same run printed.
+pushing_sweep takes the frequency by the method of the pushing bench at seven supplies from 1.08 to 1.32 V in 40 mV steps, with the supply, the load's supply, EN and the code levels all moved. It writes each point to pushing_sweep.txt as its offset from 1.94 GHz and prints ppm_code0, ppm_code64 and ppm_code127, the change between the two ends. drift_split draws no picture. It splits the drift at code 0 into the bank and the rest of the die for doc/failures/circuit_drift.rst, and is run by hand with ``signoff sim bench/plots.toml drift_split --corner tt,ss_cold,ff_cold --samples 0``. Each picture names its runs and whether each block came from its reduced extraction or its schematic, which tools/plots.py finds by matching the run's cells.spice against build/pex and circuit/. The script stops with an error when a run or one of its files is missing or garbled, when a run's cells match neither, and when trim_codes.txt or pushing_sweep.txt disagrees with the figures that the same run printed.
 
 The pictures in doc/ come from one ``make plots`` run on the version that introduced them, with pierce_amp and trim_bank extracted and reduced and bias_mirror and lo_buffer as schematics. It took 16.4 minutes with at most two threads, nearly all of it the osc transient on one thread (15.5 minutes), with each trim run taking 10 to 20 s and pushing_sweep 8 s. That osc run gives lo_duty_pct = 47.37 at tt, and pushing_sweep gives 18.3, 11.3 and 5.6 ppm over the supply range at codes 0, 64 and 127.
