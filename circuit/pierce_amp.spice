@@ -17,7 +17,7 @@ xm2c XD VCP NL NL sg13_lv_pmos w=60u l=0.13u ng=15
 xmr NR VBP VDD VDD sg13_lv_pmos w=20u l=1u
 xmrc RD VCP NR NR sg13_lv_pmos w=2u l=0.13u
 
-* feedback bias: transmission gate, 60 to 140 kohm, r c1 under 100 ns
+* feedback bias: transmission gate, 22 to 138 kohm over the corners
 xm3 XG VDD XD VSS sg13_lv_nmos w=0.3u l=2u
 xm4 XG VSS XD VDD sg13_lv_pmos w=0.3u l=2u
 

@@ -1,7 +1,7 @@
 pierce_amp and bias_mirror
 ==========================
 
-pierce_amp is a single-NMOS Pierce amplifier. M1 (80 um, l = 0.13 um, 40 fingers) has its drain on XD and its gate on XG. The drain is loaded by a cascoded PMOS current source: the load xm2 (600 um, l = 1 um, 30 fingers of 20 um) biased by VBP, and above XD the cascode xm2c (60 um, l = 0.13 um) with its gate on VCP and its well on its own source NL. A transmission gate of two long devices (0.3 x 2 um) from XD to XG sets the gate bias at the drain's DC level, with 60 to 140 kohm over the corners, so the gate settles through C1 in under 100 ns. The resonator between XG and XD, with C1 = C2 to ground from trim_bank, closes the loop. A replica of one load finger and its cascode (xmr, xmrc), a thirtieth of the stack, sits in the load's array and brings its drain out on RD for bias_mirror.
+pierce_amp is a single-NMOS Pierce amplifier. M1 (80 um, l = 0.13 um, 40 fingers) has its drain on XD and its gate on XG. The drain is loaded by a cascoded PMOS current source: the load xm2 (600 um, l = 1 um, 30 fingers of 20 um) biased by VBP, and above XD the cascode xm2c (60 um, l = 0.13 um) with its gate on VCP and its well on its own source NL. A transmission gate of two long devices (0.3 x 2 um) from XD to XG sets the gate bias at the drain's DC level. Its small-signal resistance at the operating point is 21.6 kohm at ff_cold, 44.2 kohm at tt, 104 kohm at ss_hot and 138 kohm at ss_cold (one-off operating-point run of the whole macro at the four corners, gds of both devices), so the gate's time constant with C1 is 12 to 123 ns. As a resistor across XG and XD it takes part of the negative resistance. In a one-off negres run with an equal resistor added across XG and XD, the negative resistance fell by 0.34 of 9.14 ohm at code 0 and by 0.27 of 8.46 ohm at code 127 at ff_cold, and by 0.05 of 6.61 ohm at code 127 at ss_hot, where the ratio is least, so the gate's own loss is about that much and is included in every negres figure. The resonator between XG and XD, with C1 = C2 to ground from trim_bank, closes the loop. A replica of one load finger and its cascode (xmr, xmrc), a thirtieth of the stack, sits in the load's array and brings its drain out on RD for bias_mirror.
 
 The stack is built so that neither gm of M1 nor the capacitance at XD follows the supply, because the operating-point frequency moves with both (about 19 ppm per percent of gm and 5.5 ppm per fF at XD at code 0). VCP is referred to ground, so the cascode's source-drain voltage, and with it the cascode's capacitance at XD, stays fixed while the long load below it takes the whole supply step. The load current is set by the replica loop in bias_mirror, so it does not depend on the load's output conductance. M1 is wide so that XD sits about 0.52 V above ground at tt and the stack keeps its headroom at 1.08 V. The failure note on supply pushing gives the history.
 
