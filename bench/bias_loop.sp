@@ -16,7 +16,7 @@ cxg xg 0 0.7p
 cxd xd 0 0.7p
 
 * loop opened at rd by current injection. the replica's cascode output on the
-* rda side is far higher in impedance than the 10 kohm to vt on the rdb side,
+* rda side is far higher in impedance than the 5 kohm to vt on the rdb side,
 * so the current return ratio alone is the loop gain
 vbreak rda rdb dc 0 ac 0
 iinject 0 rdb dc 0 ac 0

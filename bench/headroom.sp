@@ -15,7 +15,7 @@ set num_threads=1
 op
 let worst = 1e3
 * margin = |vds| - |vdss| of the psp model, in mV
-foreach dev xbias.xmn1.nsg13_lv_nmos xbias.xmn1c.nsg13_lv_nmos xbias.xmn5.nsg13_lv_nmos xbias.xmtail.nsg13_lv_nmos xbias.xmsk.nsg13_lv_nmos xbuf.xms.nsg13_lv_nmos xbuf.xmr.nsg13_lv_nmos xbias.xmt.nsg13_lv_pmos xbias.xmcs.nsg13_lv_pmos xbias.xmp1.nsg13_lv_pmos xbias.xmp2.nsg13_lv_pmos xbias.xmp4.nsg13_lv_pmos
+foreach dev xbias.xmn1.nsg13_lv_nmos xbias.xmn1c.nsg13_lv_nmos xbias.xmn5.nsg13_lv_nmos xbias.xmtail.nsg13_lv_nmos xbuf.xms.nsg13_lv_nmos xbuf.xmr.nsg13_lv_nmos xbias.xmt.nsg13_lv_pmos xbias.xmcs.nsg13_lv_pmos xbias.xmp2.nsg13_lv_pmos
   set psp = n.xdut.{$dev}
   let vds = @{$psp}[vds]
   let vsat = @{$psp}[vdss]

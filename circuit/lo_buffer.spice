@@ -14,12 +14,13 @@ xcin FG IN cap_cmim w=6u l=6u
 xrfg VBS FG VSS rppd w=0.5u l=40u
 * 250 ua at the current density of the vbs diode
 xmf VDD FG FS VSS sg13_lv_nmos w=12u l=0.13u ng=6
-* 12.5 times the reference diode, same fingers and length
-xms FS VBN VSS VSS sg13_lv_nmos w=50u l=2u ng=25
+* 12.5 times the reference diode, same fingers and length; saturated with fs
+* at 0.22 V or more
+xms FS VBN VSS VSS sg13_lv_nmos w=200u l=2u ng=100
 
 * output pmos bias from a replica
 * 20 ua, a copy of the reference diode
-xmr PB VBN VSS VSS sg13_lv_nmos w=4u l=2u ng=2
+xmr PB VBN VSS VSS sg13_lv_nmos w=16u l=2u ng=8
 * one finger of the output pmos
 xmpd PB PB VDD VDD sg13_lv_pmos w=2u l=0.13u
 * holds the output pmos off while en is low

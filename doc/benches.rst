@@ -60,7 +60,7 @@ The program exits non-zero for a missing, truncated or garbled file, a missing t
 
 buffer_start drives lo_buffer alone from a 1.94 GHz sine behind 500 ohm and 0.7 pF, the drain node's impedance, and prints t_settle_ns from EN to a LO swing within 10% of its final value, measured by meas.
 
-bias_loop holds bias_mirror and pierce_amp, the latter on a supply of its own, with 0.7 pF on XG and XD for the bank. A transient from an EN edge at 10 ns (100 ps through 200 ohm) runs for 1.5 us, and t_bias_ns runs from the 50% point of EN to the last time that the amplifier's supply current leaves 1% of its mean over the last 200 ns. The AC run then opens the load-bias loop at RD by current injection: a 0 V source joins the replica's drain (the pierce_amp side) to bias_mirror's side, and 1 A of AC current enters the bias_mirror side. The return ratio is T = -i / (1 + i), with i the current through the 0 V source toward bias_mirror, which is the loop gain because the replica's cascode output is far higher in impedance than the 10 kohm to VT on the other side. bias_margin_deg is 180 deg plus the phase of T where its magnitude falls through 1, and the bench also prints the DC loop gain and the crossover.
+bias_loop holds bias_mirror and pierce_amp, the latter on a supply of its own, with 0.7 pF on XG and XD for the bank. A transient from an EN edge at 10 ns (100 ps through 200 ohm) runs for 1.5 us, and t_bias_ns runs from the 50% point of EN to the last time that the amplifier's supply current leaves 1% of its mean over the last 200 ns. The AC run then opens the load-bias loop at RD by current injection: a 0 V source joins the replica's drain (the pierce_amp side) to bias_mirror's side, and 1 A of AC current enters the bias_mirror side. The return ratio is T = -i / (1 + i), with i the current through the 0 V source toward bias_mirror, which is the loop gain because the replica's cascode output is far higher in impedance than the 5 kohm to VT on the other side. bias_margin_deg is 180 deg plus the phase of T where its magnitude falls through 1, and the bench also prints the DC loop gain and the crossover.
 
 disable runs the whole macro at code 0 through an enable, steady oscillation and a disable. Code 0 has the least capacitance on XG and XD, so it swings more than code 127 (where the osc bench of the CI run of d889d1d gives 0.328 V zero-to-peak at tt, the smaller of XG and XD), and every off plate of the bank rides on the pads at VBB. EN rises at 5 ns and falls at 330 ns, each with a 100 ps edge through 200 ohm, and the run ends at 500 ns, with the trapezoidal method and a 5 ps largest step. The resonator starts at rest, as it does in the macro, so the enable window shows the bias coming up before XD swings. At 80 ns, with the bias settled, eight cycles of 1 V at 1.945 GHz in series with the motional arm, ended by a second source in antiphase, bring Cx to about 25 V, the steady amplitude at tt, and leave no charge on C0. The figures are:
 

@@ -6,7 +6,7 @@ lo_buffer turns the swing at the oscillator drain node XD into the LO drive for 
 Structure
 ---------
 
-The follower gate FG is coupled from IN by a cap_cmim and held at VBS through 20 kohm of rppd. Its current sink is mirrored from VBN, the gate of the 20 uA reference diode in bias_mirror, with the same finger width and length. The follower runs at the current density of the diode that sets VBS, so its source FS sits about 0.2 V above ground, enough to keep the sink in saturation.
+The follower gate FG is coupled from IN by a cap_cmim and held at VBS through 20 kohm of rppd. Its current sink is mirrored from VBN, the gate of the 20 uA reference diode in bias_mirror, with the same finger width and length. VBS is a diode near the follower's current density plus 65% of the supply above it, so the follower's source FS sits 0.22 V or more above ground at 1.08 V. The sink saturates at 0.18 V at 85 C and stays in saturation at every corner. An earlier VBS, a diode plus about 0.19 V of rppd, left FS near 0.2 V, while the sink of that time (50 um) saturated at 0.23 V at tt and 0.27 V at 85 C. That sink ran 19 mV below its saturation voltage at tt and 62 mV below at ss_hot (headroom bench).
 
 The inverter gates are coupled separately from FS. The NMOS gate NG is self-biased from LO through 20 kohm of rppd, which closes the feedback loop judged by the stability row. The PMOS gate PG is held through 20 kohm at PB, the gate of a one-finger replica of the output PMOS that carries 20 uA mirrored from VBN. The output PMOS has 13 such fingers, so the inverter current is set by the reference current at every corner, and the NMOS self-bias then places LO near mid-rail.
 
@@ -29,10 +29,10 @@ When EN is low, VBN is pulled to VSS by bias_mirror, so the follower and the rep
      - enable, high is on
    * - VBN
      - bias
-     - gate of the 20 uA NMOS reference diode (w=4u l=2u ng=2) in bias_mirror
+     - gate of the 20 uA NMOS reference diode (w=16u l=2u ng=8) in bias_mirror
    * - VBS
      - bias
-     - follower gate bias from bias_mirror, about 0.8 V
+     - follower gate bias from bias_mirror, 0.90 to 1.06 V
    * - LO
      - output
      - drive into 100 fF of mixer gates, low when EN is low
@@ -60,12 +60,12 @@ All transistors are sg13_lv at the lengths given, all capacitors cap_cmim and al
      - high-pass corner near 120 MHz with the gate load
    * - xmf
      - 12 um, l=0.13 um, 6 fingers
-     - about 250 uA at the current density of the VBS diode
+     - about 250 uA, near the current density of the VBS diode
    * - xms
-     - 50 um, l=2 um, 25 fingers
+     - 200 um, l=2 um, 100 fingers
      - 12.5 times the reference diode, same fingers and length
    * - xmr
-     - 4 um, l=2 um, 2 fingers
+     - 16 um, l=2 um, 8 fingers
      - 20 uA into the PMOS replica
    * - xmpd
      - 2 um, l=0.13 um, 1 finger
@@ -92,7 +92,7 @@ All transistors are sg13_lv at the lengths given, all capacitors cap_cmim and al
 Operating point
 ---------------
 
-Operating point with EN high and no input swing, from the buffer_loop testbench (schematic). The buffer current is the mean current of the block's own supply.
+Operating point with EN high and no input swing, from the buffer_loop testbench (schematic, a scratch operating-point run on the deck of ``signoff sim signoff/fbar_osc.toml buffer_loop`` at each corner). The buffer current is the mean current of the block's own supply.
 
 .. list-table::
    :header-rows: 1
@@ -104,42 +104,67 @@ Operating point with EN high and no input swing, from the buffer_loop testbench 
      - ss_hot
      - ff_cold
    * - VBS (V)
-     - 0.80
-     - 0.87
-     - 0.83
-     - 0.78
+     - 0.97
+     - 0.91
+     - 0.90
+     - 1.05
    * - FS (V)
-     - 0.21
-     - 0.19
-     - 0.21
-     - 0.21
+     - 0.35
+     - 0.22
+     - 0.26
+     - 0.43
    * - PB (V)
      - 0.62
-     - 0.42
-     - 0.47
+     - 0.41
+     - 0.46
      - 0.77
    * - LO and NG (V)
-     - 0.58
+     - 0.59
      - 0.65
      - 0.60
-     - 0.57
+     - 0.58
    * - follower current (uA)
-     - 229
-     - 222
-     - 220
-     - 232
+     - 252
+     - 227
+     - 240
+     - 265
    * - inverter current (uA)
-     - 276
-     - 212
-     - 239
-     - 320
+     - 294
+     - 220
+     - 250
+     - 348
    * - buffer current (mA)
-     - 0.53
-     - 0.45
-     - 0.48
      - 0.57
+     - 0.47
+     - 0.51
+     - 0.64
 
 At tt the follower has a gm of 2.3 mS, and the inverter devices 3.0 mS (NMOS) and 2.7 mS (PMOS). With the earlier 52 fF load the small-signal gain from FS to LO at 1.94 GHz was 3.7 at tt, and the follower passes about half of the FG swing to FS.
+
+The two current-setting devices of the block sit above their saturation voltage at every corner. Each cell gives the drain-source voltage and the model's saturation voltage in volts and the margin between them in millivolts, at the operating point of the whole macro (headroom bench, schematic, ``signoff sim signoff/fbar_osc.toml headroom --corner tt,ss_cold,ss_hot,ff_cold --samples 0``). At the five crossings of the supply range the follower sink keeps at least 78 mV, the least at ss, 85 C and 1.08 V with fast passives.
+
+.. list-table:: Headroom of the current-setting devices, vds / vdsat / margin
+   :header-rows: 1
+   :widths: 14 24 14 14 14 14
+
+   * - Device
+     - Role
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - xms
+     - follower sink
+     - 0.35 / 0.15 / 195
+     - 0.22 / 0.12 / 97
+     - 0.26 / 0.18 / 76
+     - 0.43 / 0.12 / 309
+   * - xmr
+     - feed of the PMOS replica
+     - 0.62 / 0.15 / 463
+     - 0.41 / 0.12 / 290
+     - 0.46 / 0.18 / 281
+     - 0.77 / 0.12 / 641
 
 Testbenches
 -----------

@@ -24,11 +24,11 @@ With the motional arm open, the pads, the bondwires, C0 and the series pair C1, 
 bias_mirror
 -----------
 
-IREF (20 uA) enters an NMOS diode (4 um, l = 2 um) whose gate is VBN, through the enable switch xmsw, which is 24 um wide so that the pin stays near 0.6 V at ss_cold and 1.08 V. A cascoded NMOS copy sinks 20 uA from RD, the drain of the replica in pierce_amp, and a second copy feeds a PMOS diode of low current density (16 um at 20 uA) whose line VBL feeds VT, VBS, VBB and the cascode gate VCN of the NMOS copies.
+IREF (20 uA) enters an NMOS diode (16 um, l = 2 um) whose gate is VBN, through the enable switch xmsw, which is 24 um wide so that the pin stays near 0.6 V at ss_cold and 1.08 V. The diode is wide so that every copy saturates at 0.18 V or less at 85 C. A cascoded NMOS copy sinks 20 uA from RD, the drain of the replica in pierce_amp, and a second copy feeds a PMOS diode of low current density (16 um at 20 uA) whose line VBL feeds VT and VBB. The cascode xmn1c (64 um, l = 0.5 um) has its gate on VT, which follows RD over the corners, so the copy and its cascode share RD down to 0.44 V at ff, 85 C and 1.08 V.
 
-The load loop holds RD at VT, the gate-source voltage of an M1 finger at M1's own current density (xmref, fed from VBL). An error amplifier (an NMOS pair of 16 um, l = 1 um, on a 60 uA tail, with a PMOS mirror load) compares RD with VT and drives VBP directly, and the 9 pF of load gates on VBP is the loop's dominant pole. Because the replica carries exactly the sink's current and sees the load's voltages, the load, thirty times the replica, carries 0.55 to 0.60 mA at every supply. An rppd of 10 kohm from RD to VT keeps RD at low impedance for the loop and carries only the amplifier's offset current. VCP is an M1 replica at M1's density (xmdr), 0.2 V across an rppd, less one cascode source-gate voltage (xmcr), fed by three load fingers (xmcs) so that its current holds with the supply.
+The load loop holds RD at VT, the gate-source voltage of an M1 finger at M1's own current density (xmref, fed from VBL). An error amplifier (an NMOS pair of 64 um, l = 1 um, on a 60 uA tail, with a PMOS mirror load) compares RD with VT and drives VBP directly, and the 9 pF of load gates on VBP is the loop's dominant pole. The pair is wide so that its gate-source voltage leaves the tail 0.24 V. Because the replica carries exactly the sink's current and sees the load's voltages, the load, thirty times the replica, carries 0.55 to 0.60 mA at every supply. An rppd of 5 kohm from RD to VT keeps RD at low impedance for the loop, and holds the pole of the pair's gate on RD above the loop's crossover. It carries only the amplifier's offset current, below 1 uA. VCP is an M1 replica at M1's density (xmdr), 0.2 V across an rppd, less one cascode source-gate voltage (xmcr), fed by three load fingers (xmcs) so that its current holds with the supply. The cascode diode's 18 uA leaves VCP through an rppd, since no copy of VBN saturates at 0.19 V at 85 C.
 
-VBS, the follower's gate bias, is a diode at the follower's current density plus 0.3 V of rppd (about 0.8 V), and VBB, the bank's off-state plate bias, is a diode plus rppd (about 0.7 V). With EN low, VBP and VBL are pulled to VDD, VBN, VCN and VCP to VSS, and no branch draws current. VCP is pulled low rather than high, because at VDD it would forward-bias the drain of xmcr into its well and lift the floating NL above the supply at disable.
+VBS, the follower's gate bias, is a diode near the follower's current density plus 65% of the supply above it, taken from a ratio of two rppd (about 0.9 V at 1.08 V). The ratio holds the follower's source at 0.22 V or more at 1.08 V whatever the rppd's corner. VBB, the bank's off-state plate bias, is a diode plus rppd (about 0.7 V). The divider's PMOS switch has its gate on VBL, so VBS rises only once VBN is up. A faster VBS would lift the follower's source before its sink conducts and kick the output PMOS gate of lo_buffer above 1.5 V. With EN low, VBP and VBL are pulled to VDD, which opens the divider, VBN and VCP are pulled to VSS, and no branch draws current. VCP is pulled low rather than high, because at VDD it would forward-bias the drain of xmcr into its well and lift the floating NL above the supply at disable.
 
 .. list-table:: Loop figures (bias_loop bench, schematic, ``signoff sim signoff/fbar_osc.toml bias_loop --corner tt,ss_cold,ss_hot,ff_cold``)
    :header-rows: 1
@@ -50,7 +50,62 @@ VBS, the follower's gate bias, is a diode at the follower's current density plus
      - 140 ns
      - 60 ns
 
-The bias_loop bench instantiates bias_mirror and pierce_amp with 0.7 pF on XG and XD and opens the loop at RD by current injection. The replica's cascode output on the pierce_amp side is far higher in impedance than the 10 kohm to VT on the bias_mirror side, so the current return ratio alone is the loop gain.
+The bias_loop bench instantiates bias_mirror and pierce_amp with 0.7 pF on XG and XD and opens the loop at RD by current injection. The replica's cascode output on the pierce_amp side is far higher in impedance than the 5 kohm to VT on the bias_mirror side, so the current return ratio alone is the loop gain.
+
+Each current-setting device of bias_mirror keeps at least 67 mV between its drain-source voltage and the model's saturation voltage at the four corners, and at least 63 mV at the five crossings of the supply range, the least at ff, 85 C and 1.08 V. Each cell gives the drain-source voltage and the saturation voltage in volts and the margin between them in millivolts, at the operating point of the whole macro (headroom bench, schematic, ``signoff sim signoff/fbar_osc.toml headroom --corner tt,ss_cold,ss_hot,ff_cold --samples 0``).
+
+.. list-table:: Operating point of the current-setting devices, vds / vdsat / margin
+   :header-rows: 1
+   :widths: 14 24 14 14 14 14
+
+   * - Device
+     - Role
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - xmn1
+     - amplifier current sink
+     - 0.25 / 0.15 / 93
+     - 0.23 / 0.12 / 108
+     - 0.26 / 0.18 / 79
+     - 0.23 / 0.12 / 108
+   * - xmn1c
+     - its cascode
+     - 0.29 / 0.11 / 176
+     - 0.38 / 0.09 / 295
+     - 0.29 / 0.13 / 163
+     - 0.29 / 0.09 / 196
+   * - xmn5
+     - feed of the VBL diode
+     - 0.67 / 0.15 / 519
+     - 0.50 / 0.12 / 377
+     - 0.53 / 0.18 / 349
+     - 0.82 / 0.12 / 699
+   * - xmtail
+     - error amplifier tail
+     - 0.25 / 0.15 / 98
+     - 0.24 / 0.12 / 117
+     - 0.26 / 0.18 / 76
+     - 0.24 / 0.12 / 119
+   * - xmt
+     - feed of VT
+     - 0.67 / 0.19 / 481
+     - 0.47 / 0.15 / 312
+     - 0.53 / 0.21 / 320
+     - 0.80 / 0.16 / 640
+   * - xmcs
+     - feed of VCP
+     - 0.44 / 0.17 / 271
+     - 0.23 / 0.14 / 82
+     - 0.27 / 0.20 / 67
+     - 0.61 / 0.14 / 469
+   * - xmp2
+     - feed of VBB
+     - 0.46 / 0.19 / 277
+     - 0.33 / 0.15 / 171
+     - 0.28 / 0.21 / 74
+     - 0.64 / 0.16 / 480
 
 .. list-table:: Operating point, whole macro at code 0 (scratch operating-point run, schematic)
    :header-rows: 1
