@@ -3,17 +3,20 @@ CORNER ?= tt
 JOBS ?= 8
 PYTHON_EXE ?= python3
 BENCHES := headroom osc negres spur trim pushing drift bias_loop buffer_loop buffer_start disable model
-CROSSINGS := slow_cold,slow_cold_high,fast_hot_low,slow_passives_fast,fast_passives_slow
+CROSSINGS := slow_cold,slow_cold_high,fast_hot_low,fast_hot_high,slow_passives_fast,fast_passives_slow
 CROSSING_BENCHES := headroom osc negres spur pushing trim bias_loop buffer_loop buffer_start disable
 LAYOUTS := pierce_amp trim_bank
 PLOT_CORNERS := tt,ss_cold,ss_hot,ff_cold
 RUNNING_CASES := tt_code0 tt_code127 ss_code0 ss_code127 ff_code0 ff_code127
+PAD_CAPS := 50f,100f,150f,200f,225f,250f,275f,300f,400f,500f
+PAD_CAPS_TRIM := 50f,60f,70f,80f,85f,90f,95f,100f
+REFERENCE_CURRENTS := 12u,14u,16u,17u,18u,19u,20u,21u,22u,23u,24u,26u,28u
 comma := ,
 empty :=
 space := $(empty) $(empty)
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup test signoff results bank layout pex pictures plots crossings code_change running sar_reset sar_flow $(BENCHES)
+.PHONY: all setup test signoff results bank layout pex pictures plots crossings integration code_change running sar_reset sar_flow $(BENCHES)
 
 all: signoff
 
@@ -96,6 +99,22 @@ $(BENCHES): pex
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: pex
 	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
+
+# figures an integrator sizes against, outside CI, e.g. make integration JOBS=4. it took
+# 24 minutes on 2 jobs of a loaded machine, 13 of them in the disable run at the end.
+# rows missed at the far end of a sweep are what the sweep looks for, so signoff's
+# exit status is ignored here and tools/integration.py fails on a run with no figure
+integration: pex
+	rm -rf build/integration
+	-signoff sim bench/integration.toml trim --corner $(PLOT_CORNERS) --samples 0 -j $(JOBS) \
+	    --at cpad=$(PAD_CAPS_TRIM) --out build/integration/pad_trim
+	-signoff sim bench/integration.toml negres pushing spur --corner $(PLOT_CORNERS) --samples 0 -j $(JOBS) \
+	    --at cpad=$(PAD_CAPS) --out build/integration/pad
+	-signoff sim bench/integration.toml negres pushing iref_pin --corner $(PLOT_CORNERS) --samples 0 -j $(JOBS) \
+	    --at reference_current=$(REFERENCE_CURRENTS) --out build/integration/iref
+	-signoff sim bench/integration.toml pin_cap --corner tt --samples 0 --out build/integration/pin_cap
+	-signoff sim bench/crossings.toml disable --corner fast_hot_high --samples 0 --out build/integration/disable
+	python3 tools/integration.py build/integration
 
 # trim controller: reset test in Icarus, stock flow with its timing at both corners
 sar_reset:

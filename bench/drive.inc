@@ -6,7 +6,8 @@ vdd vdd 0 {vdd}
 * reference current from a pmos mirror on the tester's own supply, which the
 * supply sweeps leave alone; with the macro off the pin rises only to that supply
 vref vref 0 {vdd}
-iref nref 0 20u
+.param reference_current=20u
+iref nref 0 {reference_current}
 xrefd nref nref vref vref sg13_lv_pmos w=20u l=4u ng=4
 xrefo irefp nref vref vref sg13_lv_pmos w=20u l=4u ng=4
 
