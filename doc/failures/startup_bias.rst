@@ -17,7 +17,7 @@ All figures below come from ``signoff sim`` with a scratch configuration that in
      - corners
    * - probe
      - the osc bench with the inner nodes saved, trapezoidal, 5 ps largest step, 1.7 us
-     - ss_hot, ss_cold
+     - ss_hot, ss_cold, tt
    * - dc
      - the same macro with the motional arm left out, 0.1 ns step, 1 us, for the bias and the deviation alone
      - all four
@@ -28,7 +28,7 @@ All figures below come from ``signoff sim`` with a scratch configuration that in
      - operating point of a transmission gate alone, 20 mV across it, at three levels of XG
      - ss_hot, ss_cold, ff_cold
 
-The prototype ran in copies of the same benches, and trim, spur and negres ran in copies pointed at it, with no mismatch. The probe runs give t_start_us = 1.254 at ss_hot and 1.110 at ss_cold, against the 1.26 and 1.11 us of the 2.5 us bench quoted above, which was not run again.
+The prototype ran in copies of the same benches, and trim, spur and negres ran in copies pointed at it, with no mismatch. The probe runs give t_start_us = 1.254 at ss_hot, 1.110 at ss_cold and 1.013 at tt, against the 1.26, 1.11 and 1.01 us of the 2.5 us bench quoted above, which was not run again.
 
 Cause
 -----
@@ -73,7 +73,7 @@ The amplifier is not held back for 0.5 us. The envelope of XG - XD, taken cycle 
      - 15.6
      - -0.014
 
-The bias itself is quick. In the probe runs VBP reaches its final value by 100 ns and undershoots it by less than 1 mV, and M1 carries 94% of its final current at 100 ns and 99% by 150 ns (ss_hot; 93% and 99% at ss_cold). M1 is starved only until about 80 ns, while the load turns on. Between 50 and 75 ns the load charges XD from 0.12 to 0.85 V at ss_hot (0.18 to 0.97 V at ss_cold), and XG, charged only through the feedback gate and M1's gate-drain capacitance, follows to 0.47 V (0.57 V). Once M1 conducts, almost all of the deviation sits on XD. At 150 ns XG is only 14 mV (ss_hot) and 10 mV (ss_cold) below its rest, but XD is 0.22 V above it, with NL 0.15 V below VDD and the cascode near its linear region. The deviation then decays with the feedback gate's resistance across the capacitance between XG and XD (C0 and wiring), 95 ns at ss_hot and 120 ns at ss_cold in the dc runs. The loop gain does not shorten this, because the charge to be moved is on C0 and XD carries the deviation.
+The bias itself is quick. In the probe runs VBP reaches its final value by 100 ns and undershoots it by less than 1 mV, and M1 carries 94% of its final current at 100 ns and 99% at 150 ns at ss_hot, and 93% and 98% at ss_cold. M1 is starved only until about 80 ns, while the load turns on. Between 50 and 75 ns the load charges XD from 0.12 to 0.85 V at ss_hot (0.18 to 0.97 V at ss_cold), and XG, pulled along through C0 and the feedback gate, follows only to 0.47 V (0.57 V). Once M1 conducts, almost all of the deviation sits on XD. At 150 ns XG is only 14 mV (ss_hot) and 10 mV (ss_cold) below its rest, but XD is 0.22 V above it, with NL 0.15 V below VDD and the cascode near its linear region. The deviation then decays with the feedback gate's resistance across the capacitance between XG and XD (C0 and wiring), 95 ns at ss_hot and 120 ns at ss_cold in the dc runs. The loop gain does not shorten this, because the charge to be moved is on C0 and XD carries the deviation.
 
 The quasi-static runs show what that deviation costs. The growth rate, (-Re Z - Rs) / 2 Lx with the bondwire loss included, is near its peak only while XG lies between about 15 mV below and 35 mV above its rest. Below that XD rises against the load stack, and above it XD falls out of M1's saturation.
 
@@ -111,7 +111,7 @@ The quasi-static runs show what that deviation costs. The growth rate, (-Re Z - 
 
 Rest is 0.538 V at ss_hot and 0.601 V at ss_cold. The transient passes through the same states. At 150 ns XG is 14 mV below rest at ss_hot and the rate is 10.3 per us against 10.1 here.
 
-The start-up time therefore splits into three parts. At ss_hot the envelope is 3.0 uV at 67 ns. Its steady growth of 12.4 per us (80 ns an e-fold), extrapolated back, reaches 3.0 uV at 116 ns, so the slow recovery of the gate costs the equivalent of about 50 ns. The 12.2 e-folds from there to nine tenths of the final envelope take 0.98 us, and the limiting of the last e-folds takes about 0.16 us more. At ss_cold the envelope starts from 2.1 uV at 81 ns, the line starts at 126 ns, and 12.6 e-folds at 15.6 per us take 0.81 us.
+The start-up time therefore splits into three parts. At ss_hot the envelope is 3.0 uV at 67 ns. Its steady growth of 12.4 per us (80 ns an e-fold), extrapolated back, reaches 3.0 uV at 116 ns, so the slow recovery of the gate costs the equivalent of about 50 ns. The 12.2 e-folds from there to nine tenths of the final envelope take 0.98 us, and the limiting of the last e-folds takes about 0.16 us more. At ss_cold the envelope starts from 2.1 uV at 81 ns, the line starts at 126 ns, and 12.6 e-folds at 15.6 per us take 0.81 us. At tt the line starts at 46 ns, before the envelope's lowest point, so there the recovery costs nothing.
 
 The 3 uV seed is what the EN edge leaves on the resonator in a transient without noise. Thermal noise leaves kT/2 in the motional inductance, about 0.16 uA rms of motional current at 85 C, or about 11 uV across XG and XD. That is an estimate from the resonator's values, not a run. A real part would therefore start about 1.3 e-folds, 0.1 us, sooner than the bench.
 
@@ -189,10 +189,20 @@ The bias now settles within about 100 ns at every corner. At ss_cold the switch 
      - 6.5 / 922
      - 1.41 / 1.00
      - 1.149
+   * - tt
+     - 1.013 / 0.757
+     - 27 / 1287
+     - 1.56 / 1.15
+     - 1.305
+   * - ff_cold
+     - 0.85 / 0.619
+     - not run / 3986
+     - not run / 1.08
+     - 1.426
 
-Start-up energy is the VDD pin's current integrated from the 50% point of EN to t_start, times VDD. The IREF pin adds about 0.02 nJ. The same bench's idd_ma moves from 1.3378 to 1.3385 mA at ss_hot, 0.7 uA for the detector's pull-down.
+The ff_cold figure before is the 2.5 us bench's, quoted above, and no run before was made there. Start-up energy is the VDD pin's current integrated from the 50% point of EN to t_start, times VDD. The IREF pin adds about 0.02 nJ. The same bench's idd_ma moves from 1.3378 to 1.3385 mA at ss_hot, 0.7 uA for the detector's pull-down.
 
-Most of the gain is not the settled bias. Closing the switch at about 60 ns collapses XG - XD within a few nanoseconds, and that step rings the resonator. At ss_hot the envelope jumps from 4 uV to 80 uV at that moment, 3.0 e-folds, worth about 0.24 us, and at ss_cold from 2.6 uV to 106 uV, 3.7 e-folds, also about 0.24 us. The settled bias itself is worth about 0.05 us, the 50 ns found above. That seed depends on how fast the switch closes against the carrier period and on the deviation at that moment, so it will vary with the corner and the drawn wiring. It is also larger than the noise that a real part starts from, so it would still count there.
+Most of the gain is not the settled bias. Closing the switch at about 60 ns collapses XG - XD within a few nanoseconds, and that step rings the resonator. At ss_hot the envelope jumps from 4 uV to 80 uV at that moment, 3.0 e-folds, worth about 0.24 us, and at ss_cold from 2.6 uV to 106 uV, 3.7 e-folds, also about 0.24 us. At tt it jumps to 204 uV and at ff_cold to 400 uV. The settled bias itself is worth about 0.05 us, the 50 ns found above. That seed depends on how fast the switch closes against the carrier period and on the deviation at that moment, so it will vary with the corner and the drawn wiring. It is also larger than the noise that a real part starts from, so it would still count there.
 
 Cost
 ----
@@ -238,8 +248,8 @@ The change stays inside pierce_amp, which gains 13 transistors and a MIM capacit
      - 0.793
      - operating point, EN held low, code 127
 
-The frequency at code 0 falls by 36 ppm, about 4 fF of switch junction and overlap on XG and XD at 9 ppm per fF, and the range loses about 9 ppm. A drawn switch adds its wiring to that. Off, GN sits at VSS and GP at VDD, and the switch stays off through the full swing, with res_amp_v at 0.3092 V before and 0.3094 V after at ss_hot. The new nodes stay within 40 mV of the rails, so the largest voltage across a pair of the new devices is 1.12 V at ss_hot. The osc bench's vmax_lv_v does not see the new nodes, so the bench would need them added.
+The frequency at code 0 falls by 36 ppm, about 4 fF of switch junction and overlap on XG and XD at 9 ppm per fF, and the range loses about 9 ppm. A drawn switch adds its wiring to that. Off, GN sits at VSS and GP at VDD, and the switch stays off through the full swing, with res_amp_v at 0.3092 V before and 0.3094 V after at ss_hot. The new nodes stay within 40 mV of the rails, so the largest voltage across a pair of the new devices is 1.12 V at ss_hot and 1.35 V at ff_cold. The osc bench's vmax_lv_v does not see the new nodes, so the bench would need them added.
 
 Not run
 -------
-The prototype was not drawn, so none of its figures includes wiring. It was not run with mismatch, and negres, trim and spur ran without samples. The osc bench ran for 1.7 us rather than 2.5 us. The prototype was not run through a disable and a quick re-enable, where the detector's weak pull-down (about 0.3 uA) must first discharge A before the one-shot can fire again, nor with a supply ramp under EN. Before the one-shot is drawn, its delay needs margin at ss_cold and ff_cold, and the seed from the closing switch needs a check on the drawn layout.
+The prototype was not drawn, so none of its figures includes wiring. It was not run with mismatch, and negres, trim and spur ran without samples. The osc bench copies ran for 1.7 us rather than 2.5 us, and the present amplifier ran in them at ss_hot, ss_cold and tt only. The prototype was not run through a disable and a quick re-enable, where the detector's weak pull-down (about 0.3 uA) must first discharge A before the one-shot can fire again, nor with a supply ramp under EN. Before the one-shot is drawn, its delay needs margin at ss_cold and ff_cold, and the seed from the closing switch needs a check on the drawn layout.
