@@ -202,7 +202,7 @@ The bias now settles within about 100 ns at every corner. At ss_cold the switch 
 
 The ff_cold figure before is the 2.5 us bench's, quoted above, and no run before was made there. Start-up energy is the VDD pin's current integrated from the 50% point of EN to t_start, times VDD. The IREF pin adds about 0.02 nJ. The same bench's idd_ma moves from 1.3378 to 1.3385 mA at ss_hot, 0.7 uA for the detector's pull-down.
 
-Most of the gain is not the settled bias. Closing the switch at about 60 ns collapses XG - XD within a few nanoseconds, and that step rings the resonator. At ss_hot the envelope jumps from 4 uV to 80 uV at that moment, 3.0 e-folds, worth about 0.24 us, and at ss_cold from 2.6 uV to 106 uV, 3.7 e-folds, also about 0.24 us. At tt it jumps to 204 uV and at ff_cold to 400 uV. The settled bias itself is worth about 0.05 us, the 50 ns found above. That seed depends on how fast the switch closes against the carrier period and on the deviation at that moment, so it will vary with the corner and the drawn wiring. It is also larger than the noise that a real part starts from, so it would still count there.
+Most of the gain is not the settled bias. Closing the switch at about 60 ns collapses XG - XD within a few nanoseconds, and that step rings the resonator. At ss_hot the envelope jumps from 4 uV to 80 uV at that moment, 3.0 e-folds, worth about 0.24 us, and at ss_cold from 2.6 uV to 106 uV, 3.7 e-folds, also about 0.24 us. At tt it jumps to 204 uV and at ff_cold to 400 uV. The settled bias itself is worth about 0.05 us at the slow corners, the 50 ns found above, and nothing at tt. That seed depends on how fast the switch closes against the carrier period and on the deviation at that moment, so it will vary with the corner and the drawn wiring. It is also larger than the noise that a real part starts from, so it would still count there.
 
 Cost
 ----
