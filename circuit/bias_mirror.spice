@@ -71,6 +71,11 @@ xrbt NBT VBS VSS rppd w=0.5u l=28u
 xrbs VBS NBS VSS rppd w=0.5u l=52u
 xmn2 NBS NBS VSS VSS sg13_lv_nmos w=1u l=0.13u
 xcbs VBS VSS cap_cmim w=10u l=10u
+* off: vbs low, so that the follower is off too. the divider's switch leaks
+* enough at ff and 85 c to hold vbs near 0.2 V and pass 0.6 uA through the
+* follower. 0.15/16 um lets vbs fall slowly, so that fg does not swing below
+* ground while xd still rings after disable
+xmpv VBS ENB VSS VSS sg13_lv_nmos w=0.15u l=16u
 
 * bank plate bias, about 0.7 V and not tied to vdd
 xmp2 VBB VBL VDD VDD sg13_lv_pmos w=16u l=1u ng=4

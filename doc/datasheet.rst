@@ -92,7 +92,7 @@ The rows come from these circuits, named by the bench of each row in the tables:
 
    * - Benches
      - Circuit
-   * - osc, negres, spur, trim, pushing, drift, disable
+   * - osc, negres, spur, trim, pushing, drift, headroom, disable
      - the whole macro, with pierce_amp and trim_bank extracted from their layouts and reduced, bias_mirror and lo_buffer as schematics, and estimated wire loads at the top level. signoff labels these rows schematic, because two of the four blocks have no layout.
    * - buffer_loop, buffer_start
      - lo_buffer alone on its schematic (buffer_loop_stability, buffer_startup), biased by the schematic of bias_mirror and driven from a model of the drain node
@@ -368,7 +368,7 @@ The oscillator runs below these frequencies, because in steady state the swing h
 
    Frequency against code at the four corners, trim bench, ``make plots``.
 
-Over the supply range at a fixed code the frequency moves by at most 25.4 ppm (ss_cold), and over temperature at code 64, with the resonator held constant, by 110 to 129 ppm.
+Over the supply range at a fixed code the frequency moves by at most 16.2 ppm (ss_cold, pushing bench), and over -40 to 85 C, with the resonator held constant, by 138 to 159 ppm at code 0, 104 to 126 ppm at code 64 and 77 to 97 ppm at code 127 (drift bench). Both come from ``signoff sim`` of those benches at the four corners on this version's circuits. The plot of frequency against temperature is in section Integration.
 
 .. figure:: pushing.png
 
@@ -386,11 +386,6 @@ Start-up and LO
    LO and XD at the end of the osc run at tt, ``make plots``. The duty cycle and swing in its title come from this run, to three decimals, and the function_typical row of the clean-clone CI run of 807f4ff reads 0.8755 V.
 
 LO's duty cycle, the share of each period above VDD/2 over the last 100 ns of the osc run at code 127, is 47.4% at tt, 57.0% at ss_cold, 53.7% at ss_hot and 43.8% at ff_cold (lo_duty_pct of the osc bench, the tt figure from ``make plots`` and the others from ``signoff sim`` of the osc bench at those corners, on the same netlists). No row bounds it. A receiver that needs a 50% duty cycle divides LO by two.
-
-Disabled
---------
-
-With EN low the macro draws only leakage, 0.043 uA at worst over the four corners (ss_hot, disable bench), with the LO load and the IREF source apart. At ff and 85 C, outside the four corners, the disable bench gave 0.97 uA at 1.08 V in the crossing runs (doc/crossings.rst). LO is held low.
 
 Area
 ----
@@ -423,11 +418,176 @@ Area
 
    pierce_amp as drawn by layout/pierce_amp.py.
 
+Integration
+-----------
+
+The XG and XD bond pads, their ESD devices and the bondwires belong to the receiver. The resonator is bonded inside the package, so XG and XD see assembly ESD only, and the macro puts no ESD device of its own on them. The rows are judged with 50 fF on each pad and no ESD device.
+
+Figures in this section come from these runs, all with pierce_amp and trim_bank extracted and reduced, bias_mirror and lo_buffer as schematics, and without mismatch samples:
+
+- the integration run, ``make integration JOBS=2`` (bench/integration.toml, summary by tools/integration.py in build/integration/summary.txt);
+- the osc bench at the four corners, ``signoff sim signoff/fbar_osc.toml osc --corner tt,ss_cold,ss_hot,ff_cold --samples 0``;
+- the disable bench at the crossing fast_hot_high (ff, 85 C, 1.32 V), ``signoff sim bench/crossings.toml disable``;
+- one-off trim runs at tt and ff_cold with the kit's ESD diodes added to the trim deck's pads, and one-off AC runs of the diodes alone at the pads' DC level.
+
+Pad and ESD capacitance
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Each AC row holds up to a capacitance per pin, counting the pad, the ESD devices and the receiver's wiring to the pad. The trim range at ff_cold binds first.
+
+.. list-table:: Capacitance per pin over which each row holds (integration run, four corners)
+   :header-rows: 1
+   :widths: 26 20 40
+
+   * - Row
+     - Holds up to
+     - First miss
+   * - trim_range
+     - 95 fF
+     - 2393 ppm at 100 fF, ff_cold; 2400 ppm is crossed near 97 fF
+   * - negative_resistance
+     - 275 fF
+     - 2.95 at 300 fF, ss_hot
+   * - trim_step
+     - 100 fF, the end of the sweep
+     - none, 26.9 ppm at worst (ss_cold)
+   * - supply_pushing
+     - 500 fF, the end of the sweep
+     - none, 8.5 ppm at worst (ss_cold)
+   * - spurious_mode_margin
+     - 500 fF, the end of the sweep
+     - none, 0.26 ohm at worst (ff_cold)
+
+ESD capacitance that is biased from VDD follows the supply, so the pushing bench runs the macro a second time with the kit's diodevdd_2kv and diodevss_2kv on XG and XD, biased from the bench's VDD, and a third time with diodevss_2kv alone. The first is the project row supply_pushing_esd. At the pads' DC level the pair adds about 49 fF to each pin and diodevss_2kv alone about 27 fF.
+
+.. list-table:: The receiver's ESD on XG and XD, each on a 50 fF pad
+   :header-rows: 1
+   :widths: 30 14 22 22
+
+   * - ESD on each pin
+     - Pin total
+     - Supply pushing, worst corner
+     - Trim range at ff_cold
+   * - none (the rows)
+     - 50 fF
+     - 16.2 ppm (ss_cold)
+     - 2510 ppm
+   * - diodevdd_2kv and diodevss_2kv, to VDD and VSS
+     - 99 fF
+     - 28.4 ppm (ss_cold)
+     - 2383 ppm, below 2400
+   * - diodevss_2kv to VSS alone
+     - 77 fF
+     - 15.5 ppm (ss_cold)
+     - 2440 ppm
+
+The receiver must therefore keep the pad, its ESD and its wiring within 95 fF per pin, and must not use the kit's pair of 2 kV diodes on a 50 fF pad. A diode to VSS alone, or diodes to VSS and to a ground-referred ESD rail whose capacitance and wiring stay within 45 fF on a 50 fF pad, keeps both the trim range and the pushing. A diode to VDD costs 12 to 15 ppm of pushing at code 0 even where the capacitance fits.
+
+Supply and reference
+~~~~~~~~~~~~~~~~~~~~
+
+.. list-table:: Supply current, EN high, code 127, IREF pin included (osc bench, mean of the last 0.5 us)
+   :header-rows: 1
+   :widths: 20 16 16 16 16
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - supply current
+     - 1.462 mA
+     - 1.293 mA
+     - 1.378 mA
+     - 1.551 mA
+
+With EN low the macro draws 1.52 uA at ff, 85 C and 1.32 V, the hottest fast point of the ranges (disable bench at fast_hot_high), and at most 0.10 uA at the four corners. LO is held low.
+
+IREF is sunk into an NMOS diode through the enable switch. The pin sits at 0.342 V at tt, 0.411 V at ss_cold, 0.362 V at ss_hot and 0.324 V at ff_cold with 20 uA and EN high (integration run, operating point), so a PMOS source from VDD keeps at least 0.67 V across itself at ss_cold and 1.08 V. The negative-resistance ratio holds for IREF from 17 uA (2.94 at 16 uA, ss_hot) to at least 28 uA, and supply pushing holds over the whole sweep from 12 to 28 uA, so the reference must stay within 17 to 28 uA.
+
+Inputs and LO
+~~~~~~~~~~~~~
+
+.. list-table:: Input capacitance at tt, 1 MHz (integration run, pin_cap bench)
+   :header-rows: 1
+   :widths: 30 20
+
+   * - Pin
+     - Capacitance
+   * - EN, macro enabled
+     - 44.1 fF
+   * - EN, macro disabled
+     - 28.6 fF
+   * - CODE6, low or high
+     - 53.9 fF
+   * - CODE0, low or high
+     - 71.3 fF
+
+CODE0 carries most of the bank's wiring to its inverter and to VDD. Every CODE input drives one inverter of the bank.
+
+LO swings between 0.970 V and 0.269 V at worst at ss_hot, 1.033 V and 0.295 V at ss_cold, 1.056 V and 0.149 V at tt and 1.123 V and 0.076 V at ff_cold (lo_high_v and lo_low_v of the osc bench: the lowest high and the highest low of any cycle of the last 100 ns at code 127). The 100 fF load counts the gates of the mixer's switches, the input of the receiver's divider and the wiring from LO to both. Wiring of the lower metals adds roughly 0.1 to 0.2 fF per um, so a long route to the mixer must come out of the 100 fF.
+
+Wake-up
+~~~~~~~
+
+A duty-cycled receiver can use LO once its frequency is within 10 ppm of its final value. The osc bench gives that time as t_10ppm_us, taken from the frequency of each 20 ns window of XG - XD against the frequency of the run's last 100 ns, so that the trapezoidal method's offset of several hundred ppm cancels. It is measured relative to the run's own end, not to the oscillator's true frequency. The start-up energy is the supply voltage times the current into VDD and the IREF pin, integrated from EN to t_start.
+
+.. list-table:: Wake-up at code 127 (osc bench)
+   :header-rows: 1
+   :widths: 30 16 16 16 16
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - t_start, envelope within 10%
+     - 1.071 us
+     - 1.135 us
+     - 1.315 us
+     - 0.908 us
+   * - t_10ppm, frequency within 10 ppm of the run's end
+     - 1.174 us
+     - 1.237 us
+     - 1.420 us
+     - 1.023 us
+   * - start-up energy
+     - 1.72 nJ
+     - 1.46 nJ
+     - 1.82 nJ
+     - 1.69 nJ
+
+.. figure:: enable_disable.png
+
+   EN, XG, XD, LO, VBP and VBN through the disable bench at tt, code 0, ``make plots``. The resonator is charged by a burst at 80 ns to skip the start-up.
+
+The bias settles within 150 ns of EN. The oscillation grows from about 80 ns after EN, and its growth, not the bias, sets the start-up (doc/failures/startup_bias.rst).
+
+Temperature
+~~~~~~~~~~~
+
+.. figure:: drift.png
+
+   Frequency against temperature at codes 0, 64 and 127 at tt, resonator held constant, drift bench, ``make plots``.
+
+Trim integration
+~~~~~~~~~~~~~~~~
+
+The receiver supplies three parts around the macro for trim, none of them part of fbar_osc and none simulated here:
+
+- A 7-bit 2:1 multiplexer ahead of CODE6 to CODE0, passing code[6:0] of trim_sar in test mode and the fuse latch otherwise. The select must change only while EN is low, or be followed by the controller's settling wait of 5.12 us, because every change of CODE steps XG and XD.
+- trim_sar (rtl/trim_sar.sv) with its tester pins: clk (50 MHz), rst_n, start, reply and fast from the tester, and ask and done to it. Its code output goes to the multiplexer and to the fuse programming logic.
+- The receiver's divider from LO to a test pin, which the tester counts by reciprocal timing (doc/trim_procedure.rst).
+
+The fused code is read back through the receiver's own access to the fuse latch, and is then checked on the tester. With the multiplexer on the fuse latch, the divided LO is counted over a 1 ms gate and must fall within the final acceptance window of 25 ppm around the target. A part whose fused count misses the window is rejected.
+
 Known limitations
 -----------------
 
 - bias_mirror and lo_buffer are not drawn, so every macro figure is on their schematics with estimated wire loads.
-- Circuit drift is 110 to 129 ppm over -40 to 85 C against the stretch goal of 50 ppm.
+- Circuit drift is 138 to 159 ppm over -40 to 85 C at code 0, the worst code, against the stretch goal of 50 ppm. Nearly all of it is the amplifier's transconductance, which falls 9% over the range at constant current (doc/failures/circuit_drift.rst).
+- The kit's pair of 2 kV ESD diodes on a 50 fF pad puts the trim range at ff_cold below 2400 ppm (section Integration).
+- Start-up from a settled bias exists only as a prototype (doc/failures/startup_bias.rst).
 - The running frequency is a model estimate, stated to within 50 ppm. A transient check on the whole macro at 25 C and 1.2 V (``make running``, doc/model.rst) finds the transistors -21.5 to +46.2 ppm from it at tt, ss and ff. The target of 1944.60 MHz is reached by every resonator of the ±500 ppm spread there, with 294 ppm of margin at the code 127 end.
 - The phase noise is an estimate by Leeson's formula from white .noise and the loaded Q, not a periodic noise analysis, and leaves out flicker noise. Its arm current comes from the running solve's swing, 0.353 V at XD at tt and code 127 (model bench at tt, doc/model.rst, section Figures) against 0.345 V in the osc transient of ``make plots`` (schematic of bias_mirror and lo_buffer, extracted pierce_amp and trim_bank).
 - EN rising while the resonator still rings from an earlier enable was not simulated.

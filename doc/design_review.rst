@@ -286,3 +286,48 @@ The signed-off version was read again as a designer, a verification engineer and
      - a CI run on a busy machine could fail on time alone
      - the time-out is 90 minutes; the runtime itself stays open
      - signoff/pending, osc_runtime
+
+Seventh round, margins and integration
+--------------------------------------
+
+The signed-off version was read once more for margins thinner than a design review accepts and for what an integrator needs to place and size the macro. No binding row failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 12 26 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - At the operating point the error amplifier's tail, the VCP sink and the follower sink of lo_buffer sat at or below the model's saturation voltage, by as much as 86 mV at ss_hot (the tail carried 53 uA of its 60 uA at tt), and the cascode of the amplifier's current sink lacked 89 mV at ff, 85 C and 1.08 V. doc/lo_buffer.rst said that the follower's sink was kept in saturation.
+     - currents that follow the process and the supply
+     - a four times lower density for the reference diode and its copies, a wide error pair, the cascode's gate on VT, the VCP sink and VBS from rppd (doc/failures/bias_sink_headroom.rst); the lo_buffer reference corrected. A PMOS error pair was considered and dropped, since at ss_cold and 1.08 V only 0.47 V lies between VDD and RD.
+     - the project row sink_headroom (headroom bench, at least 50 mV for every current-setting device, every corner in CI) and the headroom bench at the five crossings (doc/crossings.rst); operating-point tables in doc/pierce_amp.rst and doc/lo_buffer.rst
+   * - 40
+     - The feedback gate of pierce_amp was documented as 60 to 140 kohm. It is 21.6 kohm at ff_cold and 138 kohm at ss_cold.
+     - a document claimed a range that the circuit does not have
+     - the true range stated with its loss against the negative resistance: 0.34 of 9.14 ohm at code 0 at ff_cold, 0.05 of 6.61 ohm at code 127 at ss_hot, where the ratio is least. The gate is drawn and was not lengthened.
+     - doc/pierce_amp.rst, one-off operating-point and negres runs at the four corners
+   * - 41
+     - The drift bench ran code 64 alone, and code 0 drifts most (145.8 against 110.0 ppm at tt).
+     - the stretch row reported a figure below the worst
+     - the drift bench runs codes 0, 64 and 127 at seven temperatures and prints the worst; a split of the drift into the bank and the amplifier's two-port finds the amplifier's transconductance, which falls 9% from -40 to 85 C at constant current, behind nearly all of it
+     - circuit_drift (stretch, unmet) in CI; doc/failures/circuit_drift.rst with bench/drift_split.sp
+   * - 42
+     - ESD to VDD on the pads follows the supply. The kit's 30 fF diode to VDD loses about 2 fF per pin over 1.08 to 1.32 V, and no bench had the receiver's ESD on XG and XD.
+     - pushing could double in the receiver
+     - the pushing bench also runs the macro with the kit's diodevdd_2kv and diodevss_2kv on XG and XD, biased from the bench's VDD, and with diodevss_2kv alone
+     - the project row supply_pushing_esd (at most 50 ppm, every corner in CI); the datasheet, section Integration, states both figures
+   * - 43
+     - The datasheet gave an integrator no range of pad and ESD capacitance, supply current at the corners, disabled current at the hottest fast point, IREF pin voltage and range, input capacitance, LO levels, or time to a usable frequency.
+     - an integrator could not size the receiver around the macro
+     - ``make integration`` (bench/integration.toml, tools/integration.py with its tests) sweeps the pad capacitance through negres, trim, pushing and spur and IREF through negres and pushing, measures the pins' capacitance, and runs the disable bench at ff, 85 C and 1.32 V; the osc measurement gives t_10ppm_us, start_energy_pj and the LO levels
+     - the datasheet, section Integration, each figure with its run
+   * - 44
+     - EN leaves XG - XD about 0.4 V off its rest, and the gate recovers over about 0.5 us at the slow corners, which looked like a start-up held back by a starved M1.
+     - start-up energy of every wake-up
+     - found that the envelope grows from about 80 ns after EN at nine tenths of its full rate by 150 ns, so the recovery costs about 50 ns; a prototype one-shot switch across XG and XD in a copy of pierce_amp's extraction settles the bias within about 100 ns and cuts the start-up at ss_hot from 1.25 to 0.97 us, mostly through the ring of the closing switch
+     - doc/failures/startup_bias.rst; not built, since it needs pierce_amp redrawn (signoff/pending, startup_settled_bias)

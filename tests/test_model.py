@@ -158,6 +158,29 @@ def test_resonator_values():
                                     "rwire": 0.2, "cpad": 50e-15})
 
 
+RESONATOR_TEXT = """.param lx=187n cx=37f rs=1.87 c0=0.7p
+.param lwire=0.5n rwire=0.2
+.param pads=80f
+.subckt fbar_load xg xd ma mb vss
+xpadg xg vss cparasitic c={pad}
+.ends fbar_load
+"""
+
+
+@pytest.mark.parametrize("pad, expected", [("c={pads}", 80e-15), ("c=65f", 65e-15)])
+def test_resonator_pad_as_value_or_parameter(tmp_path, pad, expected):
+    path = tmp_path / "resonator.inc"
+    path.write_text(RESONATOR_TEXT.replace("c={pad}", pad))
+    assert model_bench.read_resonator(path)["cpad"] == pytest.approx(expected)
+
+
+def test_resonator_pad_naming_an_unknown_parameter(tmp_path):
+    path = tmp_path / "resonator.inc"
+    path.write_text(RESONATOR_TEXT.replace("c={pad}", "c={padding}"))
+    with pytest.raises(model_bench.BenchError, match="names no .param"):
+        model_bench.read_resonator(path)
+
+
 def test_figures_parse_and_refuse():
     text = "Doing analysis\nvxg = 5.16e-01\nf_code0 = 1.948e9\n"
     assert model_bench.figures(text, ["vxg", "f_code0"], "deck") == {"vxg": 0.516, "f_code0": 1.948e9}

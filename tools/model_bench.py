@@ -132,7 +132,15 @@ def read_resonator(path):
         elif fields and fields[0].lower() == "xpadg":
             if len(fields) < 5 or fields[3] != "cparasitic":
                 raise BenchError(f"pad of unexpected form: {line!r}")
-            values["cpad"] = value_of(fields[4:], "c", line)
+            given = next((field.partition("=")[2] for field in fields[4:]
+                          if field.partition("=")[0].lower() == "c"), "")
+            reference = re.fullmatch(r"\{(\w+)\}", given)
+            if reference:
+                if reference.group(1).lower() not in values:
+                    raise BenchError(f"pad capacitance {given} names no .param above it: {line!r}")
+                values["cpad"] = values[reference.group(1).lower()]
+            else:
+                values["cpad"] = value_of(fields[4:], "c", line)
     names = ("lx", "cx", "rs", "c0", "lwire", "rwire", "cpad")
     missing = [name for name in names if name not in values]
     if missing:

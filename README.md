@@ -51,7 +51,7 @@ The rows come from these circuits:
 
 | Rows | Benches | Circuit |
 |---|---|---|
-| function_typical, startup_time, amplitude_resonator, amplitude_output, supply_current, negative_resistance, spurious_mode_margin, the trim rows, supply_pushing, circuit_drift, device_voltage and the disable rows | osc, negres, spur, trim, pushing, drift, disable | the whole macro, with pierce_amp and trim_bank extracted from their layouts and reduced, bias_mirror and lo_buffer as schematics, and estimated wire loads at the top level |
+| function_typical, startup_time, amplitude_resonator, amplitude_output, supply_current, negative_resistance, spurious_mode_margin, the trim rows, supply_pushing, supply_pushing_esd, circuit_drift, sink_headroom, device_voltage and the disable rows | osc, negres, spur, trim, pushing, drift, headroom, disable | the whole macro, with pierce_amp and trim_bank extracted from their layouts and reduced, bias_mirror and lo_buffer as schematics, and estimated wire loads at the top level |
 | buffer_loop_stability, buffer_startup | buffer_loop, buffer_start | lo_buffer alone on its schematic, biased by the schematic of bias_mirror and driven from a model of the drain node |
 | bias_loop_stability, bias_startup | bias_loop | bias_mirror's schematic with the extracted and reduced pierce_amp |
 | after_trim, model_agreement, phase_noise | model | the real-number model, characterised by simulations of the blocks at the corner; model_agreement sets its frequency against the whole macro on transistors at codes 0, 64 and 127 |
@@ -167,9 +167,9 @@ Two commands do everything on a fresh machine of this kind, from the project's r
 | Command | What it does |
 |---|---|
 | `make signoff` | the main job: draws the layouts (`make layout`), extracts and reduces them (`make pex`), then `signoff run` on every configuration in signoff/: the macro's benches at every corner and mismatch sample with its planted faults, and the two drawn blocks with DRC, LVS, their rows and the layout fault |
-| `make test` | the tests of the project's own measurement and script code: the waveform measurements (tools/oscmeas.py, tools/settle.py), the netlist reduction (tools/reduce_netlist.py), the model and its characterisation (tools/model_bench.py), the tester's count, the plots, the flow's figures, the row tables (tools/results.py) and the controller's reset test |
+| `make test` | the tests of the project's own measurement and script code: the waveform measurements (tools/oscmeas.py, tools/settle.py), the integration summary (tools/integration.py), the netlist reduction (tools/reduce_netlist.py), the model and its characterisation (tools/model_bench.py), the tester's count, the plots, the flow's figures, the row tables (tools/results.py) and the controller's reset test |
 
-`make osc CORNER=ss_hot` and the like run one bench at one corner while designing (`make model`, `make sar_reset` and `make sar_flow` among them), `make crossings JOBS=4` runs each block's shortest bench once at the crossings of the ranges as in the recorded run (outside CI, results in doc/crossings.rst), `make plots` runs the benches behind the datasheet's plots and draws them into doc/ with tools/plots.py (outside CI, doc/benches.rst), `make code_change` runs the whole macro through an MSB change while it oscillates (outside CI, doc/code_change.rst), `make running JOBS=12` runs the twelve transients of the running-frequency check in parallel (outside CI, about 46 minutes of one thread for each 5 ps run and twice that for each 2.5 ps run), and `make bank` writes circuit/trim_bank.spice from its generator.
+`make osc CORNER=ss_hot` and the like run one bench at one corner while designing (`make model`, `make sar_reset` and `make sar_flow` among them), `make crossings JOBS=4` runs each block's shortest bench once at the crossings of the ranges as in the recorded run (outside CI, results in doc/crossings.rst), `make plots` runs the benches behind the datasheet's plots and draws them into doc/ with tools/plots.py (outside CI, doc/benches.rst), `make integration JOBS=2` sweeps the pad capacitance and IREF through the AC benches, measures the input pins' capacitance and runs the disable bench at ff, 85 C and 1.32 V, for the datasheet's section Integration (outside CI, summary in build/integration/summary.txt by tools/integration.py), `make code_change` runs the whole macro through an MSB change while it oscillates (outside CI, doc/code_change.rst), `make running JOBS=12` runs the twelve transients of the running-frequency check in parallel (outside CI, about 46 minutes of one thread for each 5 ps run and twice that for each 2.5 ps run), and `make bank` writes circuit/trim_bank.spice from its generator.
 
 `.ci/run` is what CI runs. It stops at once when a tool is missing or iverilog is older than version 13, checks that the generated bank is current, runs `make layout pex` and `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending. After each configuration's run it copies signoff's spec/values.csv and spec/table.md to build/results/NAME.csv and NAME.md. `make results RUN="the CI run of COMMIT"` then copies build/results/*.csv to doc/results/, where they are committed, and rewrites the row tables of this file and the datasheet from them with tools/results.py. The same tables can be remade from the committed files with `python3 tools/results.py doc/results "$(cat doc/results/run.txt)" README.md doc/datasheet.rst`.
 
