@@ -227,3 +227,167 @@ The osc bench ran once at the five crossings without mismatch (``signoff sim ben
      - 45.1
      - 54.1
      - 43.9
+
+Mended bias
+-----------
+
+The bias sinks were mended later (doc/failures/bias_sink_headroom.rst), and VBS was given a weak pull-down while off. On that version the short benches ran again at the five crossings and at a sixth, fast_hot_high (ff, 1.32 V, 85 C, passives typical), the hottest fast point of the ranges (``signoff sim bench/crossings.toml headroom negres spur pushing trim bias_loop buffer_loop buffer_start disable drift --corner`` with the six crossings ``--samples 0 -j 4``, pierce_amp and trim_bank extracted and reduced, bias_mirror and lo_buffer schematic; the disable bench ran again in a second run after the pull-down was added). Every figure holds its row's limit at every crossing, except circuit_drift, a stretch row that is unmet at the corners too. The osc bench was not run at the crossings on this version.
+
+.. list-table:: Short benches at the crossings, mended bias
+   :header-rows: 1
+   :widths: 26 12 9 9 9 9 9 9
+
+   * - Figure
+     - Limit
+     - slow_cold
+     - slow_cold_high
+     - fast_hot_low
+     - slow_passives_fast
+     - fast_passives_slow
+     - fast_hot_high
+   * - sink headroom (mV)
+     - at least 50
+     - 96.9
+     - 114.1
+     - 63.1
+     - 76.7
+     - 108.0
+     - 63.2
+   * - negres ratio, no mismatch
+     - at least 3.0
+     - 4.34
+     - 4.39
+     - 3.68
+     - 3.98
+     - 4.00
+     - 3.69
+   * - spur margin (ohm)
+     - at least 0
+     - 1.41
+     - 1.42
+     - 2.25
+     - 1.72
+     - 1.86
+     - 2.27
+   * - trim range (ppm)
+     - at least 2400
+     - 2640
+     - 2656
+     - 2584
+     - 2429
+     - 2798
+     - 2594
+   * - trim step (ppm)
+     - at most 30
+     - 27.0
+     - 27.2
+     - 26.4
+     - 24.6
+     - 28.8
+     - 26.5
+   * - trim reversals
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - supply pushing (ppm)
+     - at most 50
+     - 14.8
+     - 14.9
+     - 7.2
+     - 9.5
+     - 13.0
+     - 7.2
+   * - supply pushing with the kit's ESD pair (ppm)
+     - at most 50
+     - 27.5
+     - 27.6
+     - 21.6
+     - 25.8
+     - 24.5
+     - 21.6
+   * - circuit drift (ppm)
+     - stretch, at most 50
+     - 154.3
+     - 159.9
+     - 144.6
+     - 160.3
+     - 145.0
+     - 151.8
+   * - bias loop phase margin (deg)
+     - at least 45
+     - 74.4
+     - 71.4
+     - 78.8
+     - 82.5
+     - 68.0
+     - 77.7
+   * - bias start-up (ns)
+     - at most 200
+     - 124
+     - 77
+     - 89
+     - 148
+     - 57
+     - 72
+   * - buffer loop phase margin (deg)
+     - at least 45
+     - 90.5
+     - 63.2
+     - 82.6
+     - 87.1
+     - 86.9
+     - 88.7
+   * - buffer start-up (ns)
+     - at most 200
+     - 72.6
+     - 76.2
+     - 66.9
+     - 67.4
+     - 75.6
+     - 67.4
+   * - buffer swing alone (V)
+     - none (plan 0.6)
+     - 0.67
+     - 0.86
+     - 0.72
+     - 0.61
+     - 0.94
+     - 0.80
+   * - enable device voltage (V)
+     - at most 1.5
+     - 1.27
+     - 1.44
+     - 1.22
+     - 1.24
+     - 1.41
+     - 1.44
+   * - disable device voltage (V)
+     - at most 1.5
+     - 1.25
+     - 1.42
+     - 1.17
+     - 1.24
+     - 1.39
+     - 1.41
+   * - LO low after disable (ns)
+     - at most 10
+     - 1.72
+     - 1.16
+     - 2.21
+     - 2.65
+     - 0.74
+     - 1.20
+   * - disabled current (uA)
+     - at most 2
+     - 0.0006
+     - 0.0018
+     - 1.29
+     - 0.071
+     - 0.031
+     - 1.52
+
+The disabled current at fast_hot_high, 1.52 uA, is the largest of the ranges. Leakage of the four times wider NMOS copies of the mended bias raises it from the 0.97 uA that the earlier version gave at fast_hot_low. Without the pull-down on VBS the divider's switch leaked enough to hold the follower's gate near 0.2 V, and the macro drew 2.12 uA there (disable bench at fast_hot_high, on the version before the pull-down).
