@@ -320,7 +320,7 @@ The signed-off version was read once more for margins thinner than a design revi
      - ESD to VDD on the pads follows the supply. The kit's 30 fF diode to VDD loses about 2 fF per pin over 1.08 to 1.32 V, and no bench had the receiver's ESD on XG and XD.
      - pushing could double in the receiver
      - the pushing bench also runs the macro with the kit's diodevdd_2kv and diodevss_2kv on XG and XD, biased from the bench's VDD, and with diodevss_2kv alone
-     - the project row supply_pushing_esd (at most 50 ppm, every corner in CI); the datasheet, section Integration, states both figures
+     - the project row supply_pushing_esd (at most 50 ppm, every corner in CI), 24.1 to 28.4 ppm over the corners with the pair and 9.9 to 15.5 ppm with the diode to VSS alone (pushing bench at the four corners, ``signoff sim``). The pair adds about 49 fF to each pin, and a one-off trim run with it on a 50 fF pad gave 2383 ppm at ff_cold, below the 2400 ppm of trim_range, against 2440 ppm with the diode to VSS alone. The datasheet, section Integration, therefore asks the receiver for at most 95 fF of pad, ESD and wiring per pin and no kit pair of 2 kV diodes on a 50 fF pad.
    * - 43
      - The datasheet gave an integrator no range of pad and ESD capacitance, supply current at the corners, disabled current at the hottest fast point, IREF pin voltage and range, input capacitance, LO levels, or time to a usable frequency.
      - an integrator could not size the receiver around the macro
