@@ -171,4 +171,4 @@ Plot runs
 
 pushing_sweep takes the frequency by the method of the pushing bench at seven supplies from 1.08 to 1.32 V in 40 mV steps, with the supply, the load's supply, EN and the code levels all moved. It writes each point to pushing_sweep.txt as its offset from 1.94 GHz and prints ppm_code0, ppm_code64 and ppm_code127, the change between the two ends. drift_split draws no picture. It splits the drift at code 0 into the bank and the rest of the die for doc/failures/circuit_drift.rst, and is run by hand with ``signoff sim bench/plots.toml drift_split --corner tt,ss_cold,ff_cold --samples 0``. Each picture names its runs and whether each block came from its reduced extraction or its schematic, which tools/plots.py finds by matching the run's cells.spice against build/pex and circuit/. The script stops with an error when a run or one of its files is missing or garbled, when a run's cells match neither, and when trim_codes.txt or pushing_sweep.txt disagrees with the figures that the same run printed.
 
-The pictures in doc/ come from one ``make plots`` run on the version that introduced them, with pierce_amp and trim_bank extracted and reduced and bias_mirror and lo_buffer as schematics. It took 16.4 minutes with at most two threads, nearly all of it the osc transient on one thread (15.5 minutes), with each trim run taking 10 to 20 s and pushing_sweep 8 s. That osc run gives lo_duty_pct = 47.37 at tt, and pushing_sweep gives 18.3, 11.3 and 5.6 ppm over the supply range at codes 0, 64 and 127.
+The pictures in doc/ come from one ``make plots`` run on the version that mended the bias sinks and held VBS low while off, with pierce_amp and trim_bank extracted and reduced and bias_mirror and lo_buffer as schematics. It took 31 minutes with at most two threads, on a machine shared with a CI run, nearly all of it the osc transient on one thread (30.2 minutes), with the disable run taking 6.4 minutes beside it, each trim run under a minute, and drift and pushing_sweep 18 s each. That osc run gives lo_duty_pct = 46.64 at tt, and pushing_sweep gives 10.3, 4.4 and 0.3 ppm over the supply range at codes 0, 64 and 127.

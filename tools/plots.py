@@ -316,21 +316,24 @@ def disable_run(runs):
 
 def plot_enable(disable, out):
     time, traces = disable["time"] * 1e9, disable["traces"]
-    fig, axes = plt.subplots(figsize=SIZE)
-    for node, label, colour, width in (("en", "EN", "grey", 1.5), ("lo", "LO", "black", 0.6),
-                                       ("xd", "XD", "tab:red", 0.6), ("xg", "XG", "tab:blue", 0.6),
-                                       ("xdut.vbp", "VBP", "tab:green", 1.2), ("xdut.vbn", "VBN", "tab:purple", 1.2)):
-        axes.plot(time, traces[node], color=colour, linewidth=width, label=label)
-    axes.set_xlim(0, time[-1])
-    axes.set_xlabel("time (ns)")
-    axes.set_ylabel("voltage (V)")
-    axes.set_title("Enable and disable at tt, code 0; resonator charged by a burst at 80 ns, "
-                   f"LO low {disable['measured']['t_lo_low_ns']:.1f} ns after EN falls (disable bench)", fontsize=9)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8, loc="upper right", ncol=3)
+    fig, panels = plt.subplots(3, 1, figsize=(SIZE[0], SIZE[1] * 1.5), sharex=True)
+    groups = ((("en", "EN", "grey"), ("xdut.vbp", "VBP", "tab:green"), ("xdut.vbn", "VBN", "tab:purple")),
+              (("xg", "XG", "tab:blue"), ("xd", "XD", "tab:red")),
+              (("lo", "LO", "black"),))
+    for axes, group in zip(panels, groups):
+        for node, label, colour in group:
+            axes.plot(time, traces[node], color=colour, linewidth=0.6 if node in ("xg", "xd", "lo") else 1.2,
+                      label=label)
+        axes.set_ylabel("voltage (V)")
+        axes.grid(alpha=0.3)
+        axes.legend(fontsize=8, loc="upper right", ncol=3)
+    panels[-1].set_xlim(0, time[-1])
+    panels[-1].set_xlabel("time (ns)")
+    panels[0].set_title(f"Enable and disable at tt, code 0 (disable bench); LO low "
+                        f"{disable['measured']['t_lo_low_ns']:.1f} ns after EN falls", fontsize=9)
     text = provenance("disable", "tt", [disable["folder"]], disable["netlist"])
     footer(fig, text)
-    fig.tight_layout(rect=(0, 0.07, 1, 1))
+    fig.tight_layout(rect=(0, 0.05, 1, 1))
     save(fig, out / "enable_disable.png", text)
 
 
