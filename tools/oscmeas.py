@@ -177,16 +177,22 @@ def carrier_period(time, resonator):
     return period, None
 
 
+def carrier_cycles(time, resonator, period):
+    """The resonator about its moving mean, and its rising crossings as times and sample indices."""
+    offset = resonator - moving_mean(time, resonator, period)
+    window = time >= time[-1] - WINDOW
+    rough = 0.5 * (offset[window].max() - offset[window].min())
+    starts_at, starts = crossings(time, offset, HYSTERESIS * rough)
+    return offset, starts_at, starts
+
+
 def settling_time(time, resonator):
     """Time after which the per-cycle envelope stays within the band, or None and the reason."""
     period, reason = carrier_period(time, resonator)
     if period is None:
         return None, reason
 
-    offset = resonator - moving_mean(time, resonator, period)
-    window = time >= time[-1] - WINDOW
-    rough = 0.5 * (offset[window].max() - offset[window].min())
-    starts_at, starts = crossings(time, offset, HYSTERESIS * rough)
+    offset, starts_at, starts = carrier_cycles(time, resonator, period)
     envelope = 0.5 * cycle_swings(offset, starts)
     if envelope.size < 2:
         return None, "the resonator completes too few cycles"
@@ -227,10 +233,7 @@ def frequency_settling(time, resonator):
     period, reason = carrier_period(time, resonator)
     if period is None:
         return None, reason
-    offset = resonator - moving_mean(time, resonator, period)
-    window = time >= time[-1] - WINDOW
-    rough = 0.5 * (offset[window].max() - offset[window].min())
-    rises, _ = crossings(time, offset, HYSTERESIS * rough)
+    _, rises, _ = carrier_cycles(time, resonator, period)
 
     def mean_frequency(first, last):
         return (last - first) / (rises[last] - rises[first])
