@@ -94,9 +94,9 @@ The first transient's EN, XG, XD, LO, VBP and VBN go to disable.raw for the data
 
 The off current comes from the second run because the ring-down carries about 100 uA of carrier current through VDD, and its mean over the last 80 ns of the first run moves by about 0.5 uA either way, which hides the leakage.
 
-The limit of disable_lo_low is 10 ns, the lower end of the 10 to 30 ns that the design review estimated. LO is pulled down by lo_buffer's own xmoff one gate delay after EN falls, in 0.60 to 1.27 ns over the corners (the CI run below) and 0.67 to 1.65 ns over the crossings (the crossing run of doc/crossings.rst), so a loss of that pull-down, which leaves LO to drift down with the collapsing bias over some tens of nanoseconds, fails the row. The limit of disable_current is 2 uA. The disabled macro draws only junction and channel leakage, 22 nA at ff_cold in the CI run below and 0.97 uA at ff, 85 C and 1.08 V (the fast_hot_low crossing) in the crossing run, so the limit holds at the hottest fast corner of the ranges. It is below 0.2% of the 1.41 mA drawn while on at tt (supply_current in the clean-clone CI run of 807f4ff, IREF included), and a bias branch left on (20 uA or more) fails it tenfold.
+The limit of disable_lo_low is 10 ns, the lower end of the 10 to 30 ns that the design review estimated. LO is pulled down by lo_buffer's own xmoff one gate delay after EN falls, in 0.64 to 2.30 ns over the corners (the CI run below) and 0.74 to 2.65 ns over the crossings (doc/crossings.rst, section Mended bias), so a loss of that pull-down, which leaves LO to drift down with the collapsing bias over some tens of nanoseconds, fails the row. The limit of disable_current is 2 uA. The disabled macro draws only junction and channel leakage, 71 nA at ss_hot in the CI run below and 1.52 uA at ff, 85 C and 1.32 V (the fast_hot_high crossing) in the crossing run, so the limit holds at the hottest fast point of the ranges (doc/failures/disabled_leakage.rst). It is about 0.1% of the 1.46 mA drawn while on at tt (supply_current in the same CI run, IREF included), and a bias branch left on (20 uA or more) fails it tenfold.
 
-Figures of the disable bench, from the CI run of the version that introduced the extracted pierce_amp and trim_bank into the macro (bias_mirror and lo_buffer schematic, about 4 minutes of one thread each):
+Figures of the disable bench, from the clean-clone CI run of 4dd98d8, the version that mended the bias sinks and held VBS low while off (bias_mirror and lo_buffer schematic, pierce_amp and trim_bank extracted and reduced):
 
 .. list-table::
    :header-rows: 1
@@ -110,28 +110,28 @@ Figures of the disable bench, from the CI run of the version that introduced the
      - ff_cold
    * - t_lo_low_ns
      - at most 10
-     - 0.70
      - 1.21
-     - 1.27
-     - 0.60
+     - 1.77
+     - 2.30
+     - 0.64
    * - vmax_enable_v
      - at most 1.5
-     - 1.30
-     - 1.24
-     - 1.20
-     - 1.43
+     - 1.33
+     - 1.27
+     - 1.25
+     - 1.42
    * - vmax_disable_v
      - at most 1.5
-     - 1.24
-     - 1.21
-     - 1.16
+     - 1.30
+     - 1.25
+     - 1.23
      - 1.40
    * - idd_off_ua
      - at most 2
-     - 0.019
-     - 0.0004
-     - 0.043
-     - 0.022
+     - 0.029
+     - 0.0006
+     - 0.071
+     - 0.031
 
 Block benches
 -------------

@@ -82,7 +82,7 @@ Operating conditions
 Characteristics
 ---------------
 
-Each table of rows names the run that gave it. The other figures of this section come from the ``.ci/run`` on a clean clone of commit d889d1d, the version that gave each layout drawing its own temporary folder, which ran ``signoff run`` on every configuration in signoff/. The corners are tt (1.2 V, 25 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, capacitors and resistors wcs) and ff_cold (1.32 V, -40 C, bcs). Each row's worst value is given over its corners and mismatch samples. A row with mismatch samples runs them at tt unless it names its corners, so trim_monotonic holds 16 samples at tt, negative_resistance 16 at each of ss_cold and ss_hot, and trim_step is not sampled. The project rows trim_step_ss_cold and trim_monotonic_ss_cold run the trim bench's 16 samples at ss_cold. Frequencies are taken from the small-signal admittance at the DC operating point, as the specification defines them.
+Each table of rows names the run that gave it. The other figures of this section come from the ``.ci/run`` on a clean clone of commit 4dd98d8, the version that mended the bias sinks, which ran ``signoff run`` on every configuration in signoff/, unless they name another run. The corners are tt (1.2 V, 25 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, capacitors and resistors wcs) and ff_cold (1.32 V, -40 C, bcs). Each row's worst value is given over its corners and mismatch samples. A row with mismatch samples runs them at tt unless it names its corners, so trim_monotonic holds 16 samples at tt, negative_resistance 16 at each of ss_cold and ss_hot, and trim_step is not sampled. The project rows trim_step_ss_cold and trim_monotonic_ss_cold run the trim bench's 16 samples at ss_cold. Frequencies are taken from the small-signal admittance at the DC operating point, as the specification defines them.
 
 The rows come from these circuits, named by the bench of each row in the tables:
 
@@ -342,27 +342,27 @@ Frequency
      - code 127
      - range
    * - tt
-     - 1948.074
-     - 1945.326
-     - 1943.019
-     - 2602 ppm
+     - 1948.127
+     - 1945.367
+     - 1943.049
+     - 2613 ppm
    * - ss_cold
-     - 1947.706
-     - 1944.770
-     - 1942.333
-     - 2767 ppm
+     - 1947.749
+     - 1944.803
+     - 1942.358
+     - 2776 ppm
    * - ss_hot
-     - 1947.400
-     - 1944.545
-     - 1942.170
-     - 2693 ppm
+     - 1947.460
+     - 1944.591
+     - 1942.205
+     - 2706 ppm
    * - ff_cold
-     - 1948.813
-     - 1946.187
-     - 1943.956
-     - 2499 ppm
+     - 1948.868
+     - 1946.231
+     - 1943.989
+     - 2510 ppm
 
-The oscillator runs below these frequencies, because in steady state the swing has compressed M1's fundamental transconductance and turned its phase. The model estimates the running frequency with the amplifier's large-signal admittance at the running swing, from driven transients of pierce_amp: 1946.66 MHz at code 0 and 1942.25 MHz at code 127 at tt, 628 to 866 ppm below the operating point at code 0 and 329 to 498 ppm below at code 127 over the corners, with a running range of 2130 ppm at ff_cold (model bench, doc/model.rst, section Figures). The estimate is stated to within 50 ppm. The transient check of the running frequency (``make running``, schematic of bias_mirror and lo_buffer, extracted pierce_amp and trim_bank) gives 1946.70 MHz at code 0 and 1942.31 MHz at code 127 at tt, 25 C and 1.2 V, and lies -21.5 to +46.2 ppm from the estimate at tt, ss and ff (doc/model.rst, section Running frequency on transistors). The receiver's target, 1944.60 MHz, is a running frequency, and by those transistor figures every resonator within ±500 ppm of nominal reaches it at tt, ss and ff at 25 C, with 294 ppm of margin at the code 127 end and 362 ppm at the code 0 end.
+The oscillator runs below these frequencies, because in steady state the swing has compressed M1's fundamental transconductance and turned its phase. The model estimates the running frequency with the amplifier's large-signal admittance at the running swing, from driven transients of pierce_amp: 1946.67 MHz at code 0 and 1942.26 MHz at code 127 at tt, 651 to 888 ppm below the operating point at code 0 and 342 to 512 ppm below at code 127 over the corners, with a running range of 2133 ppm at ff_cold (model bench, doc/model.rst, section Figures). The estimate is stated to within 50 ppm. The transient check of the running frequency (``make running``, schematic of bias_mirror and lo_buffer, extracted pierce_amp and trim_bank) ran on the version before the bias sinks were mended. It gave 1946.70 MHz at code 0 and 1942.31 MHz at code 127 at tt, 25 C and 1.2 V, -21.5 to +46.2 ppm from that version's estimate at tt, ss and ff (doc/model.rst, section Running frequency on transistors), and was not repeated. The receiver's target, 1944.60 MHz, is a running frequency. By the model on the mended bias every resonator within ±500 ppm of nominal reaches it at tt, ss_hot and ff_cold at 25 C, with 311 ppm of margin at the code 127 end and 322 ppm at the code 0 end, and by the earlier transistor figures with 294 and 362 ppm.
 
 .. figure:: freq_vs_code.png
 
@@ -383,9 +383,9 @@ Start-up and LO
 
 .. figure:: lo_waveform.png
 
-   LO and XD at the end of the osc run at tt, ``make plots``. The duty cycle and swing in its title come from this run, to three decimals, and the function_typical row of the clean-clone CI run of 807f4ff reads 0.8755 V.
+   LO and XD at the end of the osc run at tt, ``make plots``. The duty cycle and swing in its title come from this run, to three decimals, and the function_typical row of the clean-clone CI run of 4dd98d8 reads the same 0.9072 V.
 
-LO's duty cycle, the share of each period above VDD/2 over the last 100 ns of the osc run at code 127, is 47.4% at tt, 57.0% at ss_cold, 53.7% at ss_hot and 43.8% at ff_cold (lo_duty_pct of the osc bench, the tt figure from ``make plots`` and the others from ``signoff sim`` of the osc bench at those corners, on the same netlists). No row bounds it. A receiver that needs a 50% duty cycle divides LO by two.
+LO's duty cycle, the share of each period above VDD/2 over the last 100 ns of the osc run at code 127, is 46.6% at tt, 56.4% at ss_cold, 52.6% at ss_hot and 43.3% at ff_cold (lo_duty_pct of the osc bench in the clean-clone CI run of 4dd98d8, and the same at tt in ``make plots``). No row bounds it. A receiver that needs a 50% duty cycle divides LO by two.
 
 Area
 ----
@@ -426,8 +426,8 @@ The XG and XD bond pads, their ESD devices and the bondwires belong to the recei
 Figures in this section come from these runs, all with pierce_amp and trim_bank extracted and reduced, bias_mirror and lo_buffer as schematics, and without mismatch samples:
 
 - the integration run, ``make integration JOBS=2`` (bench/integration.toml, summary by tools/integration.py in build/integration/summary.txt);
-- the osc bench at the four corners, ``signoff sim signoff/fbar_osc.toml osc --corner tt,ss_cold,ss_hot,ff_cold --samples 0``;
-- the disable bench at the crossing fast_hot_high (ff, 85 C, 1.32 V), ``signoff sim bench/crossings.toml disable``;
+- the osc and disable benches at the four corners in the clean-clone CI run of 4dd98d8, the version that mended the bias sinks;
+- the disable bench at the crossing fast_hot_high (ff, 85 C, 1.32 V), ``signoff sim bench/crossings.toml disable`` (doc/crossings.rst, section Mended bias);
 - one-off trim runs at tt and ff_cold with the kit's ESD diodes added to the trim deck's pads, and one-off AC runs of the diodes alone at the pads' DC level.
 
 Pad and ESD capacitance
@@ -501,7 +501,7 @@ Supply and reference
      - 1.378 mA
      - 1.551 mA
 
-With EN low the macro draws 1.52 uA at ff, 85 C and 1.32 V, the hottest fast point of the ranges (disable bench at fast_hot_high), and at most 0.10 uA at the four corners. LO is held low.
+With EN low the macro draws 1.52 uA at ff, 85 C and 1.32 V, the hottest fast point of the ranges (disable bench at fast_hot_high), and at most 0.071 uA at the four corners (ss_hot). LO is held low.
 
 IREF is sunk into an NMOS diode through the enable switch. The pin sits at 0.342 V at tt, 0.411 V at ss_cold, 0.362 V at ss_hot and 0.324 V at ff_cold with 20 uA and EN high (integration run, operating point), so a PMOS source from VDD keeps at least 0.67 V across itself at ss_cold and 1.08 V. The negative-resistance ratio holds for IREF from 17 uA (2.94 at 16 uA, ss_hot) to at least 28 uA, and supply pushing holds over the whole sweep from 12 to 28 uA, so the reference must stay within 17 to 28 uA.
 
@@ -542,20 +542,20 @@ A duty-cycled receiver can use LO once its frequency is within 10 ppm of its fin
      - ss_hot
      - ff_cold
    * - t_start, envelope within 10%
-     - 1.071 us
-     - 1.135 us
-     - 1.315 us
-     - 0.908 us
+     - 1.036 us
+     - 1.131 us
+     - 1.302 us
+     - 0.856 us
    * - t_10ppm, frequency within 10 ppm of the run's end
-     - 1.174 us
-     - 1.237 us
-     - 1.420 us
-     - 1.023 us
+     - 1.139 us
+     - 1.232 us
+     - 1.407 us
+     - 0.970 us
    * - start-up energy
-     - 1.72 nJ
-     - 1.46 nJ
-     - 1.82 nJ
-     - 1.69 nJ
+     - 1.66 nJ
+     - 1.45 nJ
+     - 1.80 nJ
+     - 1.59 nJ
 
 .. figure:: enable_disable.png
 

@@ -180,7 +180,7 @@ buffer_start drives IN from the modelled XD node with a 1.94 GHz sine from t = 0
 Results
 -------
 
-Schematic figures of lo_buffer and bias_mirror, from ``signoff sim signoff/fbar_osc.toml buffer_loop --corner CORNER`` at each corner and the same command for buffer_start, run on commit 3737daa, whose circuits are those of the CI run of d889d1d. The worst figures, 67.8 deg at tt and 68.7 ns at ss_hot, are the buffer_loop_stability and buffer_startup rows of that CI run.
+Schematic figures of lo_buffer and bias_mirror, from the buffer_loop and buffer_start benches in the clean-clone CI run of 4dd98d8, the version that mended the bias sinks. The worst figures, 66.7 deg at tt and 81.8 ns at ss_hot, are the buffer_loop_stability and buffer_startup rows of that run.
 
 .. list-table::
    :header-rows: 1
@@ -194,46 +194,46 @@ Schematic figures of lo_buffer and bias_mirror, from ``signoff sim signoff/fbar_
      - ff_cold
    * - phase_margin_deg
      - at least 45
-     - 67.8
+     - 66.7
      - 91.4
-     - 88.5
-     - 84.8
+     - 89.7
+     - 84.3
    * - loop_ugf_mhz
      -
-     - 137
+     - 134
      - 157
-     - 144
-     - 212
+     - 145
+     - 213
    * - cin_buffer_ff
      -
-     - 9.52
-     - 9.82
-     - 10.22
-     - 9.44
+     - 9.77
+     - 10.25
+     - 10.02
+     - 9.99
    * - cin_supply_ff
      -
-     - -0.43
-     - -0.98
-     - -0.61
-     - -0.08
+     - -0.12
+     - -0.52
+     - -0.31
+     - +0.07
    * - t_settle_ns
      - at most 200
-     - 56.1
-     - 65.6
-     - 68.7
-     - 46.0
+     - 71.5
+     - 81.3
+     - 81.8
+     - 61.2
    * - out_pp_buffer_v
      - 0.6 at ss_hot (plan)
-     - 0.75
-     - 0.74
-     - 0.59
-     - 0.88
+     - 0.78
+     - 0.68
+     - 0.64
+     - 0.89
    * - idd_buffer_ma
      -
-     - 0.57
-     - 0.49
-     - 0.51
-     - 0.64
+     - 0.62
+     - 0.50
+     - 0.54
+     - 0.70
 
 The table is for the mixer-gate load of 100 fF over the swing (120 fC from 0 to 1.2 V at tt). The paragraphs below, the operating-point gains above and the crossing runs were taken with an earlier load of 52 fF that the drive file then held, and overstate the swing. The same testbenches were run once at the crossings of the supply range. At ff_cold moved to 85 C and 1.08 V, LO swings 0.80 V, t_settle_ns is 53.0 and the phase margin 88.6 deg. At 1.32 V, ss_cold gives 1.20 V, 60.2 ns and 71.9 deg, and ss_hot 1.00 V, 68.9 ns and 88.8 deg.
 

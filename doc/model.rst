@@ -157,7 +157,7 @@ Its tests (tests/test_model.py) run the model on networks with closed-form answe
 Figures
 -------
 
-From ``signoff sim signoff/fbar_osc.toml model --corner tt,ss_cold,ss_hot,ff_cold --samples 0`` on the version that introduced the swing table, pierce_amp and trim_bank extracted and reduced, bias_mirror and lo_buffer schematic, each corner at its own temperature and supply. Frequencies in MHz. The transistor column is the whole macro at the operating point; the model's f_op is compared with it.
+From the model bench in the clean-clone CI run of 4dd98d8, the version that mended the bias sinks, pierce_amp and trim_bank extracted and reduced, bias_mirror and lo_buffer schematic, each corner at its own temperature and supply. Frequencies in MHz. The transistor column is the whole macro at the operating point; the model's f_op is compared with it.
 
 .. list-table::
    :header-rows: 1
@@ -171,64 +171,64 @@ From ``signoff sim signoff/fbar_osc.toml model --corner tt,ss_cold,ss_hot,ff_col
      - agreement
    * - tt
      - 0
-     - 1948.074105
-     - 1948.077057
-     - 1946.662103
-     - 1.52 ppm
+     - 1948.127263
+     - 1948.127247
+     - 1946.674658
+     - -0.01 ppm
    * - tt
      - 64
-     - 1945.326188
-     - 1945.328891
-     - 1944.293628
-     - 1.39 ppm
+     - 1945.367141
+     - 1945.367398
+     - 1944.304048
+     - +0.13 ppm
    * - tt
      - 127
-     - 1943.018577
-     - 1943.021350
-     - 1942.249592
-     - 1.43 ppm
+     - 1943.049481
+     - 1943.050172
+     - 1942.256240
+     - +0.36 ppm
    * - ss_cold
      - 0
-     - 1947.706402
-     - 1947.707891
-     - 1946.135099
-     - 0.76 ppm
+     - 1947.749314
+     - 1947.749265
+     - 1946.147857
+     - -0.03 ppm
    * - ss_cold
      - 127
-     - 1942.332936
-     - 1942.334831
-     - 1941.494867
-     - 0.98 ppm
+     - 1942.357909
+     - 1942.358722
+     - 1941.498042
+     - +0.42 ppm
    * - ss_hot
      - 0
-     - 1947.399858
-     - 1947.403194
-     - 1946.179396
-     - 1.71 ppm
+     - 1947.460157
+     - 1947.460206
+     - 1946.193710
+     - +0.03 ppm
    * - ss_hot
      - 127
-     - 1942.170205
-     - 1942.173300
-     - 1941.534888
-     - 1.59 ppm
+     - 1942.205001
+     - 1942.205916
+     - 1941.541311
+     - +0.47 ppm
    * - ff_cold
      - 0
-     - 1948.813093
-     - 1948.814186
-     - 1947.127432
-     - 0.56 ppm
+     - 1948.868025
+     - 1948.867684
+     - 1947.138276
+     - -0.17 ppm
    * - ff_cold
      - 127
-     - 1943.955888
-     - 1943.957242
-     - 1942.989679
-     - 0.70 ppm
+     - 1943.989220
+     - 1943.989544
+     - 1942.994631
+     - +0.17 ppm
 
-The model reads 0.56 to 1.71 ppm high at every code and corner in these runs (agree_ppm 0.70 to 1.71). Its running estimate lies 628 to 866 ppm below the operating point at code 0 and 329 to 498 ppm below at code 127, and its running range is 2272 ppm at tt, 2390 ppm at ss_cold, 2392 ppm at ss_hot and 2130 ppm at ff_cold. The phase-noise estimate is -130.5 to -132.3 dBc/Hz at 100 kHz over the corners. after_trim, at tt, ss_hot and ff_cold at 25 C and 1.2 V, gives 11.602, 9.998 and 9.064 ppm.
+The model lies within -0.17 to +0.47 ppm of the transistors at every code and corner in these runs (agree_ppm 0.17 to 0.47). Its running estimate lies 651 to 888 ppm below the operating point at code 0 and 342 to 512 ppm below at code 127, and its running range is 2275 ppm at tt, 2395 ppm at ss_cold, 2396 ppm at ss_hot and 2133 ppm at ff_cold. The phase-noise estimate is -130.6 to -132.3 dBc/Hz at 100 kHz over the corners. after_trim, at tt, ss_hot and ff_cold at 25 C and 1.2 V, gives 10.522, 12.716 and 9.936 ppm. Before the bias sinks were mended, the same bench gave agreement within 0.56 to 1.71 ppm and after_trim of 11.602, 9.998 and 9.064 ppm.
 
 The running estimate is stated to within 50 ppm, from the transient check of section Running frequency on transistors, where the transistors lie -21.5 to +46.2 ppm from it. The model leaves out the bank and the buffer under the swing: they are taken at the small-signal point and at the DC levels without the swing, which lowers XG and XD by about 0.1 V. It drives every copy of model_swing at one ratio of XG to XD, where the network's ratio differs by code and corner. Two prototype runs of the swing drive at tt, one at the ratio of code 0 and one at that of code 127, moved the estimate at code 127 by 8 ppm.
 
-The amplitude is the running solve's swing at XD: 0.353 V at tt and code 127 against 0.345 V in the osc transient (``make plots``), and 0.39 V at code 0. The headroom of the drain's DC sweep, which set it before the swing table, read about 25% high. lo_buffer's small-signal gain (0.56 at tt) leaves the model's LO swing below the osc bench's 0.876 V at tt. The model's LO serves the divider of sar_bench only, and the datasheet takes amplitudes from the transistors.
+The amplitude is the running solve's swing at XD: 0.359 V at tt and code 127 against 0.350 V in the osc transient of ``make plots`` on the same version, and 0.395 V at code 0. The headroom of the drain's DC sweep, which set it before the swing table, read about 25% high. lo_buffer's small-signal gain leaves the model's LO swing (0.39 V at tt) below the osc bench's 0.907 V at tt. The model's LO serves the divider of sar_bench only, and the datasheet takes amplitudes from the transistors.
 
 Running frequency on transistors
 --------------------------------
@@ -334,10 +334,10 @@ bench/sar_bench.sv runs 41 lanes at once, one resonator each, spread evenly over
 
 Lanes take the tester's behaviours in turn: a reply two clocks after the gate, a reply 300 clocks late, unasked replies of the opposite verdict on every clock of each wait, and a second reply of the opposite verdict one clock after the first. Every lane checks, clock by clock, that no output is unknown after reset, that ask rises no sooner than 256 clocks after a code change, that the code never moves while a verdict is asked and not yet taken or after done, that each trial code is the kept bits plus the bit under trial, and that done comes after exactly seven verdicts with the code that those verdicts give. A lane that trims more than 30 ppm from the target is printed as a miss and counted as a failure, a lane whose final code breaks the trim rule on the model's running frequency fails (Trim controller, section Verification), and a lane that is not done after 12000 clocks fails. sar_bench prints each resonator's final, reference and best codes with their errors, every failed check, and failures, misses, wrong_codes and off_reference.
 
-The target is 1944.60 MHz and the nominal step 17.9 ppm, the mean running step at tt (2271.9 ppm over 127 steps). The target is the middle of the running frequencies that every resonator of the spread can reach at tt, ss_hot and ff_cold at 25 C and 1.2 V, which by the model runs at those corners at 25 C and 1.2 V is 1943.991 to 1945.214 MHz, 313 and 316 ppm of margin at the two ends. It was 1944.40 MHz with a step of 17.4 ppm before the swing table.
+The target is 1944.60 MHz and the nominal step 17.9 ppm, the mean running step at tt (2271.9 ppm over 127 steps). The target is the middle of the running frequencies that every resonator of the spread can reach at tt, ss_hot and ff_cold at 25 C and 1.2 V, which by the model runs at those corners at 25 C and 1.2 V was 1943.991 to 1945.214 MHz, 313 and 316 ppm of margin at the two ends. On the mended bias (model bench in the clean-clone CI run of 4dd98d8) it is 1943.996 to 1945.226 MHz, 311 and 322 ppm of margin. It was 1944.40 MHz with a step of 17.4 ppm before the swing table.
 
 Every lane also checks that done rises on the edge that takes the seventh verdict. The tests of the tester's count (tests/test_model.py) feed it a pin of known period, timebase exact and off by 2 ppm either way, and check the reading to 0.3 ppm and its sign. Further tests run the reference and best codes on tables of known answer, with the best code on either side of the target, each neighbour of the reference just inside and just outside the 1.2 ppm resolution, and a table with a code missing or garbled, which stops the bench. They also read the lane lines of a stored sar_bench run with the offset reversed for trim_missed_lanes, in both orders, and refuse a garbled, dropped or repeated lane and counts that disagree with the lanes' marks.
 
-In the runs of section Figures, the worst trimmed error was 9.1 to 13.5 ppm over the corners, and sar_bench at tt (``signoff sim``, characterised at tt) gave failures = 0 and misses = 0 with errors from -9.42 to +11.60 ppm. With the planted fault tests/faults/sar_short_wait.patch applied to a copy of the RTL, every ask of every lane failed the wait check (287 failures).
+In the runs of section Figures, the worst trimmed error was 9.9 to 15.0 ppm over the corners, and sar_bench at tt (clean-clone CI run of 4dd98d8, characterised at tt) gave failures = 0 and misses = 0 with a worst error of 10.52 ppm. With the planted fault tests/faults/sar_short_wait.patch applied to a copy of the RTL, every ask of every lane failed the wait check.
 
-The model bench on this version of the sources (``signoff sim signoff/fbar_osc.toml model --corner tt,ss_cold,ss_hot,ff_cold``, characterised from the schematics of bias_mirror and lo_buffer and the reduced extractions of pierce_amp and trim_bank) gave trim_wrong_codes = 0 and trim_missed_lanes: none at every corner, and trim_error_ppm = 11.602, 9.998 and 9.064 at tt, ss_hot and ff_cold at 25 C and 1.2 V, the corners of after_trim.
+The model bench in the clean-clone CI run of 4dd98d8 (characterised from the schematics of bias_mirror and lo_buffer and the reduced extractions of pierce_amp and trim_bank) gave trim_wrong_codes = 0 and trim_missed_lanes: none at every corner, and trim_error_ppm = 10.522, 12.716 and 9.936 at tt, ss_hot and ff_cold at 25 C and 1.2 V, the corners of after_trim.

@@ -26,11 +26,11 @@ bias_mirror
 
 IREF (20 uA) enters an NMOS diode (16 um, l = 2 um) whose gate is VBN, through the enable switch xmsw, which is 24 um wide so that the pin stays near 0.6 V at ss_cold and 1.08 V. The diode is wide so that every copy saturates at 0.18 V or less at 85 C. A cascoded NMOS copy sinks 20 uA from RD, the drain of the replica in pierce_amp, and a second copy feeds a PMOS diode of low current density (16 um at 20 uA) whose line VBL feeds VT and VBB. The cascode xmn1c (64 um, l = 0.5 um) has its gate on VT, which follows RD over the corners, so the copy and its cascode share RD down to 0.44 V at ff, 85 C and 1.08 V.
 
-The load loop holds RD at VT, the gate-source voltage of an M1 finger at M1's own current density (xmref, fed from VBL). An error amplifier (an NMOS pair of 64 um, l = 1 um, on a 60 uA tail, with a PMOS mirror load) compares RD with VT and drives VBP directly, and the 9 pF of load gates on VBP is the loop's dominant pole. The pair is wide so that its gate-source voltage leaves the tail 0.24 V. Because the replica carries exactly the sink's current and sees the load's voltages, the load, thirty times the replica, carries 0.55 to 0.60 mA at every supply. An rppd of 5 kohm from RD to VT keeps RD at low impedance for the loop, and holds the pole of the pair's gate on RD above the loop's crossover. It carries only the amplifier's offset current, below 1 uA. VCP is an M1 replica at M1's density (xmdr), 0.2 V across an rppd, less one cascode source-gate voltage (xmcr), fed by three load fingers (xmcs) so that its current holds with the supply. The cascode diode's 18 uA leaves VCP through an rppd, since no copy of VBN saturates at 0.19 V at 85 C.
+The load loop holds RD at VT, the gate-source voltage of an M1 finger at M1's own current density (xmref, fed from VBL). An error amplifier (an NMOS pair of 64 um, l = 1 um, on a 60 uA tail, with a PMOS mirror load) compares RD with VT and drives VBP directly, and the 9 pF of load gates on VBP is the loop's dominant pole. The pair is wide so that its gate-source voltage leaves the tail 0.24 V. Because the replica carries exactly the sink's current and sees the load's voltages, the load, thirty times the replica, carries 0.58 to 0.62 mA at every supply (iamp_ma of the bias_loop bench over the four corners in the same run). An rppd of 5 kohm from RD to VT keeps RD at low impedance for the loop, and holds the pole of the pair's gate on RD above the loop's crossover. It carries only the amplifier's offset current, below 1 uA. VCP is an M1 replica at M1's density (xmdr), 0.2 V across an rppd, less one cascode source-gate voltage (xmcr), fed by three load fingers (xmcs) so that its current holds with the supply. The cascode diode's 18 uA leaves VCP through an rppd, since no copy of VBN saturates at 0.19 V at 85 C.
 
 VBS, the follower's gate bias, is a diode near the follower's current density plus 65% of the supply above it, taken from a ratio of two rppd (about 0.9 V at 1.08 V). The ratio holds the follower's source at 0.22 V or more at 1.08 V whatever the rppd's corner. VBB, the bank's off-state plate bias, is a diode plus rppd (about 0.7 V). The divider's PMOS switch has its gate on VBL, so VBS rises only once VBN is up. A faster VBS would lift the follower's source before its sink conducts and kick the output PMOS gate of lo_buffer above 1.5 V. With EN low, VBP and VBL are pulled to VDD, which opens the divider, VBN and VCP are pulled to VSS, and no branch draws current. VCP is pulled low rather than high, because at VDD it would forward-bias the drain of xmcr into its well and lift the floating NL above the supply at disable.
 
-.. list-table:: Loop figures (bias_loop bench, schematic, ``signoff sim signoff/fbar_osc.toml bias_loop --corner tt,ss_cold,ss_hot,ff_cold``)
+.. list-table:: Loop figures (bias_loop bench, schematic, clean-clone CI run of 4dd98d8)
    :header-rows: 1
    :widths: 30 16 16 16 16
 
@@ -40,15 +40,15 @@ VBS, the follower's gate bias, is a diode near the follower's current density pl
      - ss_hot
      - ff_cold
    * - phase margin
-     - 77.8 deg
-     - 79.4 deg
-     - 82.0 deg
-     - 77.1 deg
+     - 75.9 deg
+     - 73.5 deg
+     - 80.9 deg
+     - 72.5 deg
    * - enable to amplifier current within 1%
-     - 142 ns
-     - 117 ns
-     - 140 ns
-     - 60 ns
+     - 89 ns
+     - 123 ns
+     - 144 ns
+     - 62 ns
 
 The bias_loop bench instantiates bias_mirror and pierce_amp with 0.7 pF on XG and XD and opens the loop at RD by current injection. The replica's cascode output on the pierce_amp side is far higher in impedance than the 5 kohm to VT on the bias_mirror side, so the current return ratio alone is the loop gain.
 

@@ -144,7 +144,7 @@ A code that is not accepted fails the lane with a check failed line and counts i
 
 Three planted faults are aimed at this bench. tests/faults/sar_short_wait.patch changes the end of the settling count from zero to one, so ask rises 255 clocks after each code change. Codes and verdicts are unchanged, so only a bench that times ask against the code change can catch it. tests/faults/sar_offset_reversed.patch puts the tester's threshold at T (1 + s/2), a whole nominal step above the rule's, and tests/faults/sar_offset_missing.patch puts it at T. The controller is unchanged in both, and in the runs below the trimmed error stays within the 30 ppm limit, so only the code rule catches them.
 
-The figures below are from sar_bench at tt (``signoff sim signoff/fbar_osc.toml sar_bench --corner tt``) on this version of the sources, with the model characterised at tt from the schematics of bias_mirror and lo_buffer and the reduced extractions of pierce_amp and trim_bank. Each fault was applied to its own copy of the sources and run the same way.
+The figures below are from sar_bench at tt (``signoff sim signoff/fbar_osc.toml sar_bench --corner tt``), with the model characterised at tt from the schematics of bias_mirror and lo_buffer and the reduced extractions of pierce_amp and trim_bank. Each fault was applied to its own copy of the sources and run the same way.
 
 .. list-table::
    :header-rows: 1
@@ -159,9 +159,9 @@ The figures below are from sar_bench at tt (``signoff sim signoff/fbar_osc.toml 
    * - as designed
      - 0
      - 0
-     - 1
+     - 5
      - 0
-     - 11.602
+     - 10.522
    * - sar_offset_reversed
      - 35
      - 35
@@ -181,7 +181,7 @@ The figures below are from sar_bench at tt (``signoff sim signoff/fbar_osc.toml 
      - 0
      - 11.602
 
-As designed, the lanes end on codes 28 to 83. One lane ends beside the reference, accepted: at +225 ppm the code is 68 where the reference is 67, because code 68 runs 0.47 ppm below the threshold and the tester's timebase, 1 ppm slow on that lane, read it fast. In two lanes the reference is not the best code, because the local step there differs from the nominal 17.9 ppm. The worst of them is the lane at -400 ppm, which ends on the reference, code 33, at +11.60 ppm, where code 34 gives -9.25 ppm. No best code lies more than 10.11 ppm from the target.
+As designed, the lanes end on codes 29 to 84. Five lanes end one code from the reference, each accepted, because the code they end on runs within the tester's resolution of the threshold. The worst of them is the lane at +125 ppm, which ends on code 63 at -9.60 ppm where the reference, code 62, gives +7.08 ppm. The worst trimmed error over the lanes is 10.52 ppm. The figures of this row come from sar_bench in the clean-clone CI run of 4dd98d8, on the mended bias. The fault rows below come from the runs of the version before it, when the lanes ended on codes 28 to 83, one lane ended beside the reference and the worst error was 11.60 ppm.
 
 With the offset reversed, 40 lanes end off the best code. Of the 38 that end off the reference, three are accepted, because the reference runs within the resolution above the threshold (0.29 to 1.13 ppm), and 35 fail. None ends two codes from the reference. The worst error is 27.03 ppm, inside the 30 ppm limit, so the limit alone would pass this tester. With the offset missing, the search ends on the last code above the target, 22 lanes end off the best code and 20 off the reference. The same three are accepted and 17 fail, with a worst error of 21.83 ppm. With the short wait, every ask of every lane fails the wait check, and the codes are those of the design.
 

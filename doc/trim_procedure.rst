@@ -52,7 +52,7 @@ Steps
 
 The controller waits 256 clocks after every code change before it asks. Switching a bit moves its bottom plates between VSS and VBB and steps XG and XD, and the frequency takes hundreds of nanoseconds to recover (562 ns to within 1 ppm in the code_change run, code 0 to 64 at tt, where the oscillation did not stop), so a count that overlaps the recovery reads wrong (design review finding 6). The tester must not open its gate before ask rises.
 
-Because the threshold lies half a nominal step below the target, the search ends on the last code above the threshold rather than the last code above the target. Where the local step is close to the nominal one, that is the code nearest the target, and the trimmed error is about half a step, 9.1 to 13.5 ppm in the model's runs over the corners (doc/model.rst). Where the local step differs, that code can be one step from the nearest. In sar_bench at tt on the model it was so for 2 of the 41 resonators, the worst at 11.60 ppm where the nearest code gives 9.25 ppm, and the resolution of the count left 1 more resonator one code from it (Trim controller, section Verification).
+Because the threshold lies half a nominal step below the target, the search ends on the last code above the threshold rather than the last code above the target. Where the local step is close to the nominal one, that is the code nearest the target, and the trimmed error is about half a step, 9.9 to 15.0 ppm in the model's runs over the corners (doc/model.rst, section Figures). Where the local step differs, that code can be one step from the nearest. In sar_bench at tt on the model (clean-clone CI run of 4dd98d8) the reference was not the nearest code for 3 of the 41 resonators, the worst at +10.90 ppm where the nearest code gives -9.15 ppm, and the resolution of the count left 5 resonators one code from the reference, with a worst trimmed error of 10.52 ppm (Trim controller, section Verification).
 
 Parts out of range
 ------------------

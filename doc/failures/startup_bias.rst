@@ -28,7 +28,7 @@ All figures below come from ``signoff sim`` with a scratch configuration that in
      - operating point of a transmission gate alone, 20 mV across it, at three levels of XG
      - ss_hot, ss_cold, ff_cold
 
-The prototype ran in copies of the same benches, and trim, spur and negres ran in copies pointed at it, with no mismatch. The probe runs give t_start_us = 1.254 at ss_hot, 1.110 at ss_cold and 1.013 at tt, against the 1.26, 1.11 and 1.01 us of the 2.5 us bench quoted above, which was not run again. All of these runs used the bias of the version before the bias sinks were mended (doc/failures/bias_sink_headroom.rst). On the mended bias the osc bench gives 1.315 us at ss_hot, 1.135 us at ss_cold, 1.071 us at tt and 0.908 us at ff_cold (``signoff sim signoff/fbar_osc.toml osc`` at the four corners), and the prototype was not run on it.
+The prototype ran in copies of the same benches, and trim, spur and negres ran in copies pointed at it, with no mismatch. The probe runs give t_start_us = 1.254 at ss_hot, 1.110 at ss_cold and 1.013 at tt, against the 1.26, 1.11 and 1.01 us of the 2.5 us bench quoted above, which was not run again. All of these runs used the bias of the version before the bias sinks were mended (doc/failures/bias_sink_headroom.rst). On the mended bias the osc bench gives 1.302 us at ss_hot, 1.131 us at ss_cold, 1.036 us at tt and 0.856 us at ff_cold (clean-clone CI run of 4dd98d8), and the prototype was not run on it.
 
 Cause
 -----

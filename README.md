@@ -111,23 +111,23 @@ Written by tools/results.py from the signoff tables of the clean-clone .ci/run o
 
 <!-- end results -->
 
-In the clean-clone CI run of 0d72102, signoff/fbar_osc.toml, signoff/pierce_amp.toml and signoff/trim_bank.toml each end in SIGNOFF PASS, and all five planted faults of signoff/fbar_osc.toml are caught. The stretch row circuit_drift is unmet there. A stretch row is printed and gates nothing, so an unmet stretch row does not stop SIGNOFF PASS.
+In the clean-clone CI run of 4dd98d8, signoff/fbar_osc.toml, signoff/pierce_amp.toml and signoff/trim_bank.toml each end in SIGNOFF PASS, and all five planted faults of signoff/fbar_osc.toml are caught. The stretch row circuit_drift is unmet there. A stretch row is printed and gates nothing, so an unmet stretch row does not stop SIGNOFF PASS.
 
-Frequencies come from the small-signal loop impedance Zc at the operating point, with the motional arm removed and the pads and bondwires in place, never from a transient period. In the same run the trim bench gives 1948.07, 1945.33 and 1943.02 MHz at codes 0, 64 and 127 at tt.
+Frequencies come from the small-signal loop impedance Zc at the operating point, with the motional arm removed and the pads and bondwires in place, never from a transient period. In the same run the trim bench gives 1948.13, 1945.37 and 1943.05 MHz at codes 0, 64 and 127 at tt.
 
-In the osc bench of the same run at tt, the macro starts in 1.01 us from EN at code 127 and counts 194 LO cycles in the last 100 ns, the FBAR mode. It swings 0.328 V zero-to-peak at the resonator (res_amp_v, the smaller of XG and XD, which is XG at tt in the `make plots` run) and 0.8755 V peak-to-peak at LO. It draws 1.414 mA, which counts the 20.0 uA that the IREF pin sinks. The osc bench of d889d1d counted VDD alone and gave 1.39 mA.
+In the osc bench of the same run at tt, the macro starts in 1.04 us from EN at code 127 and counts 194 LO cycles in the last 100 ns, the FBAR mode. It swings 0.333 V zero-to-peak at the resonator (res_amp_v, the smaller of XG and XD, which is XG at tt in the `make plots` run) and 0.907 V peak-to-peak at LO, and reaches 10 ppm of its final frequency 1.14 us after EN. It draws 1.462 mA, which counts the 20.1 uA that the IREF pin sinks. Before the bias sinks were mended it drew 1.414 mA.
 
-The crossings of the corners' ranges were run once outside CI with the same extracted blocks (doc/crossings.rst), with the negres, spur, trim, pushing, bias_loop, buffer_loop, buffer_start and disable benches, and every figure of those benches held its row's limit there. The osc bench ran at the five crossings later, on the version whose idd_ma counts the IREF pin, and every osc row held there (start-up at most 1.067 us, resonator amplitude at least 0.296 V, LO swing at least 0.638 V, device voltage at most 1.426 V at fast_passives_slow). The drift bench, the model and the controller benches were not run at the crossings, so circuit_drift and the model's rows have no crossing figure.
+The crossings of the corners' ranges were run outside CI with the same extracted blocks (doc/crossings.rst). On the mended bias the headroom, negres, spur, trim, pushing, drift, bias_loop, buffer_loop, buffer_start and disable benches ran at six crossings, fast_hot_high (ff, 85 C, 1.32 V) among them, and every figure held its row's limit there except the stretch row circuit_drift. The osc bench ran at the five crossings of the version before the mended bias, and every osc row held there (start-up at most 1.067 us, resonator amplitude at least 0.296 V, LO swing at least 0.638 V, device voltage at most 1.426 V at fast_passives_slow). It was not run at the crossings on the mended bias, and the model and the controller benches were not run at the crossings.
 
 ## Model, controller and trim
 
-model/fbar_osc.sv is a timed real-number SystemVerilog model of the macro (doc/model.rst). It evaluates the benches' network around the two-ports of pierce_amp and trim_bank and the input of lo_buffer, each simulated alone at the corner by tools/model_bench.py through signoff's netlists, and gives the frequency at the operating point, which the rows use, and the running frequency, an estimate solved with the amplifier's large-signal admittance from driven transients of pierce_amp at nine swings. In the clean-clone CI run of 0d72102 it agrees with the whole macro on transistors within 0.70 to 1.71 ppm at codes 0, 64 and 127 at the worst code of each corner.
+model/fbar_osc.sv is a timed real-number SystemVerilog model of the macro (doc/model.rst). It evaluates the benches' network around the two-ports of pierce_amp and trim_bank and the input of lo_buffer, each simulated alone at the corner by tools/model_bench.py through signoff's netlists, and gives the frequency at the operating point, which the rows use, and the running frequency, an estimate solved with the amplifier's large-signal admittance from driven transients of pierce_amp at nine swings. In the clean-clone CI run of 4dd98d8 it agrees with the whole macro on transistors within 0.17 to 0.47 ppm at codes 0, 64 and 127 at the worst code of each corner.
 
-rtl/trim_sar.sv is the successive-approximation trim controller, clocked by the tester at 50 MHz (doc/trim_controller.rst). bench/sar_bench.sv runs it against the model for 41 resonators over -500 to +500 ppm, with the receiver's divide-by-64 test pin and a tester that counts it by reciprocal timing. It checks every step of the sequence, and checks each resonator's final code against the code that the trim threshold gives on the model's running frequency at every code, within the tester's resolution of 1.2 ppm. flow/run.sh takes it through the kit's stock OpenROAD flow. The model's running frequency, on which after_trim trims, is checked on transistors outside CI by `make running`: the whole macro in transient at codes 0 and 127 at tt, ss and ff, 25 C and 1.2 V, with the trapezoidal method's error removed by runs at two steps. There the transistors lie -21.5 to +46.2 ppm from the model's estimate (doc/model.rst, section Running frequency on transistors). The production trim is doc/trim_procedure.rst, and doc/datasheet.rst collects the macro's figures, plots and limitations.
+rtl/trim_sar.sv is the successive-approximation trim controller, clocked by the tester at 50 MHz (doc/trim_controller.rst). bench/sar_bench.sv runs it against the model for 41 resonators over -500 to +500 ppm, with the receiver's divide-by-64 test pin and a tester that counts it by reciprocal timing. It checks every step of the sequence, and checks each resonator's final code against the code that the trim threshold gives on the model's running frequency at every code, within the tester's resolution of 1.2 ppm. flow/run.sh takes it through the kit's stock OpenROAD flow. The model's running frequency, on which after_trim trims, is checked on transistors outside CI by `make running`: the whole macro in transient at codes 0 and 127 at tt, ss and ff, 25 C and 1.2 V, with the trapezoidal method's error removed by runs at two steps. There the transistors lay -21.5 to +46.2 ppm from the model's estimate, on the version before the bias sinks were mended (doc/model.rst, section Running frequency on transistors). The production trim is doc/trim_procedure.rst, and doc/datasheet.rst collects the macro's figures, plots and limitations.
 
 ## Layouts
 
-pierce_amp and trim_bank are drawn by layout/pierce_amp.py and layout/trim_bank.py and signed off in configurations of kind analog of their own. In the clean-clone CI run of 0d72102 both end in SIGNOFF PASS: zero DRC errors, an LVS match and their rows met on the extracted netlists.
+pierce_amp and trim_bank are drawn by layout/pierce_amp.py and layout/trim_bank.py and signed off in configurations of kind analog of their own. In the clean-clone CI run of 4dd98d8 both end in SIGNOFF PASS: zero DRC errors, an LVS match and their rows met on the extracted netlists.
 
 | Block | Configuration | Area | Rows on the block alone |
 |---|---|---|---|
