@@ -24,4 +24,4 @@ tools/reduce_netlist.py (``make pex``) now reduces both extractions before the m
 
 The run was then shortened to 2.5 us, 0.5 us past the start-up limit, which leaves the measurement at least that long to see the envelope settled; the slowest start-up is 1.26 us at ss_hot. In the CI run the 2.5 us transient took about 19 minutes of one thread at each corner, with eight benches at once, and the whole of ``.ci/run`` 26.8 minutes. The plan's budget of 10 minutes per corner is still not met, and osc_runtime stays in signoff/pending.
 
-In the clean-clone CI run of the version that added the running-frequency check, the osc transient took 42 to 44 minutes at each corner, with the CI run's benches sharing the machine with five osc runs at the crossings and twelve lower-priority transients of the running-frequency check. The bench's time-out of 45 minutes left almost no margin, so it is now 90 minutes, twice the run. A run of two osc transients at the crossings at 1.32 V on the same loaded machine did not finish within 45 minutes. Run again with the 90-minute time-out, beside model bench runs on the other cores, they took 37 and 38 minutes. In the clean-clone CI run of the version with the model's swing table, on an otherwise idle machine with eight benches at once, the osc transient took 30 to 32 minutes at each corner. The runtime stays open until the step and length are set by a comparison run.
+In the clean-clone CI run of the version that added the running-frequency check, the osc transient took 42 to 44 minutes at each corner, with the CI run's benches sharing the machine with five osc runs at the crossings and twelve lower-priority transients of the running-frequency check. The bench's time-out of 45 minutes left almost no margin, so it is now 90 minutes, twice the run. A run of two osc transients at the crossings at 1.32 V on the same loaded machine did not finish within 45 minutes. Run again with the 90-minute time-out, beside model bench runs on the other cores, they took 37 and 38 minutes. In the clean-clone CI run of the version with the model's swing table, on an otherwise idle machine with eight benches at once, the osc transient took 30 to 32 minutes at each corner. In the clean-clone CI run of 4dd98d8, the version that mended the bias sinks, it took 36 to 38 minutes at each corner, on a machine shared with a ``make plots`` run. The runtime stays open until the step and length are set by a comparison run.
