@@ -107,7 +107,7 @@ The rows come from these circuits, named by the bench of each row in the tables:
 
 .. results: fbar_osc/spec
 
-Written by tools/results.py from the signoff tables of the clean-clone .ci/run of 0d72102, kept in doc/results/fbar_osc.csv.
+Written by tools/results.py from the signoff tables of the clean-clone .ci/run of 4dd98d8, kept in doc/results/fbar_osc.csv.
 
 .. list-table::
    :header-rows: 1
@@ -121,55 +121,55 @@ Written by tools/results.py from the signoff tables of the clean-clone .ci/run o
      - Status
    * - function_typical
      - at least 0.4 V
-     - 0.8755 V
+     - 0.9072 V
      - tt
      - osc
      - met
    * - startup_time
      - at most 2 us
-     - 1.256 us
+     - 1.302 us
      - ss_hot
      - osc
      - met
    * - amplitude_resonator
      - at least 0.1 V
-     - 0.3098 V
+     - 0.3167 V
      - ss_hot
      - osc
      - met
    * - amplitude_output
      - at least 0.4 V
-     - 0.6542 V
+     - 0.7014 V
      - ss_hot
      - osc
      - met
    * - supply_current
      - at most 2.4 mA
-     - 1.414 mA
+     - 1.462 mA
      - tt
      - osc
      - met
    * - negative_resistance
      - at least 3
-     - 3.323
-     - ss_hot, sample 8 of 16
+     - 3.389
+     - ss_hot, sample 16 of 16
      - negres
      - met
    * - spurious_mode_margin
      - at least 0 ohm
-     - 1.169 ohm
+     - 1.11 ohm
      - ff_cold
      - spur
      - met
    * - trim_range
      - at least 2400 ppm
-     - 2499 ppm
+     - 2510 ppm
      - ff_cold
      - trim
      - met
    * - trim_step
      - at most 30 ppm
-     - 28.43 ppm
+     - 28.52 ppm
      - ss_cold
      - trim
      - met
@@ -181,31 +181,31 @@ Written by tools/results.py from the signoff tables of the clean-clone .ci/run o
      - met
    * - after_trim
      - at most 30 ppm
-     - 11.6 ppm
-     - tt at 25 C and 1.2 V
+     - 12.72 ppm
+     - ss_hot at 25 C and 1.2 V
      - model
      - met
    * - supply_pushing
      - at most 50 ppm
-     - 25.41 ppm
+     - 16.17 ppm
      - ss_cold
      - pushing
      - met
    * - buffer_loop_stability
      - at least 45 deg
-     - 67.75 deg
+     - 66.66 deg
      - tt
      - buffer_loop
      - met
    * - buffer_startup
      - at most 200 ns
-     - 68.67 ns
+     - 81.84 ns
      - ss_hot
      - buffer_start
      - met
    * - model_agreement
      - at most 15 ppm
-     - 1.713 ppm
+     - 0.4712 ppm
      - ss_hot
      - model
      - met
@@ -241,26 +241,26 @@ Written by tools/results.py from the signoff tables of the clean-clone .ci/run o
      - met
    * - phase_noise
      - at most -120 dBc/Hz
-     - -130.5 dBc/Hz
+     - -130.6 dBc/Hz
      - ss_hot
      - model
      - met (stretch)
    * - circuit_drift
      - at most 50 ppm
-     - 129 ppm
+     - 159.1 ppm
      - ff_cold
      - drift
      - unmet (stretch)
 
 .. end results
 
-In the clean-clone CI run of 0d72102, signoff/fbar_osc.toml ends in SIGNOFF PASS. circuit_drift is unmet there, but it is a stretch row, which is printed and gates nothing, so it does not stop SIGNOFF PASS.
+In the clean-clone CI run of 4dd98d8, signoff/fbar_osc.toml ends in SIGNOFF PASS. circuit_drift is unmet there, but it is a stretch row, which is printed and gates nothing, so it does not stop SIGNOFF PASS.
 
 The project's own rows hold the devices, the disabled state and the bias loop. The device-voltage rows hold the largest voltage across any sg13_lv terminal pair against the kit's 1.5 V, from enable through steady oscillation at code 127 (osc) and at code 0 (disable), and through the ring-down after EN falls.
 
 .. results: fbar_osc/project
 
-Written by tools/results.py from the signoff tables of the clean-clone .ci/run of 0d72102, kept in doc/results/fbar_osc.csv.
+Written by tools/results.py from the signoff tables of the clean-clone .ci/run of 4dd98d8, kept in doc/results/fbar_osc.csv.
 
 .. list-table::
    :header-rows: 1
@@ -272,22 +272,34 @@ Written by tools/results.py from the signoff tables of the clean-clone .ci/run o
      - Where
      - Bench
      - Status
+   * - sink_headroom
+     - at least 50 mV
+     - 67.11 mV
+     - ss_hot
+     - headroom
+     - met
+   * - supply_pushing_esd
+     - at most 50 ppm
+     - 28.36 ppm
+     - ss_cold
+     - pushing
+     - met
    * - bias_loop_stability
      - at least 45 deg
-     - 76.06 deg
+     - 72.51 deg
      - ff_cold
      - bias_loop
      - met
    * - bias_startup
      - at most 200 ns
-     - 141.2 ns
+     - 143.9 ns
      - ss_hot
      - bias_loop
      - met
    * - trim_step_ss_cold
      - at most 30 ppm
-     - 28.75 ppm
-     - ss_cold, sample 15 of 16
+     - 29.28 ppm
+     - ss_cold, sample 2 of 16
      - trim
      - met
    * - trim_monotonic_ss_cold
@@ -298,31 +310,31 @@ Written by tools/results.py from the signoff tables of the clean-clone .ci/run o
      - met
    * - device_voltage
      - at most 1.5 V
-     - 1.426 V
+     - 1.404 V
      - ff_cold
      - osc
      - met
    * - enable_device_voltage
      - at most 1.5 V
-     - 1.426 V
+     - 1.422 V
      - ff_cold
      - disable
      - met
    * - disable_device_voltage
      - at most 1.5 V
-     - 1.397 V
+     - 1.4 V
      - ff_cold
      - disable
      - met
    * - disable_lo_low
      - at most 10 ns
-     - 1.273 ns
+     - 2.297 ns
      - ss_hot
      - disable
      - met
    * - disable_current
      - at most 2 uA
-     - 0.04321 uA
+     - 0.07125 uA
      - ss_hot
      - disable
      - met

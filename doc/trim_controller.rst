@@ -181,7 +181,7 @@ The figures below are from sar_bench at tt (``signoff sim signoff/fbar_osc.toml 
      - 0
      - 11.602
 
-As designed, the lanes end on codes 29 to 84. Five lanes end one code from the reference, each accepted, because the code they end on runs within the tester's resolution of the threshold. The worst of them is the lane at +125 ppm, which ends on code 63 at -9.60 ppm where the reference, code 62, gives +7.08 ppm. The worst trimmed error over the lanes is 10.52 ppm. The figures of this row come from sar_bench in the clean-clone CI run of 4dd98d8, on the mended bias. The fault rows below come from the runs of the version before it, when the lanes ended on codes 28 to 83, one lane ended beside the reference and the worst error was 11.60 ppm.
+As designed, the lanes end on codes 29 to 84. Five lanes end one code from the reference, each accepted, because the code they end on runs within the tester's resolution of the threshold. The worst of them is the lane at +125 ppm, which ends on code 63 at -9.60 ppm where the reference, code 62, gives +7.08 ppm. The worst trimmed error over the lanes is 10.52 ppm. The figures of this row come from sar_bench in the clean-clone CI run of 4dd98d8, on the mended bias. The fault rows come from the runs of the version before it, when the lanes ended on codes 28 to 83, one lane ended beside the reference and the worst error was 11.60 ppm. In the faults of the CI run of 4dd98d8, sar_offset_reversed failed 37 lanes, sar_offset_missing 20 and sar_short_wait 287 checks.
 
 With the offset reversed, 40 lanes end off the best code. Of the 38 that end off the reference, three are accepted, because the reference runs within the resolution above the threshold (0.29 to 1.13 ppm), and 35 fail. None ends two codes from the reference. The worst error is 27.03 ppm, inside the 30 ppm limit, so the limit alone would pass this tester. With the offset missing, the search ends on the last code above the target, 22 lanes end off the best code and 20 off the reference. The same three are accepted and 17 fail, with a worst error of 21.83 ppm. With the short wait, every ask of every lane fails the wait check, and the codes are those of the design.
 

@@ -62,4 +62,4 @@ The trim range covers resonators within about 800 ppm of nominal at every proces
 Verification
 ------------
 
-sar_bench models this procedure around the real-number model with the divider at N = 64, with the gate and the time-stamp step both scaled down twenty times (5 us at 0.5 ps), which keeps the quantization of the count at 0.1 ppm, and with the timebase off by 1 ppm either way. It includes testers that answer late, early and twice. Each resonator's final code is checked against the code that this threshold gives on the model's running frequency at every code, and may differ from it only where the count cannot tell the two apart, within 1.2 ppm (Trim controller, section Verification). In the CI run it trims every one of its 41 resonators within the limit at the typical corner, and the model bench trims the same spread at tt, ss_hot and ff_cold at 25 C and 1.2 V (after_trim). In sar_bench at tt on this version every final code was accepted, and a tester with the half-step offset reversed or left out failed 35 and 17 of the 41 resonators. The tester program itself, the fuse latch and the receiver's divider are outside this project and were not simulated.
+sar_bench models this procedure around the real-number model with the divider at N = 64, with the gate and the time-stamp step both scaled down twenty times (5 us at 0.5 ps), which keeps the quantization of the count at 0.1 ppm, and with the timebase off by 1 ppm either way. It includes testers that answer late, early and twice. Each resonator's final code is checked against the code that this threshold gives on the model's running frequency at every code, and may differ from it only where the count cannot tell the two apart, within 1.2 ppm (Trim controller, section Verification). In the CI run it trims every one of its 41 resonators within the limit at the typical corner, and the model bench trims the same spread at tt, ss_hot and ff_cold at 25 C and 1.2 V (after_trim). In sar_bench at tt in the clean-clone CI run of 4dd98d8 every final code was accepted, and a tester with the half-step offset reversed or left out failed 37 and 20 of the 41 resonators (the planted faults of that run). The tester program itself, the fuse latch and the receiver's divider are outside this project and were not simulated.

@@ -64,50 +64,52 @@ The first table holds the rows of the specification, and the second the project'
 
 <!-- results: fbar_osc/spec -->
 
-Written by tools/results.py from the signoff tables of the clean-clone .ci/run of 0d72102, kept in doc/results/fbar_osc.csv.
+Written by tools/results.py from the signoff tables of the clean-clone .ci/run of 4dd98d8, kept in doc/results/fbar_osc.csv.
 
 | Row | Limit | Worst | Where | Bench | Status |
 |---|---|---|---|---|---|
-| function_typical | at least 0.4 V | 0.8755 V | tt | osc | met |
-| startup_time | at most 2 us | 1.256 us | ss_hot | osc | met |
-| amplitude_resonator | at least 0.1 V | 0.3098 V | ss_hot | osc | met |
-| amplitude_output | at least 0.4 V | 0.6542 V | ss_hot | osc | met |
-| supply_current | at most 2.4 mA | 1.414 mA | tt | osc | met |
-| negative_resistance | at least 3 | 3.323 | ss_hot, sample 8 of 16 | negres | met |
-| spurious_mode_margin | at least 0 ohm | 1.169 ohm | ff_cold | spur | met |
-| trim_range | at least 2400 ppm | 2499 ppm | ff_cold | trim | met |
-| trim_step | at most 30 ppm | 28.43 ppm | ss_cold | trim | met |
+| function_typical | at least 0.4 V | 0.9072 V | tt | osc | met |
+| startup_time | at most 2 us | 1.302 us | ss_hot | osc | met |
+| amplitude_resonator | at least 0.1 V | 0.3167 V | ss_hot | osc | met |
+| amplitude_output | at least 0.4 V | 0.7014 V | ss_hot | osc | met |
+| supply_current | at most 2.4 mA | 1.462 mA | tt | osc | met |
+| negative_resistance | at least 3 | 3.389 | ss_hot, sample 16 of 16 | negres | met |
+| spurious_mode_margin | at least 0 ohm | 1.11 ohm | ff_cold | spur | met |
+| trim_range | at least 2400 ppm | 2510 ppm | ff_cold | trim | met |
+| trim_step | at most 30 ppm | 28.52 ppm | ss_cold | trim | met |
 | trim_monotonic | at most 0 | 0 | tt, 16 samples | trim | met |
-| after_trim | at most 30 ppm | 11.6 ppm | tt at 25 C and 1.2 V | model | met |
-| supply_pushing | at most 50 ppm | 25.41 ppm | ss_cold | pushing | met |
-| buffer_loop_stability | at least 45 deg | 67.75 deg | tt | buffer_loop | met |
-| buffer_startup | at most 200 ns | 68.67 ns | ss_hot | buffer_start | met |
-| model_agreement | at most 15 ppm | 1.713 ppm | ss_hot | model | met |
+| after_trim | at most 30 ppm | 12.72 ppm | ss_hot at 25 C and 1.2 V | model | met |
+| supply_pushing | at most 50 ppm | 16.17 ppm | ss_cold | pushing | met |
+| buffer_loop_stability | at least 45 deg | 66.66 deg | tt | buffer_loop | met |
+| buffer_startup | at most 200 ns | 81.84 ns | ss_hot | buffer_start | met |
+| model_agreement | at most 15 ppm | 0.4712 ppm | ss_hot | model | met |
 | controller_bench | at most 0 | 0 | tt | sar_bench | met |
 | controller_reset | at most 0 | 0 | tt | sar_reset | met |
 | controller_setup_slack | at least 0 ns | 14.55 ns | tt | sar_flow | met |
 | controller_hold_slack | at least 0 ns | 0.129 ns | tt | sar_flow | met |
 | controller_routing | at most 0 | 0 | tt | sar_flow | met |
-| phase_noise | at most -120 dBc/Hz | -130.5 dBc/Hz | ss_hot | model | met (stretch) |
-| circuit_drift | at most 50 ppm | 129 ppm | ff_cold | drift | unmet (stretch) |
+| phase_noise | at most -120 dBc/Hz | -130.6 dBc/Hz | ss_hot | model | met (stretch) |
+| circuit_drift | at most 50 ppm | 159.1 ppm | ff_cold | drift | unmet (stretch) |
 
 <!-- end results -->
 
 <!-- results: fbar_osc/project -->
 
-Written by tools/results.py from the signoff tables of the clean-clone .ci/run of 0d72102, kept in doc/results/fbar_osc.csv.
+Written by tools/results.py from the signoff tables of the clean-clone .ci/run of 4dd98d8, kept in doc/results/fbar_osc.csv.
 
 | Row | Limit | Worst | Where | Bench | Status |
 |---|---|---|---|---|---|
-| bias_loop_stability | at least 45 deg | 76.06 deg | ff_cold | bias_loop | met |
-| bias_startup | at most 200 ns | 141.2 ns | ss_hot | bias_loop | met |
-| trim_step_ss_cold | at most 30 ppm | 28.75 ppm | ss_cold, sample 15 of 16 | trim | met |
+| sink_headroom | at least 50 mV | 67.11 mV | ss_hot | headroom | met |
+| supply_pushing_esd | at most 50 ppm | 28.36 ppm | ss_cold | pushing | met |
+| bias_loop_stability | at least 45 deg | 72.51 deg | ff_cold | bias_loop | met |
+| bias_startup | at most 200 ns | 143.9 ns | ss_hot | bias_loop | met |
+| trim_step_ss_cold | at most 30 ppm | 29.28 ppm | ss_cold, sample 2 of 16 | trim | met |
 | trim_monotonic_ss_cold | at most 0 | 0 | ss_cold, 16 samples | trim | met |
-| device_voltage | at most 1.5 V | 1.426 V | ff_cold | osc | met |
-| enable_device_voltage | at most 1.5 V | 1.426 V | ff_cold | disable | met |
-| disable_device_voltage | at most 1.5 V | 1.397 V | ff_cold | disable | met |
-| disable_lo_low | at most 10 ns | 1.273 ns | ss_hot | disable | met |
-| disable_current | at most 2 uA | 0.04321 uA | ss_hot | disable | met |
+| device_voltage | at most 1.5 V | 1.404 V | ff_cold | osc | met |
+| enable_device_voltage | at most 1.5 V | 1.422 V | ff_cold | disable | met |
+| disable_device_voltage | at most 1.5 V | 1.4 V | ff_cold | disable | met |
+| disable_lo_low | at most 10 ns | 2.297 ns | ss_hot | disable | met |
+| disable_current | at most 2 uA | 0.07125 uA | ss_hot | disable | met |
 
 <!-- end results -->
 
@@ -136,7 +138,7 @@ pierce_amp and trim_bank are drawn by layout/pierce_amp.py and layout/trim_bank.
 
 <!-- results: pierce_amp trim_bank -->
 
-Written by tools/results.py from the signoff tables of the clean-clone .ci/run of 0d72102, kept in doc/results/pierce_amp.csv and doc/results/trim_bank.csv.
+Written by tools/results.py from the signoff tables of the clean-clone .ci/run of 4dd98d8, kept in doc/results/pierce_amp.csv and doc/results/trim_bank.csv.
 
 | Row | Limit | Worst | Where | Bench | Status |
 |---|---|---|---|---|---|
@@ -175,4 +177,4 @@ Two commands do everything on a fresh machine of this kind, from the project's r
 
 `signoff` is the project's sign-off, and only its last line SIGNOFF PASS is signed off. signoff/pending lists what is still open, with its reason. Five planted faults belong to signoff/fbar_osc.toml. tests/faults/msb_extra_unit.patch writes the unit count of the MSB on XD one too high in the bank's generator, so the drawn and extracted bank gets a 65th unit there, and trim_step catches it. tests/faults/xd_fixed_stale.patch leaves the XD fixed capacitor of the bank at its size from before the bank was set against its extraction, which unbalances C1 and C2 and lowers every frequency by about 670 ppm, and after_trim catches it in the model. tests/faults/sar_short_wait.patch ends the controller's settling count one clock early, and controller_bench catches it. tests/faults/sar_offset_reversed.patch puts the tester's threshold at the target plus half a nominal step, and tests/faults/sar_offset_missing.patch puts it at the target. Neither moves a lane past 30 ppm, and controller_bench catches both through the final-code check.
 
-CI wall time: 75.5 minutes on 8 cores for the whole of `.ci/run` on a clean clone of 0d72102, with CI=true and an empty HOME, on an otherwise idle machine. The osc transient took 30 to 32 minutes at each corner there, and the signoff run of signoff/fbar_osc.toml about 65 minutes: 35 for its rows and 30 for its five faults, whose sar_bench and after_trim runs each characterise the model with its swing table. The run of 76.1 minutes on 807f4ff was made on a machine shared with other transients (doc/failures/osc_runtime.rst).
+CI wall time: 76.9 minutes on 8 cores for the whole of `.ci/run` on a clean clone of 4dd98d8, with CI=true and an empty HOME, on a machine that ran a `make plots` run (two threads) beside it for its first half hour. The osc transient took 36 to 38 minutes at each corner there, and the signoff run of signoff/fbar_osc.toml 64 minutes: 39 for its rows and 25 for its five faults, whose sar_bench and after_trim runs each characterise the model with its swing table. The run of 75.5 minutes on 0d72102 was made on an otherwise idle machine (doc/failures/osc_runtime.rst).
