@@ -515,7 +515,7 @@ Supply and reference
 
 With EN low the macro draws 1.52 uA at ff, 85 C and 1.32 V, the hottest fast point of the ranges (disable bench at fast_hot_high), and at most 0.071 uA at the four corners (ss_hot). LO is held low.
 
-IREF is sunk into an NMOS diode through the enable switch. The pin sits at 0.342 V at tt, 0.411 V at ss_cold, 0.362 V at ss_hot and 0.324 V at ff_cold with 20 uA and EN high (integration run, operating point), so a PMOS source from VDD keeps at least 0.67 V across itself at ss_cold and 1.08 V. The negative-resistance ratio holds for IREF from 17 uA (2.94 at 16 uA, ss_hot) to at least 28 uA, and supply pushing holds over the whole sweep from 12 to 28 uA, so the reference must stay within 17 to 28 uA.
+IREF is sunk into an NMOS diode through the enable switch. The pin sits at 0.342 V at tt, 0.411 V at ss_cold, 0.362 V at ss_hot and 0.324 V at ff_cold with 20 uA and EN high (integration run, operating point), so a PMOS source from VDD keeps at least 0.67 V across itself at ss_cold and 1.08 V. The negative-resistance ratio holds for IREF from 17 uA (2.94 at 16 uA, ss_hot) to at least 28 uA, and supply pushing holds over the whole sweep from 12 to 28 uA, so the reference must stay within 17 to 28 uA. The frequency follows the amplifier's gm, which IREF sets (about 19 ppm per percent of gm at code 0, from the two-port split of the first circuit on the schematic at tt, pierce_amp and bias_mirror), so the part must run from the reference that it was trimmed on, and that reference must hold its value over the supply range.
 
 Inputs and LO
 ~~~~~~~~~~~~~

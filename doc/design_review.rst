@@ -53,7 +53,7 @@ The plan of the macro was reviewed before any circuit existed, from the specific
      - circuit faults are aimed at the AC benches, never at osc
      - CI wall time recorded in the README
    * - 9
-     - The tester counts LO for 1 ms per trim step, but LO is the macro's only signal output and is sized for 100 fF of on-die mixer gates. A probe and pad of about 1 pF (82 ohm at 1.94 GHz) cannot be driven to a usable swing, and probing XG or XD pulls the frequency by about 9 ppm per fF.
+     - The tester counts LO for 1 ms per trim step, but LO is the macro's only signal output and is sized for 100 fF of on-die mixer gates. A probe and pad of about 1 pF (82 ohm at 1.94 GHz) cannot be driven to a usable swing, and probing XG or XD pulls the frequency by about 5.5 ppm per fF (XD at code 0).
      - makes the trim procedure impossible on a real die
      - the receiver provides a divider on LO within the 100 fF load, with its output on a test pin, and the tester counts that output; stated in the port table of the README
      - doc/trim_procedure.rst, and the divide-by-64 test pin of sar_bench
@@ -331,3 +331,8 @@ The signed-off version was read once more for margins thinner than a design revi
      - start-up energy of every wake-up
      - found that the envelope grows from about 80 ns after EN at nine tenths of its full rate by 150 ns, so the recovery costs about 50 ns; a prototype one-shot switch across XG and XD in a copy of pierce_amp's extraction settles the bias within about 100 ns and cuts the start-up at ss_hot from 1.25 to 0.97 us, mostly through the ring of the closing switch
      - doc/failures/startup_bias.rst; not built, since it needs pierce_amp redrawn (signoff/pending, startup_settled_bias)
+   * - 45
+     - A probe on XG or XD was given 9 ppm per fF; the trim's dependence on IREF went unstated.
+     - misleads the integrator
+     - 5.5 ppm per fF at XD; run on the trimmed reference
+     - README; Production trim; datasheet, Integration

@@ -3,7 +3,7 @@ Production trim
 
 Each part is trimmed once on the tester, at 25 C and 1.2 V, by the trim controller trim_sar (doc/trim_controller.rst), which the tester clocks at 50 MHz. The controller sets the seven bits of CODE from the MSB down and asks the tester for one verdict per bit. The tester counts the oscillator, answers fast or slow against a fixed threshold, and fuses the code that the controller latches. The whole trim takes about 7 ms.
 
-The count is taken on the receiver's test pin, never on the macro. A 1 pF pad and probe is about 82 ohm at 1.94 GHz, which lo_buffer cannot drive, and a probe on XG or XD pulls the frequency by about 9 ppm per fF. The receiver therefore places a frequency divider on LO, inside LO's 100 fF of load, and brings its output to a test pin. The division N must be a power of two no greater than 64.
+The count is taken on the receiver's test pin, never on the macro. A 1 pF pad and probe is about 82 ohm at 1.94 GHz, which lo_buffer cannot drive, and a probe on XG or XD pulls the frequency by about 5.5 ppm per fF (XD at code 0, from the two-port split of the first circuit on the schematic at tt, failure note on supply pushing). The receiver therefore places a frequency divider on LO, inside LO's 100 fF of load, and brings its output to a test pin. The division N must be a power of two no greater than 64.
 
 Constants
 ---------
@@ -43,7 +43,7 @@ Constants
 Steps
 -----
 
-1. Hold the part at 25 C, apply 1.2 V and the 20 uA reference current, and raise EN. Wait at least 5 us, against the 2 us start-up limit.
+1. Hold the part at 25 C, apply 1.2 V, take IREF from the receiver's own reference, the one that the part runs from in the field, not from a separate 20 uA source of the tester's, and raise EN. The frequency follows IREF through the amplifier's gm, so the trim holds only on the reference that it was made on, and that reference must hold its value over the supply range (datasheet, section Integration). Wait at least 5 us, against the 2 us start-up limit.
 2. Start the tester's 50 MHz clock on the controller, pull rst_n low for at least two clocks and release it, then raise start and hold it until ask rises.
 3. Each time ask rises, count the test pin by reciprocal timing. Open a 1 ms gate, time-stamp the first and the last rising edge of the pin inside it, and count the pin periods n between them. The counted frequency is n N / (t_last - t_first). A plain count of pin edges in the gate would resolve only 0.51 N ppm (33 ppm at N = 64), more than the step, so the two time stamps are required.
 4. Answer fast when the counted frequency is above the threshold, slow otherwise, by a one-clock strobe on reply with the verdict on fast. Answer only while ask is high, and only once. The controller ignores any other strobe, but a tester that strobes early has taken its count during the settling wait.

@@ -41,7 +41,7 @@ The reference sections are doc/pierce_amp.rst (amplifier, bias loop, layout and 
 | XG, XD | analog | resonator terminals on the amplifier gate and drain, one bond pad each |
 | LO | output | LO drive into 100 fF of mixer gates |
 
-LO cannot be probed on the tester. A 1 pF pad and probe is about 82 ohm at 1.94 GHz, which the buffer cannot drive, and probing XG or XD pulls the frequency by about 9 ppm per fF. The receiver must therefore place a frequency divider on LO, counted within the 100 fF load, with its output on a test pin, and the tester counts that output during trim.
+LO cannot be probed on the tester. A 1 pF pad and probe is about 82 ohm at 1.94 GHz, which the buffer cannot drive, and probing XG or XD pulls the frequency by about 5.5 ppm per fF (XD at code 0, from the two-port split of the first circuit on the schematic at tt, failure note on supply pushing). The receiver must therefore place a frequency divider on LO, counted within the 100 fF load, with its output on a test pin, and the tester counts that output during trim.
 
 ## Results
 
