@@ -53,7 +53,7 @@ The plan of the macro was reviewed before any circuit existed, from the specific
      - circuit faults are aimed at the AC benches, never at osc
      - CI wall time recorded in the README
    * - 9
-     - The tester counts LO for 1 ms per trim step, but LO is the macro's only signal output and is sized for 100 fF of on-die mixer gates. A probe and pad of about 1 pF (82 ohm at 1.94 GHz) cannot be driven to a usable swing, and probing XG or XD pulls the frequency by about 5.5 ppm per fF (XD at code 0).
+     - The tester counts LO for 1 ms per trim step, but LO is the macro's only signal output and is sized for 100 fF of on-die mixer gates. A probe and pad of about 1 pF (82 ohm at 1.94 GHz) cannot be driven to a usable swing, and probing XG or XD pulls the frequency by about 5.5 ppm per fF (XD at code 0, two-port split of the first circuit on the schematic at tt).
      - makes the trim procedure impossible on a real die
      - the receiver provides a divider on LO within the 100 fF load, with its output on a test pin, and the tester counts that output; stated in the port table of the README
      - doc/trim_procedure.rst, and the divide-by-64 test pin of sar_bench
@@ -334,5 +334,5 @@ The signed-off version was read once more for margins thinner than a design revi
    * - 45
      - A probe on XG or XD was given 9 ppm per fF; the trim's dependence on IREF went unstated.
      - misleads the integrator
-     - 5.5 ppm per fF at XD; run on the trimmed reference
+     - the per-pin figure of finding 9; run on the trimmed reference
      - README; Production trim; datasheet, Integration
